@@ -7,7 +7,7 @@ from sizing.device import differences
 from sizing.spice import ROOT
 
 BLOCKS = ["ringamp", "ringamp_cm", "tripref", "bootswitch", "strongarm", "clkgen", "dac",
-          "dzladder", "dzmux", "subadc", "cmfb", "mdac"]
+          "dzladder", "dzmux", "subadc", "cmfb", "core", "mdac"]
 
 
 def sized_blocks():
@@ -34,8 +34,11 @@ def main():
         for device in devices:
             print(f"  {device.name:12s} {device.kind:5s} w={device.w_um:8.3f}u l={device.l_um:6.3f}u "
                   f"ng={device.ng:<3d} {device.reason}")
-        if args.check:
-            problems += differences(ROOT / "circuits" / f"{block}.sp", devices)
+        netlist = ROOT / "circuits" / f"{block}.sp"
+        if args.check and not netlist.is_file():
+            problems.append(f"{block} is sized but {netlist.name} is missing")
+        elif args.check:
+            problems += differences(netlist, devices)
     for problem in problems:
         print(f"mismatch: {problem}")
     return 1 if problems else 0

@@ -2,11 +2,12 @@ ringamp_cm in the common-mode loop of two main half circuits
 .include circuits/ringamp.sp
 .include circuits/ringamp_cm.sp
 .include circuits/tripref.sp
+.include circuits/cmfb.sp
 
 .param dv=0.2
-.param dvcm=0.35
-.param verr=0.02
-.param cmon=1
+.param dvcm=0.2
+.param verr=0                   ; x reset offset from vt
+.param vicm=0                   ; input common mode offset from vcm
 .param tper={1/fclk}
 .param tr=100p
 .param tlong=40n
@@ -20,9 +21,9 @@ vddn vddn 0 {vdd}
 vddcm vddcm 0 {vdd}
 vddref vddref 0 {vdd}
 vcm vq 0 {vcm}
-vinp vinp0 0 {vcm+0.2}
+vinp vinp0 0 {vcm+vicm+0.2}
 rinp vinp0 vinp 50
-vinn vinn0 0 {vcm-0.2}
+vinn vinn0 0 {vcm+vicm-0.2}
 rinn vinn0 vinn 50
 vrefp vrefp0 0 {vcm+0.4}
 rrefp vrefp0 vrefp 20
@@ -30,11 +31,12 @@ vrefn vrefn0 0 {vcm-0.4}
 rrefn vrefn0 vrefn 20
 
 * DEAD-ZONE BIAS
-* The mux output is modelled by its resistance and decoupling.
-vbl vbl0 0 {dv}
+* The mux output is modelled by its resistance and decoupling. dv and dvcm are the
+* ladder taps at 1.2 V and scale with the supply, as the ladder does.
+vbl vbl0 0 {dv*vdd/1.2}
 rbl vbl0 vbl 5k
 cbl vbl 0 1p
-vbh vbh0 0 {vdd-dv}
+vbh vbh0 0 {vdd-dv*vdd/1.2}
 rbh vbh0 vbh 5k
 cbh vbh 0 1p
 
@@ -82,16 +84,13 @@ rp1eb p1ebs p1eb 100
 rpd pds pd 100
 rpdb pdbs pdb 100
 
-* CMFB BIAS AND ENABLE
-* cmon=0 holds ringamp_cm off, for the same run without common-mode feedback.
-vblcm vblcm0 0 {dvcm}
+* CMFB BIAS
+vblcm vblcm0 0 {dvcm*vdd/1.2}
 rblcm vblcm0 vblcm 5k
 cblcm vblcm 0 1p
-vbhcm vbhcm0 0 {vdd-dvcm}
+vbhcm vbhcm0 0 {vdd-dvcm*vdd/1.2}
 rbhcm vbhcm0 vbhcm 5k
 cbhcm vbhcm 0 1p
-ecmen cmen 0 p2 0 {cmon}
-ecmenb cmenb 0 vdd cmen 1
 
 * TRIP REFERENCE
 * x is reset verr above vt, which plants an output common-mode error of about -2.3 verr.
@@ -99,14 +98,12 @@ xref vt vtcm vddref 0 tripref
 verr vtx vt {verr}
 
 * HALF CIRCUIT
-.subckt half vin vda vdb vpre vt cmo y vbh vbl p1 p1b p1e p1eb p2 p2b pd pdb vdda vdd out
+.subckt half vin vda vdb vpre vt x vbh vbl p1 p1b p1e p1eb p2 p2b pd pdb vdda vdd out
 xamp x outa vbh vbl p2 p2b vdda 0 ringamp
 vsense outa out 0
 xcf x out cap_cmim w=19.95u l=19.95u
 xcsa x platea cap_cmim w=14.09u l=14.09u
 xcsb x plateb cap_cmim w=14.09u l=14.09u
-xci x cmo cap_cmim w=9.94u l=9.94u
-xcy out y cap_cmim w=5.7u l=5.7u
 xcl load 0 cap_cmim w=19.95u l=19.95u
 ccmp load 0 10f
 * x reset
@@ -133,17 +130,15 @@ xpp load p1b vpre vdd sg13_lv_pmos w=8u l=0.13u
 
 * D = 0 at vin,d = +0.4 V, the Cs halves at opposite references: the outputs end at vcm +- 0.4 V
 * from loads precharged to the opposite extremes.
-xp vinp vrefp vrefn vrefn vtx cmo y vbh vbl p1 p1b p1e p1eb p2 p2b pd pdb vddp vdd outp half
-xn vinn vrefp vrefn vrefp vtx cmo y vbh vbl p1 p1b p1e p1eb p2 p2b pd pdb vddn vdd outn half
+xp vinp vrefp vrefn vrefn vtx sump vbh vbl p1 p1b p1e p1eb p2 p2b pd pdb vddp vdd outp half
+xn vinn vrefp vrefn vrefp vtx sumn vbh vbl p1 p1b p1e p1eb p2 p2b pd pdb vddn vdd outn half
 
 * CMFB
-xcm y cmo vbhcm vblcm cmen cmenb vddcm 0 ringamp_cm
-xny y p1 vtcm 0 sg13_lv_nmos w=1u l=0.13u
-xpy y p1b vtcm vdd sg13_lv_pmos w=2u l=0.13u
-xnc cmo p1 vq 0 sg13_lv_nmos w=2u l=0.13u
-xpc cmo p1b vq vdd sg13_lv_pmos w=4u l=0.13u
+* The parent block is used whole, so that the sense switches, the y and cmo resets and the
+* injection capacitors are its own.
+xcm outp outn sump sumn vq vtcm vbhcm vblcm p1 p1b p2 p2b vddcm 0 cmfb
 
-.save v(outp) v(outn) v(y) v(cmo) v(vtcm) i(vddcm) i(vddref)
+.save v(outp) v(outn) v(xcm.y) v(xcm.cmo) v(vtcm) i(vddcm) i(vddref)
 .tran 10p {tstop}
 
 * MEASUREMENTS
@@ -158,11 +153,12 @@ xpc cmo p1b vq vdd sg13_lv_pmos w=4u l=0.13u
 .meas tran cmmin min par('(v(outp)+v(outn))/2') from={tring} to={tend}
 .meas tran dmmax max par('v(outp)-v(outn)') from={tring} to={tend}
 .meas tran dmmin min par('v(outp)-v(outn)') from={tring} to={tend}
-.meas tran cmoend find v(cmo) at={tend}
-.meas tran yend find v(y) at={tend}
+.meas tran cmoend find v(xcm.cmo) at={tend}
+.meas tran yend find v(xcm.y) at={tend}
 .meas tran vtcmend find v(vtcm) at={tend}
 .meas tran icm avg i(vddcm) from={2*tper} to={3*tper}
 .meas tran cm_error_mv param='1e3*((pend+nend)/2-vcm)'
+.meas tran cm9_error_mv param='1e3*((p9+n9)/2-vcm)'
 .meas tran cm_settle_mv param='1e3*abs((p9+n9)/2-(pend+nend)/2)'
 .meas tran cm_ring_mv param='1e3*(cmmax-cmmin)'
 .meas tran dm_settle_mv param='1e3*abs((p9-n9)-(pend-nend))'

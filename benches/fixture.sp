@@ -1,0 +1,47 @@
+* STAGE UNDER TEST
+xdut vinp vinn voutp voutn dh dl clk dz0 dz1 dz2 dz3 vrefp vrefn vcm vdd 0 mdac
+
+* NEXT STAGE LOAD
+* The load runs on the inverted clock through its own clkgen, so it samples at clk rising + 0.1 ns.
+xloadclock clkb lp1 lp1b lp1e lp1eb lp2 lp2b lp2d vddb 0 clkgen
+xloadtrackp voutp loadplatep lp1 lp1b vddb 0 bootswitch
+xloadtrackn voutn loadplaten lp1 lp1b vddb 0 bootswitch
+XLOADCP loadxp loadplatep cap_cmim w=19.95u l=19.95u
+XLOADCN loadxn loadplaten cap_cmim w=19.95u l=19.95u
+xloadresetp loadcm loadxp lp1e lp1eb vddb 0 bootswitch
+xloadresetn loadcm loadxn lp1e lp1eb vddb 0 bootswitch
+XLOADQP voutp 0 cap_cmim w=2.53u l=2.53u
+XLOADQN voutn 0 cap_cmim w=2.53u l=2.53u
+Vloadcm loadcm 0 {vcm}
+
+* SUPPLIES
+.param ripple=0 supply_start=1 supply_ramp=1n
+Vdd supply_ramp 0 pwl(0 {vdd * supply_start} {supply_ramp} {vdd})
+Vripple vdd supply_ramp dc 0 sin(0 {ripple} 7e6)
+Vbench vddb 0 dc {vdd}
+
+* REFERENCES, 20 OHM EACH
+Vrefp refp_source 0 {vcm + vfs/4}
+Rrefp refp_source vrefp 20
+Vrefn refn_source 0 {vcm - vfs/4}
+Rrefn refn_source vrefn 20
+Vcm cm_source 0 {vcm}
+Rcm cm_source vcm 20
+
+* TRIM CODE
+Vdz0 dz0 0 {vdd * dzb0}
+Vdz1 dz1 0 {vdd * dzb1}
+Vdz2 dz2 0 {vdd * dzb2}
+Vdz3 dz3 0 {vdd * dzb3}
+
+* INPUT, 50 OHM EACH HALF
+Rinp inp_source vinp 50
+Rinn inn_source vinn 50
+
+* CLOCK DRIVER
+XDRVP1 clk_mid clk_source vddb vddb sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XDRVN1 clk_mid clk_source 0 0 sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XDRVP2 clk clk_mid vddb vddb sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+XDRVN2 clk clk_mid 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
+XDRVP3 clkb clk vddb vddb sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+XDRVN3 clkb clk 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
