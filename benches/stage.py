@@ -23,6 +23,7 @@ ALL_DECKS = ["function", "linearity", "settle", "stability", "psrr", "power", "s
 INCLUDE = re.compile(r"^\.include\s+(\S+)", re.I | re.M)
 CAP_SCALE = {"bcs": 0.9, "wcs": 1.1, "typ": 1.0, "": 1.0}
 SAMPLE_CAP_F = 1.2e-12  # Cf + Cs of one half, nominal
+STAGE_GAIN = 2.0  # refers the output noise to the input
 
 
 # CONDITIONS
@@ -225,7 +226,7 @@ def startup_figures(record, conditions):
     return {"startup_cycles": cycles}
 
 
-def noise_figures(path, conditions, gain):
+def noise_figures(path, conditions, gain=STAGE_GAIN):
     data = measure.read_wrdata(path, ["frequency", "density"])
     output = measure.integrated_rms(data["frequency"], data["density"])
     capacitance = SAMPLE_CAP_F * CAP_SCALE[conditions.cap]
@@ -242,29 +243,26 @@ def main():
         folders = dict(zip(decks, pool.map(lambda name: simulate(name, conditions), decks)))
 
     figures = {"dead_zone_code": conditions.code}
-    gain = 2.0
-    if "function" in folders:
-        figures.update(function_figures(Record(folders["function"] / "function.txt", conditions.vdd), conditions))
-    if "linearity" in folders:
-        figures.update(linearity_figures(Record(folders["linearity"] / "linearity.txt", conditions.vdd), conditions))
-        gain = figures["stage_gain"]
-    if "settle" in folders:
-        record = Record(folders["settle"] / "settle.txt", conditions.vdd, WAVES + ["vbh", "vbl"])
-        figures.update(settle_figures(record, conditions))
-    if "stability" in folders:
-        figures.update(stability_figures(Record(folders["stability"] / "stability.txt", conditions.vdd)))
-    if "psrr" in folders:
-        quiet = Record(folders["psrr"] / "psrr_quiet.txt", conditions.vdd)
-        rippled = Record(folders["psrr"] / "psrr_ripple.txt", conditions.vdd)
-        figures.update(psrr_figures(quiet, rippled))
-    if "power" in folders:
-        figures.update(power_figures(folders["power"] / "power.txt", conditions))
-    if "startup" in folders:
-        path = folders["startup"] / "startup.txt"
-        record = Record(path, conditions.vdd, WAVES + ["vdd"])
-        figures.update(startup_figures(record, conditions))
-    if "noise" in folders:
-        figures.update(noise_figures(folders["noise"] / "noise.txt", conditions, gain))
+    vdd = conditions.vdd
+    groups = {
+        "function": lambda folder: function_figures(Record(folder / "function.txt", vdd), conditions),
+        "linearity": lambda folder: linearity_figures(Record(folder / "linearity.txt", vdd), conditions),
+        "settle": lambda folder: settle_figures(Record(folder / "settle.txt", vdd, WAVES + ["vbh", "vbl"]),
+                                                conditions),
+        "stability": lambda folder: stability_figures(Record(folder / "stability.txt", vdd)),
+        "psrr": lambda folder: psrr_figures(Record(folder / "psrr_quiet.txt", vdd),
+                                            Record(folder / "psrr_ripple.txt", vdd)),
+        "power": lambda folder: power_figures(folder / "power.txt", conditions),
+        "startup": lambda folder: startup_figures(Record(folder / "startup.txt", vdd, WAVES + ["vdd"]),
+                                                  conditions),
+        "noise": lambda folder: noise_figures(folder / "noise.txt", conditions),
+    }
+    for name in decks:
+        # a figure that cannot be read is left out, so its row fails as not measured
+        try:
+            figures.update(groups[name](folders[name]))
+        except ValueError as error:
+            print(f"stage bench: no {name} figures: {error}", file=sys.stderr)
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

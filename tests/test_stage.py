@@ -136,3 +136,16 @@ def test_linearity_reports_the_stage_gain_from_the_input(tmp_path):
     assert figures["stage_gain"] == pytest.approx(1.98, rel=1e-4)
     assert figures["linearity_error_mv"] == pytest.approx(0, abs=1e-6)
     assert figures["least_vds_mv"] == pytest.approx((VCM - 0.4 * 0.99) * 1e3, rel=1e-3)
+
+
+def test_noise_adds_sampled_and_amplified_parts(tmp_path):
+    path = tmp_path / "noise.txt"
+    frequency = np.linspace(1e3, 1e9 + 1e3, 101)
+    # 40 nV/sqrt(Hz) flat over 1 GHz: 1.265 mV rms at the output, 632 uV at the input
+    np.savetxt(path, np.column_stack([frequency, np.full(101, 40e-9)]))
+    conditions = Conditions()
+    conditions.cap, conditions.temp = "typ", 27.0
+    figures = stage.noise_figures(path, conditions)
+    assert figures["noise_amplify_uv"] == pytest.approx(632.5, rel=1e-3)
+    assert figures["noise_sampled_uv"] == pytest.approx(83.1, rel=1e-2)
+    assert figures["noise_uv"] == pytest.approx(np.hypot(632.5, 83.1), rel=1e-2)
