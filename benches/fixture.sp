@@ -1,6 +1,13 @@
 * STAGE UNDER TEST
 xdut vinp vinn voutp voutn dh dl clk dz0 dz1 dz2 dz3 vrefp vrefn vcm vdd 0 mdac
 
+* STARTING STATE
+* The clock starts high, so the phase latches are guessed in p1 and the load in its p2. Without
+* these guesses the operating point fails at ff_cold on the clkgen latch. They are released once
+* the first solution is found, so 1 V stands for a high level at every supply.
+.nodeset v(xdut.p1)=1 v(xdut.p1b)=0 v(xdut.p1e)=1 v(xdut.p1eb)=0 v(xdut.p2)=0 v(xdut.p2b)=1 v(xdut.p2d)=0
+.nodeset v(lp1)=0 v(lp1b)=1 v(lp1e)=0 v(lp1eb)=1 v(lp2)=1 v(lp2b)=0 v(lp2d)=1
+
 * NEXT STAGE LOAD
 * The load runs on the inverted clock through its own clkgen, so it samples at clk rising + 0.1 ns.
 xloadclock clkb lp1 lp1b lp1e lp1eb lp2 lp2b lp2d vddb 0 clkgen

@@ -29,7 +29,7 @@ First review
      - Clamping the shared bias lines each p1 discharges the mux decoupling, which recovers only 4.4 ns into p2.
      - breaks settling
      - a series switch and local clamps in each ringamp, decoupling of at least 100 times the switched gate capacitance
-     - dzmux block bench (droop per cycle); settling row. The stage bench does not print the droop yet.
+     - dzmux block bench; the stage bench prints ``bias_droop_mv`` from the settle deck; settling row
    * - DR-4
      - The next stage samples after this stage has stopped driving.
      - breaks the stage in a pipeline

@@ -1,0 +1,68 @@
+"""Datasheet plots from a stage bench run folder (default: the typical corner of the last signoff run)."""
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import stage  # noqa: E402
+
+RUN = ROOT / "build" / "signoff" / "mdac" / "spec" / "stage" / "tt"
+
+
+def transfer(run, out):
+    record = stage.Record(run / "linearity" / "linearity.txt", 1.2)
+    vin, residue = record.inputs()[2:], record.residues()[2:]
+    high, low = (bits[2:] for bits in record.decisions())
+    ideal = 2 * vin - (high + low - 1) * 0.8
+    gain, offset = np.polyfit(ideal, residue, 1)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 5), sharex=True)
+    top.plot(vin, residue, "o-", markersize=3)
+    top.set_ylabel("residue (V)")
+    top.grid(True)
+    bottom.plot(vin, 1e3 * (residue - gain * ideal - offset), "o-", markersize=3)
+    bottom.set_ylabel("error after gain fit (mV)")
+    bottom.set_xlabel("differential input (V)")
+    bottom.grid(True)
+    figure.suptitle("Residue transfer, tt, schematic")
+    figure.tight_layout()
+    figure.savefig(out / "residue_transfer.png", dpi=80)
+
+
+def settling(run, out):
+    record = stage.Record(run / "settle" / "settle.txt", 1.2, stage.WAVES + ["vbh", "vbl"])
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for index in stage.long_phases(record):
+        start, end = record.p2[index], record.ends[index]
+        final = record.residues([end - 0.1e-9])[0]
+        times = np.linspace(start + 1e-9, start + 20e-9, 400)
+        error = np.abs(record.residues(times) - final)
+        axis.semilogy(1e9 * (times - start), 1e3 * np.maximum(error, 1e-6), label=f"step {index}")
+    axis.axvline(9, color="grey", linestyle=":")
+    axis.axhline(0.4, color="grey", linestyle=":")
+    axis.set_xlabel("time after p2 rises (ns)")
+    axis.set_ylabel("|residue - final| (mV)")
+    axis.set_title("Settling, tt, schematic")
+    axis.grid(True, which="both")
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "settling.png", dpi=80)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--run", type=Path, default=RUN, help="stage bench run folder")
+    args = parser.parse_args()
+    out = ROOT / "doc"
+    transfer(args.run, out)
+    settling(args.run, out)
+
+
+if __name__ == "__main__":
+    main()
