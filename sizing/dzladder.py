@@ -119,7 +119,7 @@ def netlist():
             f".subckt dzladder {' '.join(ports)}", "", "* STRING FROM VSS TO VDD"]
     text += [line(f"XR{index}", nodes[index - 1], nodes[index]) for index in range(1, total + 1)]
     if shared_cm():
-        _, low, cm = positions()
+        _, _, cm = positions()
         text += ["", "* FIXED TAPS", line("XRS1", nodes[cm], "tcl"), line("XRS2", "tch", nodes[total - cm])]
     text += ["", "* END DUMMIES", line("XRD1", "vss", "vss"), line("XRD2", "vdd", "vdd"),
              "", ".ends dzladder", ""]
