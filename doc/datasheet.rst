@@ -49,7 +49,126 @@ Pins
 Performance
 -----------
 
-PERFORMANCE_TABLE
+The figures come from the signoff run of commit 09fd8c9 on a clean clone, on schematic netlists with estimated wire loads, at the fixed dead-zone code 10. Worst figures are taken over the five corners, over ten fixed-seed mismatch samples at tt for the mismatch rows, and at 80 MS/s for settling_80. Noise is an estimate from .noise of the held amplify phase plus the sampled kT/C, because ngspice has no periodic noise analysis. At ss_cold the stage bench finds no operating point, so no row has a value there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - Worst measured (where)
+     - Status
+   * - function_tt
+     - at most 5 % of full scale
+     - 0.127
+     - 0.127 (tt)
+     - met
+   * - function
+     - at most 5 % of full scale
+     - 0.127
+     - 0.264 (ff hot)
+     - not met, no value at ss_cold
+   * - function_mismatch
+     - at most 5 % of full scale
+     -  
+     - 1.08 (tt sample 6)
+     - met
+   * - linearity
+     - at most 0.8 mV peak
+     - 0.871
+     - 10.9 (ss hot)
+     - not met, no value at ss_cold
+   * - settling
+     - at most 0.4 mV
+     - 0.0722
+     - 2 (ss hot)
+     - not met, no value at ss_cold
+   * - settling_80
+     - at most 0.4 mV
+     -  
+     - 29.5 (ss hot)
+     - stretch, not met, no value at ss_cold
+   * - psrr
+     - at most 1.5 mV peak
+     - 0.035
+     - 1.36 (ss hot)
+     - not met, no value at ss_cold
+   * - psrr_mismatch
+     - at most 1.5 mV peak
+     -  
+     - 0.936 (tt sample 4)
+     - met
+   * - noise
+     - at most 200 uV rms
+     - 97.9
+     - 129 (ss hot)
+     - not met, no value at ss_cold
+   * - power
+     - at most 2.0 mW
+     - 0.778
+     - 0.778 (tt)
+     - met
+   * - stability
+     - at most 0.1 mV p-p
+     - 0.00051
+     - 228 (ss hot)
+     - not met, no value at ss_cold
+   * - stability_cm
+     - at most 1.0 mV p-p
+     - 0.0755
+     - 7.24 (ss hot)
+     - not met, no value at ss_cold
+   * - startup
+     - at most 10 cycles
+     - 4
+     - 12 (ss hot)
+     - not met, no value at ss_cold
+   * - model_gain
+     - at most 0.1 %
+     -  
+     -  
+     - not built
+   * - pipeline_sndr
+     - at least 56 dB
+     -  
+     -  
+     - not built
+   * - pipeline_sfdr
+     - at least 70 dBc
+     -  
+     -  
+     - not built
+   * - cal_bench
+     - at most 0 checks
+     -  
+     -  
+     - not built
+   * - cal_reset
+     - at most 0 outputs
+     -  
+     -  
+     - not built
+   * - cal_route
+     - at most 0 violations
+     -  
+     -  
+     - not built
+   * - cal_slack_slow
+     - at least 0 ns
+     -  
+     -  
+     - not built
+   * - cal_slack_fast
+     - at least 0 ns
+     -  
+     -  
+     - not built
+   * - output_cm
+     - at most 15 mV
+     - 6.74
+     - 10.9 (ss hot)
+     - not met, no value at ss_cold
 
 Plots
 -----

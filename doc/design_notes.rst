@@ -44,3 +44,4 @@ Stage benches
 - **The whole stage simulated at about 100 s a conversion.** The decks asked for a 5 ps print step, which ngspice also takes as the largest internal step. The step is now 0.1 ns and the time step control does the rest, which gave 12 to 20 s a conversion at tt.
 - **The noise deck had no operating point.** With the clock held low the clkgen, StrongARM and DAC latches have no reliable DC solution, and ngspice stopped with a time step too small at node clk. The signal path now sits in its own parent, core, and the noise deck holds it in p2 with DC phases and the plates on the references.
 - **Operating point failed at ff_cold.** The first signoff run stopped at ff_cold with a time step too small at xdut.p1eb, because the clkgen latches gave the DC solver no unique start. The fixture now gives .nodeset guesses for both clock generators' phases in their starting states.
+- **Operating point still fails at ss_cold (unmet).** With the phase guesses the ff_cold decks start, but at ss_cold (1.08 V, -40 C) gmin and source stepping both fail and the transient operating point stops at xdut.p1eb or at clk. More stepping (gminsteps and srcsteps of 50, a larger iteration limit) and skipping the operating-point iteration were tried on the function deck, and each failed the same way. The stage bench therefore fails at ss_cold, and every row measured there stays pending. Starting from uic with a lead-in long enough for the 2 pF replica decoupling (about 120 ns at 9 uA) is the next thing to try.

@@ -17,7 +17,34 @@ elbow-ring is a residue stage for 10-bit, 50 MS/s pipelined ADCs on IHP SG13G2. 
 
 ## Results
 
-RESULTS_TABLE
+The table gives every row of the specification and the project's own output_cm row from one `signoff run signoff/mdac.toml` on a clean clone (the run of commit 09fd8c9 that the running times below come from). Every figure comes from schematic netlists in ngspice, at the fixed dead-zone code 10, because the trim procedure is not built yet. The noise figure is an estimate from .noise of the amplify phase plus the sampled kT/C. Rows that are not met or not built are listed with their reasons in `signoff/pending`, which CI prints.
+
+| Row | Limit | tt | Worst measured (where) | Status |
+|---|---|---|---|---|
+| function_tt | at most 5 % of full scale | 0.127 | 0.127 (tt) | met |
+| function | at most 5 % of full scale | 0.127 | 0.264 (ff hot) | not met, no value at ss_cold |
+| function_mismatch | at most 5 % of full scale |  | 1.08 (tt sample 6) | met |
+| linearity | at most 0.8 mV peak | 0.871 | 10.9 (ss hot) | not met, no value at ss_cold |
+| settling | at most 0.4 mV | 0.0722 | 2 (ss hot) | not met, no value at ss_cold |
+| settling_80 | at most 0.4 mV |  | 29.5 (ss hot) | stretch, not met, no value at ss_cold |
+| psrr | at most 1.5 mV peak | 0.035 | 1.36 (ss hot) | not met, no value at ss_cold |
+| psrr_mismatch | at most 1.5 mV peak |  | 0.936 (tt sample 4) | met |
+| noise | at most 200 uV rms | 97.9 | 129 (ss hot) | not met, no value at ss_cold |
+| power | at most 2.0 mW | 0.778 | 0.778 (tt) | met |
+| stability | at most 0.1 mV p-p | 0.00051 | 228 (ss hot) | not met, no value at ss_cold |
+| stability_cm | at most 1.0 mV p-p | 0.0755 | 7.24 (ss hot) | not met, no value at ss_cold |
+| startup | at most 10 cycles | 4 | 12 (ss hot) | not met, no value at ss_cold |
+| model_gain | at most 0.1 % | | | not built |
+| pipeline_sndr | at least 56 dB | | | not built |
+| pipeline_sfdr | at least 70 dBc | | | not built |
+| cal_bench | at most 0 checks | | | not built |
+| cal_reset | at most 0 outputs | | | not built |
+| cal_route | at most 0 violations | | | not built |
+| cal_slack_slow | at least 0 ns | | | not built |
+| cal_slack_fast | at least 0 ns | | | not built |
+| output_cm | at most 15 mV | 6.74 | 10.9 (ss hot) | not met, no value at ss_cold |
+
+The worst figure of each row is taken over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, over the ten fixed-seed mismatch samples at tt for the mismatch rows, and at 80 MS/s for settling_80. At ss_cold the stage bench finds no operating point, so no row has a value there.
 
 ## Set-up
 
@@ -44,4 +71,6 @@ make
 
 ## Running time
 
-RUN_TIMES
+Every stage deck runs with `reltol=1e-4` and Gear integration, the tolerance that the 0.1 mV stability row needs. A loose tolerance hid a real limit cycle at mid-scale during design, so no deck runs looser. One stage run at tt takes about 50 CPU minutes (process times of its eight decks, read while the CI run below was going). The linearity deck is the longest, at about 16 CPU minutes for 35 conversions, and a conversion costs 12 to 30 s of CPU. This is far above the 8 CPU minutes that we aimed at. The cost is in the PSP device evaluations of about 620 transistors per time point, and the decks already save only the nodes that a figure needs.
+
+The CI run of `.ci/run` on a clean clone with 8 cores took about 75 minutes of wall time, most of it `signoff run` (54 minutes for the specification rows, then the planted fault, which reruns the whole stage at tt). On a machine with 2 cores the same run would take roughly three times as long and would overrun the 120-minute CI limit.
