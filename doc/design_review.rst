@@ -49,7 +49,7 @@ First review
      - Every bench repeating its own trim overran the CI time.
      - risks the CI limit
      - one stage bench runs every transistor deck on one part
-     - stage bench run time and the CI wall time in the README
+     - stage bench run time (about 50 CPU minutes at tt) and the CI wall time (68 minutes on 8 cores) in the README
    * - DR-8
      - At ff_hot with bcs capacitors the noise budget is nearly used up.
      - costs noise margin

@@ -73,4 +73,4 @@ make
 
 Every stage deck runs with `reltol=1e-4` and Gear integration, the tolerance that the 0.1 mV stability row needs. A loose tolerance hid a real limit cycle at mid-scale during design, so no deck runs looser. One stage run at tt takes about 50 CPU minutes (process times of its eight decks, read while the CI run below was going). The linearity deck is the longest, at about 16 CPU minutes for 35 conversions, and a conversion costs 12 to 30 s of CPU. This is far above the 8 CPU minutes that we aimed at. The cost is in the PSP device evaluations of about 620 transistors per time point, and the decks already save only the nodes that a figure needs.
 
-The CI run of `.ci/run` on a clean clone with 8 cores took about 75 minutes of wall time, most of it `signoff run` (54 minutes for the specification rows, then the planted fault, which reruns the whole stage at tt). On a machine with 2 cores the same run would take roughly three times as long and would overrun the 120-minute CI limit.
+The run of `.ci/run` on a clean clone of 09fd8c9 with 8 cores took 68 minutes of wall time: 54 minutes for the specification rows and 14 minutes for the planted fault, which reruns the whole stage at tt. That run ended SIGNOFF FAIL, because the noise row had no value at ss_cold and was not yet on the pending list. The list now holds it, and every other miss of that run was already covered. The whole run was not repeated afterwards. On a machine with 2 cores the same run would take roughly three times as long and would overrun the 120-minute CI limit.
