@@ -52,6 +52,7 @@ class Conditions:
         chosen = os.environ.get("MDAC_DECKS")
         if chosen:
             return [name for name in ALL_DECKS if name in chosen.split(",")]
+        # mismatch samples are judged on function and psrr alone, and 80 MS/s on settling alone
         if self.seed:
             return FAST_DECKS
         if abs(self.fclk - NOMINAL_FCLK) > 1:
