@@ -175,12 +175,9 @@ def long_phases(record):
 
 def settle_figures(record, conditions):
     window = SETTLE_SHARE / conditions.fclk
-    errors = []
-    for index in long_phases(record):
-        start, end = record.p2[index], record.ends[index]
-        settled = record.residues([start + window])[0]
-        final = record.residues([end - 0.1e-9])[0]
-        errors.append(abs(settled - final))
+    differential = record.data["voutp"] - record.data["voutn"]
+    errors = [measure.settle_error(record.time, differential, record.p2[index] + window, record.ends[index] - 0.1e-9)
+              for index in long_phases(record)]
     if not errors:
         raise ValueError("the settle record has no 40 ns amplify phase")
     # the bias lines move when the pair gates are switched on at p2
@@ -190,11 +187,11 @@ def settle_figures(record, conditions):
 
 
 def stability_figures(record):
+    differential = record.data["voutp"] - record.data["voutn"]
+    common = (record.data["voutp"] + record.data["voutn"]) / 2
     rings, cm_rings = [], []
     for index in long_phases(record):
         start, stop = record.ends[index] - 2.1e-9, record.ends[index] - 0.1e-9
-        differential = record.data["voutp"] - record.data["voutn"]
-        common = (record.data["voutp"] + record.data["voutn"]) / 2
         rings.append(measure.peak_to_peak(record.time, differential, start, stop))
         cm_rings.append(measure.peak_to_peak(record.time, common, start, stop))
     if not rings:
