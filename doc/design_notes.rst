@@ -45,3 +45,5 @@ Stage benches
 - **The noise deck had no operating point.** With the clock held low the clkgen, StrongARM and DAC latches have no reliable DC solution, and ngspice stopped with a time step too small at node clk. The signal path now sits in its own parent, core, and the noise deck holds it in p2 with DC phases and the plates on the references.
 - **Operating point failed at ff_cold.** The first signoff run stopped at ff_cold with a time step too small at xdut.p1eb, because the clkgen latches gave the DC solver no unique start. The fixture now gives .nodeset guesses for both clock generators' phases in their starting states.
 - **Operating point still fails at ss_cold (unmet).** With the phase guesses the ff_cold decks start, but at ss_cold (1.08 V, -40 C) gmin and source stepping both fail and the transient operating point stops at xdut.p1eb or at clk. More stepping (gminsteps and srcsteps of 50, a larger iteration limit) and skipping the operating-point iteration were tried on the function deck, and each failed the same way. The stage bench therefore fails at ss_cold, and every row measured there stays pending. Starting from uic with a lead-in long enough for the 2 pF replica decoupling (about 120 ns at 9 uA) is the next thing to try.
+- **Main ringamps limit-cycled at mid-scale in the stage (tt).** At codes 4, 6, 7 and 9 the outputs cycled by about 70 mV each around mid-rail after small steps (stage stability deck: 266 to 333 mV p-p differential at codes 4, 6 and 7, 288 mV at code 9), although the half-circuit block bench passed at dV = 0.2 V. The stage's own loads and bias network leave less margin than the block bench. Code 12 stopped the cycling but left a slow weak-zone tail (1.35 mV at p2 + 9 ns), and code 10 (dV = 0.35 V) met both settling and ring-down at tt (stage settle and stability decks), so the stage runs at code 10.
+- **A loose tolerance hid the limit cycle.** The same linearity deck at code 6 gave 1.4 mV with reltol = 1e-3 and 141 mV with reltol = 1e-4, because Gear integration with large steps damped the cycle. Every stage deck now runs at reltol = 1e-4.
