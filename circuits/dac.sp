@@ -1,126 +1,85 @@
 .subckt dac qh vh ql vl p2 p2d vrefp vrefn pa pb na nb dh dl vdd vss
 
-* PHASE COMPLEMENTS
-XNIDB p2db p2d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; deadline complement
-XPIDB p2db p2d vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; deadline complement
-XNIPB p2nb p2 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; amplify phase complement
-XPIPB p2nb p2 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; amplify phase complement
-
 * UPPER DECISION
-* dh = vh AND qh while p2d is low, held from p2d on. An undecided comparator
-* leaves dh = 0, and the comparator's reset clears it after p2.
-XNGSHa sh vh gshm vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; valid and decision
-XNGSHb gshm qh vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; valid and decision
-XPGSHa sh vh vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; valid and decision
-XPGSHb sh qh vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; valid and decision
-XPCKH1 ckhp p2d vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; latch input, open while p2d is low
-XPCKH2 mh sh ckhp vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; latch input, open while p2d is low
-XNCKH2 mh sh ckhn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; latch input, open while p2d is low
-XNCKH1 ckhn p2db vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; latch input, open while p2d is low
-XNIH1 dhb mh vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; latch output
-XPIH1 dhb mh vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; latch output
-XNIH2 dh dhb vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; latch output, drives the pin
-XPIH2 dh dhb vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; latch output, drives the pin
-XPKPH1 kphp p2db vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; latch keeper, holds from p2d
-XPKPH2 mh dhb kphp vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; latch keeper, holds from p2d
-XNKPH2 mh dhb kphn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; latch keeper, holds from p2d
-XNKPH1 kphn p2d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; latch keeper, holds from p2d
+* In p2, dh1b falls once the upper comparator is valid with q = 1, and dh0b falls once it is
+* valid with q = 0 or at p2d. Each holds the other off, so a decision after p2d is ignored and
+* an undecided comparator ends on dh = 0. The comparator holds q and valid through p2.
+XNQH qhb qh vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; decision complement, minimum
+XPQH qhb qh vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; decision complement, minimum
+XNH1a dh1b p2 dh1s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; decided side, drives a PMOS switch and three gates (27 fF)
+XNH1b dh1s1 vh dh1s2 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; decided side, drives a PMOS switch and three gates (27 fF)
+XNH1c dh1s2 qh dh1s3 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; decided side, drives a PMOS switch and three gates (27 fF)
+XNH1d dh1s3 dh0b vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; decided side, drives a PMOS switch and three gates (27 fF)
+XPH1a dh1b p2 vdd vdd sg13_lv_pmos w=1.25u l=0.13u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u ; decided side, drives a PMOS switch and three gates (27 fF)
+XPH1b dh1b vh vdd vdd sg13_lv_pmos w=1.25u l=0.13u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u ; decided side, drives a PMOS switch and three gates (27 fF)
+XPH1c dh1b qh vdd vdd sg13_lv_pmos w=1.25u l=0.13u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u ; decided side, drives a PMOS switch and three gates (27 fF)
+XPH1d dh1b dh0b vdd vdd sg13_lv_pmos w=1.25u l=0.13u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u ; decided side, drives a PMOS switch and three gates (27 fF)
+XNH0a dh0b p2 dh0s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; D = 0 side, drives a PMOS switch and three gates (27 fF)
+XNH0b dh0s1 dh1b dh0s2 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; D = 0 side, drives a PMOS switch and three gates (27 fF)
+XNH0c dh0s2 p2d vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; D = 0 side, drives a PMOS switch and three gates (27 fF)
+XNH0d dh0s2 vh dh0s3 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; D = 0 side, drives a PMOS switch and three gates (27 fF)
+XNH0e dh0s3 qhb vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; D = 0 side, drives a PMOS switch and three gates (27 fF)
+XPH0a dh0b p2 vdd vdd sg13_lv_pmos w=1.25u l=0.13u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u ; D = 0 side, drives a PMOS switch and three gates (27 fF)
+XPH0b dh0b dh1b vdd vdd sg13_lv_pmos w=1.25u l=0.13u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u ; D = 0 side, drives a PMOS switch and three gates (27 fF)
+XPH0c dh0b p2d dh0p vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; D = 0 side, drives a PMOS switch and three gates (27 fF)
+XPH0d dh0p vh vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; D = 0 side, drives a PMOS switch and three gates (27 fF)
+XPH0e dh0p qhb vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; D = 0 side, drives a PMOS switch and three gates (27 fF)
+XNH1 dh1 dh1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; drives an NMOS switch (9 fF)
+XPH1 dh1 dh1b vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives an NMOS switch (9 fF)
+XNH0 dh0 dh0b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; drives an NMOS switch (9 fF)
+XPH0 dh0 dh0b vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives an NMOS switch (9 fF)
+XNDH dh dh1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; pin driver, 20 fF (assumed)
+XPDH dh dh1b vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; pin driver, 20 fF (assumed)
 
 * LOWER DECISION
-* dl = NOT (vl AND NOT ql), so an undecided comparator leaves dl = 1. The latch node holds
-* the complement here, so the pin driver comes first.
-XNIQL qlb ql vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; decision complement
-XPIQL qlb ql vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; decision complement
-XNGSLa sl vl gslm vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; valid and decision
-XNGSLb gslm qlb vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; valid and decision
-XPGSLa sl vl vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; valid and decision
-XPGSLb sl qlb vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; valid and decision
-XPCKL1 cklp p2d vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; latch input, open while p2d is low
-XPCKL2 ml sl cklp vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; latch input, open while p2d is low
-XNCKL2 ml sl ckln vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; latch input, open while p2d is low
-XNCKL1 ckln p2db vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; latch input, open while p2d is low
-XNIL1 dl ml vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; latch output, drives the pin
-XPIL1 dl ml vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; latch output, drives the pin
-XNIL2 dlb dl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; latch output
-XPIL2 dlb dl vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; latch output
-XPKPL1 kplp p2db vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; latch keeper, holds from p2d
-XPKPL2 ml dl kplp vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; latch keeper, holds from p2d
-XNKPL2 ml dl kpln vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; latch keeper, holds from p2d
-XNKPL1 kpln p2d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; latch keeper, holds from p2d
-
-* SWITCH ENABLES
-* An enable rises in p2 once its comparator is valid, or at p2d. valid is delayed
-* so the enable never runs ahead of the latched decision.
-XNVH1 vh1 vh vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; valid delay, the enable follows the latched data
-XPVH1 vh1 vh vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; valid delay, the enable follows the latched data
-XNVH2 vhd vh1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; valid delay, the enable follows the latched data
-XPVH2 vhd vh1 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; valid delay, the enable follows the latched data
-XNGOHa oh vhd vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; valid or deadline
-XNGOHb oh p2d vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; valid or deadline
-XPGOHa gohm vhd vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; valid or deadline
-XPGOHb oh p2d gohm vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; valid or deadline
-XNGEHa enh p2nb vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; enable, drives two switch gates
-XNGEHb enh oh vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; enable, drives two switch gates
-XPGEHa gehm p2nb vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; enable, drives two switch gates
-XPGEHb enh oh gehm vdd sg13_lv_pmos w=6.0u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; enable, drives two switch gates
-XNIEH enhb enh vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; enable complement, drives two switch gates
-XPIEH enhb enh vdd vdd sg13_lv_pmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; enable complement, drives two switch gates
-XNVL1 vl1 vl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; valid delay, the enable follows the latched data
-XPVL1 vl1 vl vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; valid delay, the enable follows the latched data
-XNVL2 vld vl1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; valid delay, the enable follows the latched data
-XPVL2 vld vl1 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; valid delay, the enable follows the latched data
-XNGOLa ol vld vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; valid or deadline
-XNGOLb ol p2d vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; valid or deadline
-XPGOLa golm vld vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; valid or deadline
-XPGOLb ol p2d golm vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; valid or deadline
-XNGELa enl p2nb vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; enable, drives two switch gates
-XNGELb enl ol vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; enable, drives two switch gates
-XPGELa gelm p2nb vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; enable, drives two switch gates
-XPGELb enl ol gelm vdd sg13_lv_pmos w=6.0u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; enable, drives two switch gates
-XNIEL enlb enl vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; enable complement, drives two switch gates
-XPIEL enlb enl vdd vdd sg13_lv_pmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; enable complement, drives two switch gates
+* The same latch, its decided side being q = 0 (dl = 0) and its default side dl = 1.
+XNQL qlb ql vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; decision complement, minimum
+XPQL qlb ql vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; decision complement, minimum
+XNL0a dl0b p2 dl0s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; decided side, drives a PMOS switch and three gates (27 fF)
+XNL0b dl0s1 vl dl0s2 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; decided side, drives a PMOS switch and three gates (27 fF)
+XNL0c dl0s2 qlb dl0s3 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; decided side, drives a PMOS switch and three gates (27 fF)
+XNL0d dl0s3 dl1b vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; decided side, drives a PMOS switch and three gates (27 fF)
+XPL0a dl0b p2 vdd vdd sg13_lv_pmos w=1.25u l=0.13u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u ; decided side, drives a PMOS switch and three gates (27 fF)
+XPL0b dl0b vl vdd vdd sg13_lv_pmos w=1.25u l=0.13u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u ; decided side, drives a PMOS switch and three gates (27 fF)
+XPL0c dl0b qlb vdd vdd sg13_lv_pmos w=1.25u l=0.13u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u ; decided side, drives a PMOS switch and three gates (27 fF)
+XPL0d dl0b dl1b vdd vdd sg13_lv_pmos w=1.25u l=0.13u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u ; decided side, drives a PMOS switch and three gates (27 fF)
+XNL1a dl1b p2 dl1s1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; D = 0 side, drives a PMOS switch and three gates (27 fF)
+XNL1b dl1s1 dl0b dl1s2 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; D = 0 side, drives a PMOS switch and three gates (27 fF)
+XNL1c dl1s2 p2d vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; D = 0 side, drives a PMOS switch and three gates (27 fF)
+XNL1d dl1s2 vl dl1s3 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; D = 0 side, drives a PMOS switch and three gates (27 fF)
+XNL1e dl1s3 ql vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; D = 0 side, drives a PMOS switch and three gates (27 fF)
+XPL1a dl1b p2 vdd vdd sg13_lv_pmos w=1.25u l=0.13u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u ; D = 0 side, drives a PMOS switch and three gates (27 fF)
+XPL1b dl1b dl0b vdd vdd sg13_lv_pmos w=1.25u l=0.13u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u ; D = 0 side, drives a PMOS switch and three gates (27 fF)
+XPL1c dl1b p2d dl1p vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; D = 0 side, drives a PMOS switch and three gates (27 fF)
+XPL1d dl1p vl vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; D = 0 side, drives a PMOS switch and three gates (27 fF)
+XPL1e dl1p ql vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; D = 0 side, drives a PMOS switch and three gates (27 fF)
+XNL0 dl0 dl0b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; drives an NMOS switch (9 fF)
+XPL0 dl0 dl0b vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives an NMOS switch (9 fF)
+XNL1 dl1 dl1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; drives an NMOS switch (9 fF)
+XPL1 dl1 dl1b vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives an NMOS switch (9 fF)
+XNDL dl dl0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; pin driver, 20 fF (assumed)
+XPDL dl dl0 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; pin driver, 20 fF (assumed)
 
 * PLATE SWITCHES
-* pb follows dh and pa follows dl; the n half takes the complements.
-XNGPPAa gppa enl gppam vss sg13_lv_nmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; PMOS switch gate
-XNGPPAb gppam dl vss vss sg13_lv_nmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; PMOS switch gate
-XPGPPAa gppa enl vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; PMOS switch gate
-XPGPPAb gppa dl vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; PMOS switch gate
-XNGNPAa gnpa enlb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; NMOS switch gate
-XNGNPAb gnpa dl vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; NMOS switch gate
-XPGNPAa gnpam enlb vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; NMOS switch gate
-XPGNPAb gnpa dl gnpam vdd sg13_lv_pmos w=6.0u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; NMOS switch gate
-XSPPA pa gppa vrefp vdd sg13_lv_pmos w=22u l=0.13u ng=4 ad=4.18p as=5.83p pd=23.52u ps=35.12u ; 400 ohm at ss_cold, 300 fF plate
-XSNPA pa gnpa vrefn vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u ; 400 ohm at ss_cold, 300 fF plate
-XNGPPBa gppb enh gppbm vss sg13_lv_nmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; PMOS switch gate
-XNGPPBb gppbm dh vss vss sg13_lv_nmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; PMOS switch gate
-XPGPPBa gppb enh vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; PMOS switch gate
-XPGPPBb gppb dh vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; PMOS switch gate
-XNGNPBa gnpb enhb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; NMOS switch gate
-XNGNPBb gnpb dh vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; NMOS switch gate
-XPGNPBa gnpbm enhb vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; NMOS switch gate
-XPGNPBb gnpb dh gnpbm vdd sg13_lv_pmos w=6.0u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; NMOS switch gate
-XSPPB pb gppb vrefp vdd sg13_lv_pmos w=22u l=0.13u ng=4 ad=4.18p as=5.83p pd=23.52u ps=35.12u ; 400 ohm at ss_cold, 300 fF plate
-XSNPB pb gnpb vrefn vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u ; 400 ohm at ss_cold, 300 fF plate
-XNGPNAa gpna enl gpnam vss sg13_lv_nmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; PMOS switch gate
-XNGPNAb gpnam dlb vss vss sg13_lv_nmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; PMOS switch gate
-XPGPNAa gpna enl vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; PMOS switch gate
-XPGPNAb gpna dlb vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; PMOS switch gate
-XNGNNAa gnna enlb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; NMOS switch gate
-XNGNNAb gnna dlb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; NMOS switch gate
-XPGNNAa gnnam enlb vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; NMOS switch gate
-XPGNNAb gnna dlb gnnam vdd sg13_lv_pmos w=6.0u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; NMOS switch gate
-XSPNA na gpna vrefp vdd sg13_lv_pmos w=22u l=0.13u ng=4 ad=4.18p as=5.83p pd=23.52u ps=35.12u ; 400 ohm at ss_cold, 300 fF plate
-XSNNA na gnna vrefn vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u ; 400 ohm at ss_cold, 300 fF plate
-XNGPNBa gpnb enh gpnbm vss sg13_lv_nmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; PMOS switch gate
-XNGPNBb gpnbm dhb vss vss sg13_lv_nmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; PMOS switch gate
-XPGPNBa gpnb enh vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; PMOS switch gate
-XPGPNBb gpnb dhb vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; PMOS switch gate
-XNGNNBa gnnb enhb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; NMOS switch gate
-XNGNNBb gnnb dhb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; NMOS switch gate
-XPGNNBa gnnbm enhb vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; NMOS switch gate
-XPGNNBb gnnb dhb gnnbm vdd sg13_lv_pmos w=6.0u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; NMOS switch gate
-XSPNB nb gpnb vrefp vdd sg13_lv_pmos w=22u l=0.13u ng=4 ad=4.18p as=5.83p pd=23.52u ps=35.12u ; 400 ohm at ss_cold, 300 fF plate
-XSNNB nb gnnb vrefn vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u ; 400 ohm at ss_cold, 300 fF plate
+* pb follows dh and pa follows dl; the n plates take the complements. Every switch is off
+* outside p2.
+XSPPB pb dh1b vrefp vdd sg13_lv_pmos w=22u l=0.13u ng=4 ad=4.18p as=5.83p pd=23.52u ps=35.12u ; 400 ohm at ss_cold, 300 fF plate
+XSNPB pb dh0 vrefn vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u ; 400 ohm at ss_cold, 300 fF plate
+XSPNB nb dh0b vrefp vdd sg13_lv_pmos w=22u l=0.13u ng=4 ad=4.18p as=5.83p pd=23.52u ps=35.12u ; 400 ohm at ss_cold, 300 fF plate
+XSNNB nb dh1 vrefn vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u ; 400 ohm at ss_cold, 300 fF plate
+XSPPA pa dl1b vrefp vdd sg13_lv_pmos w=22u l=0.13u ng=4 ad=4.18p as=5.83p pd=23.52u ps=35.12u ; 400 ohm at ss_cold, 300 fF plate
+XSNPA pa dl0 vrefn vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u ; 400 ohm at ss_cold, 300 fF plate
+XSPNA na dl0b vrefp vdd sg13_lv_pmos w=22u l=0.13u ng=4 ad=4.18p as=5.83p pd=23.52u ps=35.12u ; 400 ohm at ss_cold, 300 fF plate
+XSNNA na dl1 vrefn vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u ; 400 ohm at ss_cold, 300 fF plate
+
+* WIRE LOADS
+Cwdh1b dh1b vss 2f
+Cwdh0b dh0b vss 2f
+Cwdh1 dh1 vss 2f
+Cwdh0 dh0 vss 2f
+Cwdl1b dl1b vss 2f
+Cwdl0b dl0b vss 2f
+Cwdl1 dl1 vss 2f
+Cwdl0 dl0 vss 2f
 
 .ends dac

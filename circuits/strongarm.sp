@@ -22,36 +22,33 @@ XMRDL dl ck vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u 
 XMRDR dr ck vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; input drain reset
 
 * OUTPUT INVERTERS
-* Both latch sides see the same inverter load, whatever state the SR latch holds; a direct
-* SR load gave several mV of memory from one decision to the next. The low threshold keeps
-* a metastable latch, both sides mid-rail, from setting anything.
+* Both latch sides see the same inverter load; a direct SR load gave several mV of memory
+* from one decision to the next. The low threshold keeps a metastable latch, both sides
+* mid-rail, from setting anything.
 XNSL sl ol vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; output inverter, low threshold, equal load on both sides
 XPSL sl ol vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; output inverter, low threshold, equal load on both sides
 XNSR sr or vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; output inverter, low threshold, equal load on both sides
 XPSR sr or vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; output inverter, low threshold, equal load on both sides
 
 * SR LATCH
-* sl rising (ol falling) sets q.
-XNQ1 q sr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; SR latch
-XNQ2 q qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; SR latch
-XPQ1 q sr pq vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; SR latch
-XPQ2 pq qb vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; SR latch
-XNB1 qb sl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; SR latch
-XNB2 qb q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; SR latch
-XPB1 qb sl pb vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; SR latch
-XPB2 pb q vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; SR latch
+* sl sets q and sr resets it. The latch is also cleared in every reset phase, so it starts each
+* decision from the same state, and q has settled before valid rises: q = 1 comes through the
+* latch ahead of valid, and q = 0 is already there.
+XNQS qb sl vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; set, overpowers the keeper
+XNQK qb q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; keeper, minimum
+XPQK qb q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; keeper, minimum
+XPQR qb ck vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; clear in reset, overpowers the keeper
+XNQR q sr vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; reset by sr, overpowers the q driver
+XNQ q qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; q driver, 5 fF of DAC input
+XPQ q qb vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; q driver, 5 fF of DAC input
 
 * VALID
-* Three stages after the detector keep valid behind q.
-XNV1 decb sl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; decision detect
-XNV2 decb sr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; decision detect
-XPV1 decb sl pv vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; decision detect
-XPV2 pv sr vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; decision detect
-XNV3 dec decb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; valid delay, keeps valid behind q
-XPV3 dec decb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; valid delay, keeps valid behind q
-XNV4 valb dec vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; valid delay, keeps valid behind q
-XPV4 valb dec vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; valid delay, keeps valid behind q
-XNV5 valid valb vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; valid driver
-XPV5 valid valb vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; valid driver
+* valid follows q when it rises and sr when q stays low.
+XNV1 validb q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; decision detect
+XNV2 validb sr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; decision detect
+XPV1 validb q pv vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; decision detect, sr sees the load that sl sees
+XPV2 pv sr vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; decision detect, sr sees the load that sl sees
+XNV3 valid validb vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; valid driver, 8 fF of DAC input
+XPV3 valid validb vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; valid driver, 8 fF of DAC input
 
 .ends strongarm

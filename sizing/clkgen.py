@@ -1,20 +1,20 @@
 from sizing.device import Device
 from sizing.tables import inverter_delay
 
-FAST = "ff_cold"
-SLOW = "ss_cold"
-LOAD_FF = {"p1": 60, "p1b": 60, "p1e": 40, "p1eb": 50, "p2": 100, "p2b": 100, "p2d": 20}  # p2d drives two gates in the dac  # assumed loads
+LOAD_FF = {"p1": 60, "p1b": 60, "p1e": 40, "p1eb": 50, "p2": 100, "p2b": 100, "p2d": 20}  # assumed loads
 EDGE_S = 60e-12  # output edge on the assumed load at tt
-DELAY_L_UM = 0.35
-# Delay chains, in stages of the long-channel inverter; counts set on the phase bench.
-COMPLEMENTS = {"p1b": "p1", "p2b": "p2"}
-STAGES = {"track": 1, "overlap": 6, "hold": 2, "release": 1, "deadline": 4}
+STROBE_EDGE_S = 50e-12  # p1eb and p1e, whose edge is the sampling instant
+UNIT_INPUT_FF = 4  # input of a driver per unit of scale
+# Delay elements, set on the phase bench. The long devices are slowest at ss_hot, not ss_cold.
+HOLD_L_UM = 2.0  # p2 held 0.35 ns after clk rises at ff_cold
+DEADLINE_L_UM = 0.18  # p2d within p2 + 0.6 ns at ss_hot
+OVERLAP_L_UM = 0.2  # p1 to p2 within 0.15 to 0.5 ns
 
 
-def driver_scale(load_ff):
-    """Inverter multiple of the 1/2 um unit that keeps the edge near EDGE_S at tt."""
+def driver_scale(load_ff, edge=EDGE_S):
+    """Inverter multiple of the 1/2 um unit that keeps the edge near the given one at tt."""
     scale = 1.0
-    while inverter_delay("tt", load_ff, scale) > EDGE_S and scale < 16:
+    while inverter_delay("tt", load_ff, scale) > edge and scale < 16:
         scale *= 1.25
     return round(scale * 2) / 2
 
@@ -24,42 +24,34 @@ def inverter(name, scale, reason, length=0.13):
             Device(f"XP{name}", "pmos", round(1.0 * scale, 2), length, reason)]
 
 
-def gate2(name, reason, scale=1.0):
-    """Two-input NAND or NOR, its series pair twice the unit, both inputs equal."""
+def nand2(name, scale, reason):
+    """Two-input NAND as strong as the inverter of that scale: its series pair twice as wide."""
     width = round(scale, 2)
     return [Device(f"XN{name}a", "nmos", width, 0.13, reason), Device(f"XN{name}b", "nmos", width, 0.13, reason),
-            Device(f"XP{name}a", "pmos", 2 * width, 0.13, reason), Device(f"XP{name}b", "pmos", 2 * width, 0.13, reason)]
+            Device(f"XP{name}a", "pmos", width, 0.13, reason), Device(f"XP{name}b", "pmos", width, 0.13, reason)]
 
 
-def chain(prefix, count, reason, length=DELAY_L_UM):
-    found = []
-    for index in range(1, count + 1):
-        found += [Device(f"XN{prefix}{index}", "nmos", 0.3, length, reason),
-                  Device(f"XP{prefix}{index}", "pmos", 0.6, length, reason)]
-    return found
-
-
-def drivers():
-    """A complement output also drives its true output's driver; p1eb comes from the track gate itself."""
-    found = []
-    for output, load in LOAD_FF.items():
-        if output == "p1eb":
-            continue
-        true = COMPLEMENTS.get(output)
-        total = load + (4 * driver_scale(LOAD_FF[true]) if true else 0)
-        found += inverter(f"D{output.upper()}", driver_scale(total), f"drives {total:.0f} fF (assumed) within {EDGE_S * 1e12:.0f} ps")
-    return found
+def driver(output, extra_ff=0.0, edge=EDGE_S):
+    load = LOAD_FF[output] + extra_ff
+    return driver_scale(load, edge), f"drives {load:.0f} fF (assumed) within {edge * 1e12:.0f} ps"
 
 
 def devices():
-    strobe = LOAD_FF["p1eb"] + 4 * driver_scale(LOAD_FF["p1e"])
-    return (gate2("GE", f"track gate, drives p1eb ({strobe:.0f} fF) one gate after clk", driver_scale(strobe))
-            + chain("T", STAGES["track"], "p1 falls after p1e")
-            + chain("H", STAGES["hold"], "p2 held past the next stage's sample")
-            + gate2("GH", "hold") + inverter("IH", 1, "hold")
-            + gate2("G2", "amplify phase, drives the p2 drivers and both chains", 2.0)
-            + chain("O", STAGES["overlap"], "non-overlap between p1 and p2", 0.13)
-            + chain("X", STAGES["release"], "non-overlap between p2 and p1e")
-            + chain("L", STAGES["deadline"], "decision deadline after p2")
-            + gate2("GD", "deadline")
-            + drivers())
+    # each driver also drives the next one in its chain
+    p1, p1_reason = driver("p1", UNIT_INPUT_FF)
+    p1b, p1b_reason = driver("p1b", UNIT_INPUT_FF * p1)
+    p1e, p1e_reason = driver("p1e", UNIT_INPUT_FF * p1b, STROBE_EDGE_S)
+    p2b, p2b_reason = driver("p2b", 2 * UNIT_INPUT_FF)
+    p2, p2_reason = driver("p2", UNIT_INPUT_FF * p2b)
+    strobe, strobe_reason = driver("p1eb", UNIT_INPUT_FF * p1e, STROBE_EDGE_S)
+    return (nand2("GE", strobe, f"strobe gate, {strobe_reason}")
+            + inverter("DP1E", p1e, p1e_reason)
+            + inverter("DP1B", p1b, p1b_reason)
+            + inverter("DP1", p1, p1_reason)
+            + inverter("O", 0.6, "non-overlap, p2 rises three gates after p1 falls", OVERLAP_L_UM)
+            + [Device("XNH", "nmos", 0.3, HOLD_L_UM, "hold, slow fall keeps p2 up after clk rises"),
+               Device("XPH", "pmos", 0.6, 0.13, "hold, fast rise frees p2 when clk falls")]
+            + nand2("G2", 1.0, "amplify phase gate, its fall sets the non-overlap")
+            + inverter("DP2", p2, p2_reason)
+            + inverter("DP2B", p2b, p2b_reason)
+            + inverter("DP2D", 0.6, "deadline, one slow gate after p2b", DEADLINE_L_UM))

@@ -3,14 +3,16 @@ clkgen phase table at 50 MS/s on the assumed loads
 
 .param tr=100p
 .param tper={1/fclk}
-.param trise={5n+tper}
-.param tfall={trise+tper/2}
-.param tnext={trise+tper}
+.param tstart=5n
+.param tfall={tstart+tper+tper/2}
+.param tnext={tstart+2*tper}
 .param half={vdd/2}
+.options method=gear reltol=1e-4
 
 * SUPPLY, CLOCK AND LOADS
+* The run starts from zero (uic) and the first period is a lead-in; the edges are read in the second.
 vdd vdd 0 {vdd}
-vclk clks 0 pulse(0 {vdd} 5n {tr} {tr} {tper/2-tr} {tper})
+vclk clks 0 pulse(0 {vdd} {tstart} {tr} {tr} {tper/2-tr} {tper})
 rclk clks clk 50
 xgen clk p1 p1b p1e p1eb p2 p2b p2d vdd 0 clkgen
 cp1 p1 0 60f
@@ -21,9 +23,9 @@ cp2 p2 0 100f
 cp2b p2b 0 100f
 cp2d p2d 0 20f
 
-.tran 2p {tnext+4n}
+.tran 10p {tnext+4n} 0 20p uic
 
-* EDGES IN THE SECOND PERIOD
+* EDGES
 .meas tran t_clk_fall when v(clk)={half} fall=1 td={tfall-1n}
 .meas tran t_p1e_fall when v(p1e)={half} fall=1 td={tfall-1n}
 .meas tran t_p1eb_rise when v(p1eb)={half} rise=1 td={tfall-1n}
@@ -36,18 +38,18 @@ cp2d p2d 0 20f
 .meas tran t_p1_rise when v(p1)={half} rise=1 td={tnext-1n}
 .meas tran t_p1e_rise when v(p1e)={half} rise=1 td={tnext-1n}
 
-* PHASE TABLE
-.meas tran p1e_after_clk_ns param='(t_p1e_fall-t_clk_fall)*1e9'
-.meas tran strobe_skew_ns param='(t_p1eb_rise-t_p1e_fall)*1e9'
-.meas tran p1_after_p1e_ns param='(t_p1_fall-t_p1e_fall)*1e9'
-.meas tran overlap_p1_p2_ns param='(t_p2_rise-t_p1_fall)*1e9'
-.meas tran p2d_after_p2_ns param='(t_p2d_rise-t_p2_rise)*1e9'
-.meas tran p2_hold_after_clk_ns param='(t_p2_fall-t_clk_rise)*1e9'
-.meas tran p2d_fall_after_p2_ns param='(t_p2d_fall-t_p2_fall)*1e9'
-.meas tran overlap_p2_p1_ns param='(t_p1_rise-t_p2_fall)*1e9'
-.meas tran overlap_p2_p1e_ns param='(t_p1e_rise-t_p2_fall)*1e9'
+* PHASE TABLE, NS
+.meas tran p1e_after_clk param='(t_p1e_fall-t_clk_fall)*1e9'
+.meas tran strobe_skew param='(t_p1eb_rise-t_p1e_fall)*1e9'
+.meas tran p1_after_p1e param='(t_p1_fall-t_p1e_fall)*1e9'
+.meas tran gap_p1_p2 param='(t_p2_rise-t_p1_fall)*1e9'
+.meas tran p2d_after_p2 param='(t_p2d_rise-t_p2_rise)*1e9'
+.meas tran p2_hold param='(t_p2_fall-t_clk_rise)*1e9'
+.meas tran p2d_fall_lag param='(t_p2d_fall-t_p2_fall)*1e9'
+.meas tran gap_p2_p1 param='(t_p1_rise-t_p2_fall)*1e9'
+.meas tran gap_p2_p1e param='(t_p1e_rise-t_p2_fall)*1e9'
 
-* POWER OVER ONE PERIOD
-.meas tran ivdd avg i(vdd) from={trise-0.5n} to={tnext-0.5n}
+* POWER OVER THE SECOND PERIOD
+.meas tran ivdd avg i(vdd) from={tstart+tper} to={tnext}
 .meas tran power_uw param='-ivdd*vdd*1e6'
 .end

@@ -38,9 +38,11 @@ xlower lip lin ck rp rn lqh lvh lql lvl vdd 0 subadc
 .tran 10p {tstart+(ncycles+0.5)*tper} 0 50p uic
 
 * THRESHOLDS
-* The last rise of the decision marks the crossing; the input at that strobe is the threshold.
-.meas tran t_upper when v(uqh)={half} rise=last
-.meas tran t_lower when v(lql)={half} rise=last
+* q is cleared in every reset phase, so its first rise marks the crossing; the input at that
+* strobe is the threshold. The first strobe is skipped: after the long reset of the lead-in
+* it can decide against 40 mV of input.
+.meas tran t_upper when v(uqh)={half} rise=1 td={tstart+tper}
+.meas tran t_lower when v(lql)={half} rise=1 td={tstart+tper}
 .meas tran threshold_upper_mv param='(0.2-span/2+span/ncycles*(floor((t_upper-tstart-tper/2)/tper)+0.5))*1e3'
 .meas tran threshold_lower_mv param='(-0.2-span/2+span/ncycles*(floor((t_lower-tstart-tper/2)/tper)+0.5))*1e3'
 
