@@ -12,12 +12,14 @@ def finger(devices, name):
 def devices():
     main = ringamp.devices()
     common = ringamp_cm.devices()
+    picks = [("first stage", main, "XMN1", "XMN1"), ("first stage", main, "XMP1", "XMP1"),
+             ("first-stage load", main, "XMNL", "XMNL"), ("first-stage load", main, "XMPL", "XMPL"),
+             ("CMFB first stage", common, "XMN1", "XMN2"), ("CMFB first stage", common, "XMP1", "XMP2")]
     replicas = []
-    for label, source, suffix in (("first stage", main, "1"), ("CMFB first stage", common, "2")):
-        for kind, name in (("nmos", "XMN1"), ("pmos", "XMP1")):
-            width, length = finger(source, name)
-            replicas.append(Device(f"XM{kind[0].upper()}{suffix}", kind, width, length,
-                                   f"one finger of the {label}"))
+    for label, source, name, replica in picks:
+        width, length = finger(source, name)
+        kind = "nmos" if name.startswith("XMN") else "pmos"
+        replicas.append(Device(replica, kind, width, length, f"one finger of the {label}"))
     return replicas + [
         Device("XCT", "cap", DECOUPLING_UM, DECOUPLING_UM, "decoupling"),
         Device("XCC", "cap", DECOUPLING_UM, DECOUPLING_UM, "decoupling"),

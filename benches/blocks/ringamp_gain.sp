@@ -2,16 +2,17 @@ ringamp open-loop gain against output level, and trip point against the replica
 .include circuits/ringamp.sp
 .include circuits/tripref.sp
 
-.param dv=0.2
-.options reltol=1e-6 vntol=1e-9 abstol=1e-15
+.param vx27=0.48
+.param slope=0.9e-3
+.options method=gear reltol=1e-6 vntol=1e-9 abstol=1e-15
 
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
 ven en 0 {vdd}
 venb enb 0 0
-vbl vbl 0 {dv}
-vbh vbh 0 {vdd-dv}
 xref vt vtcm vdd 0 tripref
+bvbh vbh 0 v = min(v(vt) + {vx27} - {slope}*(temper - 27), {vdd})
+bvbl vbl 0 v = max(v(vt) - {vx27} + {slope}*(temper - 27), 0)
 xamp in out vbh vbl en enb vdd 0 ringamp
 
 * DC LOOP, AC BREAK

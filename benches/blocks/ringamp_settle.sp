@@ -1,100 +1,65 @@
-ringamp closed-loop settling, two half circuits stepping to opposite extremes
+ringamp half-circuit closed-loop settling over the pipeline step set
 .include circuits/ringamp.sp
 .include circuits/tripref.sp
 
-.param dv=0.2
-.param hold=0
-.param tper={1/fclk}
+.param vx27=0.48
+.param slope=0.9e-3
+.param tp2=2n
 .param tr=100p
 .param tlong=40n
-.param tstop={3.5*tper+tlong}
-.options method=gear reltol=1e-5 abstol=1e-13 vntol=1e-7 chgtol=1e-17
+.param tstop={tp2+tlong}
+.options method=gear reltol=1e-4
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
-vddup vddup 0 {vdd}
-vdddn vdddn 0 {vdd}
 vddref vddref 0 {vdd}
 vcm vq 0 {vcm}
-vinup vinup0 0 {vcm+0.2*hold}
-rinup vinup0 vinup 50
-vindn vindn0 0 {vcm-0.2*hold}
-rindn vindn0 vindn 50
-vrefp vrefp0 0 {vcm+0.4}
-rrefp vrefp0 vrefp 20
-vrefn vrefn0 0 {vcm-0.4}
-rrefn vrefn0 vrefn 20
+vrefp vrefp 0 {vcm+0.4}
+vrefn vrefn 0 {vcm-0.4}
+vddlp vddlp 0 {vdd}
+vddln vddln 0 {vdd}
 
-* DAC LEVELS
-* hold=0: D = -1 (+1) at mid-scale input, the largest DAC step.
-* hold=1: D = 0 at +-0.2 V per side, the two Cs halves at opposite references.
-vdaup vdaup0 0 {vcm-0.4+0.8*hold}
-rdaup vdaup0 vdaup 20
-vdbdn vdbdn0 0 {vcm+0.4-0.8*hold}
-rdbdn vdbdn0 vdbdn 20
-
-* DEAD-ZONE BIAS
-* The mux output is modelled by its resistance and decoupling.
-vbl vbl0 0 {dv}
-rbl vbl0 vbl 5k
-cbl vbl 0 1p
-vbh vbh0 0 {vdd-dv}
-rbh vbh0 vbh 5k
-cbh vbh 0 1p
+* TRIP REFERENCE AND DEAD-ZONE LINES
+* The lines follow vt +- Vx with Vx falling 0.9 mV/K, clipped at the rails. Each half gets its
+* own line network (1 pF against about 5 fF of switched gate, 10 ns of recovery), so that ten
+* halves on one bench do not add their droops.
+xref vt vtcm vddref 0 tripref
+bvbh vbhset 0 v = min(v(vt) + {vx27} - {slope}*(temper - 27), {vdd})
+bvbl vblset 0 v = max(v(vt) - {vx27} + {slope}*(temper - 27), 0)
 
 * CLOCKS
-* Three cycles at fclk, then one amplify phase held for tlong.
-vp2 p2s 0 pwl(0 0 {0.5*tper} 0 {0.5*tper+tr} {vdd} {tper} {vdd} {tper+tr} 0
-+ {1.5*tper} 0 {1.5*tper+tr} {vdd} {2*tper} {vdd} {2*tper+tr} 0
-+ {2.5*tper} 0 {2.5*tper+tr} {vdd} {3*tper} {vdd} {3*tper+tr} 0
-+ {3.5*tper} 0 {3.5*tper+tr} {vdd})
-vp2b p2bs 0 pwl(0 {vdd} {0.5*tper} {vdd} {0.5*tper+tr} 0 {tper} 0 {tper+tr} {vdd}
-+ {1.5*tper} {vdd} {1.5*tper+tr} 0 {2*tper} 0 {2*tper+tr} {vdd}
-+ {2.5*tper} {vdd} {2.5*tper+tr} 0 {3*tper} 0 {3*tper+tr} {vdd}
-+ {3.5*tper} {vdd} {3.5*tper+tr} 0)
-vp1 p1s 0 pwl(0 {vdd} {0.5*tper-0.4n} {vdd} {0.5*tper-0.3n} 0
-+ {tper+0.3n} 0 {tper+0.4n} {vdd} {1.5*tper-0.4n} {vdd} {1.5*tper-0.3n} 0
-+ {2*tper+0.3n} 0 {2*tper+0.4n} {vdd} {2.5*tper-0.4n} {vdd} {2.5*tper-0.3n} 0
-+ {3*tper+0.3n} 0 {3*tper+0.4n} {vdd} {3.5*tper-0.4n} {vdd} {3.5*tper-0.3n} 0)
-vp1b p1bs 0 pwl(0 0 {0.5*tper-0.4n} 0 {0.5*tper-0.3n} {vdd}
-+ {tper+0.3n} {vdd} {tper+0.4n} 0 {1.5*tper-0.4n} 0 {1.5*tper-0.3n} {vdd}
-+ {2*tper+0.3n} {vdd} {2*tper+0.4n} 0 {2.5*tper-0.4n} 0 {2.5*tper-0.3n} {vdd}
-+ {3*tper+0.3n} {vdd} {3*tper+0.4n} 0 {3.5*tper-0.4n} 0 {3.5*tper-0.3n} {vdd})
-vp1e p1es 0 pwl(0 {vdd} {0.5*tper-0.5n} {vdd} {0.5*tper-0.4n} 0
-+ {tper+0.3n} 0 {tper+0.4n} {vdd} {1.5*tper-0.5n} {vdd} {1.5*tper-0.4n} 0
-+ {2*tper+0.3n} 0 {2*tper+0.4n} {vdd} {2.5*tper-0.5n} {vdd} {2.5*tper-0.4n} 0
-+ {3*tper+0.3n} 0 {3*tper+0.4n} {vdd} {3.5*tper-0.5n} {vdd} {3.5*tper-0.4n} 0)
-vp1eb p1ebs 0 pwl(0 0 {0.5*tper-0.5n} 0 {0.5*tper-0.4n} {vdd}
-+ {tper+0.3n} {vdd} {tper+0.4n} 0 {1.5*tper-0.5n} 0 {1.5*tper-0.4n} {vdd}
-+ {2*tper+0.3n} {vdd} {2*tper+0.4n} 0 {2.5*tper-0.5n} 0 {2.5*tper-0.4n} {vdd}
-+ {3*tper+0.3n} {vdd} {3*tper+0.4n} 0 {3.5*tper-0.5n} 0 {3.5*tper-0.4n} {vdd})
-* DAC plates switch 1.4 ns after p2 and are settled near p2 + 1.5 ns.
-vpd pds 0 pwl(0 0 {0.5*tper+1.4n} 0 {0.5*tper+1.5n} {vdd} {tper} {vdd} {tper+tr} 0
-+ {1.5*tper+1.4n} 0 {1.5*tper+1.5n} {vdd} {2*tper} {vdd} {2*tper+tr} 0
-+ {2.5*tper+1.4n} 0 {2.5*tper+1.5n} {vdd} {3*tper} {vdd} {3*tper+tr} 0
-+ {3.5*tper+1.4n} 0 {3.5*tper+1.5n} {vdd})
-vpdb pdbs 0 pwl(0 {vdd} {0.5*tper+1.4n} {vdd} {0.5*tper+1.5n} 0 {tper} 0 {tper+tr} {vdd}
-+ {1.5*tper+1.4n} {vdd} {1.5*tper+1.5n} 0 {2*tper} 0 {2*tper+tr} {vdd}
-+ {2.5*tper+1.4n} {vdd} {2.5*tper+1.5n} 0 {3*tper} 0 {3*tper+tr} {vdd}
-+ {3.5*tper+1.4n} {vdd} {3.5*tper+1.5n} 0)
-rp2 p2s p2 100
-rp2b p2bs p2b 100
-rp1 p1s p1 100
-rp1b p1bs p1b 100
-rp1e p1es p1e 100
-rp1eb p1ebs p1eb 100
-rpd pds pd 100
-rpdb pdbs pdb 100
-
-* TRIP REFERENCE
-xref vt vtcm vddref 0 tripref
+* The deck starts from the operating point in p1 and runs one amplify phase held for tlong.
+* The residue at p2 + 9 ns does not depend on when p2 falls, so the same phase gives both
+* the settled value and the value at the settling instant.
+vp1e p1e 0 pulse({vdd} 0 {tp2-0.5n} {tr} {tr} 1)
+vp1eb p1eb 0 pulse(0 {vdd} {tp2-0.5n} {tr} {tr} 1)
+vp1 p1 0 pulse({vdd} 0 {tp2-0.4n} {tr} {tr} 1)
+vp1b p1b 0 pulse(0 {vdd} {tp2-0.4n} {tr} {tr} 1)
+vp2 p2 0 pulse(0 {vdd} {tp2} {tr} {tr} 1)
+vp2b p2b 0 pulse({vdd} 0 {tp2} {tr} {tr} 1)
+vpd pd 0 pulse(0 {vdd} {tp2+1.4n} {tr} {tr} 1)
+vpdb pdb 0 pulse({vdd} 0 {tp2+1.4n} {tr} {tr} 1)
 
 * HALF CIRCUIT
-* Cf 600 fF, Cs as two 300 fF halves with their own DAC switches, 150 fF injection and 50 fF sense
-* capacitors to a quiet node, and the next stage's 610 fF switched in at p2 from a precharge to vpre.
-.subckt half vin vda vdb vpre vt vq vbh vbl p1 p1b p1e p1eb p2 p2b pd pdb vdda vdd out
+* Cf 600 fF, Cs as two 300 fF halves, each with a PMOS to vrefp and an NMOS to vrefn as in the
+* dac block, 150 fF injection and 50 fF sense capacitors to a quiet node, and the next stage's
+* 600 fF + 10 fF switched in at p2 from a precharge to vpre.
+.subckt half gap gan gbp gbn vrefp vrefn vt vq vbhset vblset p1 p1b p1e p1eb p2 p2b vdd vdda out params: vin=0 vpre=0
 xamp x outa vbh vbl p2 p2b vdda 0 ringamp
 vsense outa out 0
+
+* sources
+vsig sig0 0 {vin}
+rsig sig0 sig 50
+rrefp vrefp refp 20
+rrefn vrefn refn 20
+vpre pre 0 {vpre}
+rbh vbhset vbh 10k
+cbh vbh 0 1p
+rbl vblset vbl 10k
+cbl vbl 0 1p
+
+* capacitors
 xcf x out cap_cmim w=19.95u l=19.95u
 xcsa x platea cap_cmim w=14.09u l=14.09u
 xcsb x plateb cap_cmim w=14.09u l=14.09u
@@ -102,63 +67,124 @@ xci x vq cap_cmim w=9.94u l=9.94u
 xcy out vq cap_cmim w=5.7u l=5.7u
 xcl load 0 cap_cmim w=19.95u l=19.95u
 ccmp load 0 10f
+
 * x reset
-xnx x p1e vt 0 sg13_lv_nmos w=2u l=0.13u
-xpx x p1eb vt vdd sg13_lv_pmos w=4u l=0.13u
-* output tracks the input
-xno out p1 vin 0 sg13_lv_nmos w=4u l=0.13u
-xpo out p1b vin vdd sg13_lv_pmos w=8u l=0.13u
-* sampling plates and DAC switches
-xnsa platea p1 vin 0 sg13_lv_nmos w=2u l=0.13u
-xpsa platea p1b vin vdd sg13_lv_pmos w=4u l=0.13u
-xnsb plateb p1 vin 0 sg13_lv_nmos w=2u l=0.13u
-xpsb plateb p1b vin vdd sg13_lv_pmos w=4u l=0.13u
-xnda platea pd vda 0 sg13_lv_nmos w=2u l=0.13u
-xpda platea pdb vda vdd sg13_lv_pmos w=4u l=0.13u
-xndb plateb pd vdb 0 sg13_lv_nmos w=2u l=0.13u
-xpdb plateb pdb vdb vdd sg13_lv_pmos w=4u l=0.13u
+xnx x p1e vt 0 sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpx x p1eb vt vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* output and plates track the input
+xno out p1 sig 0 sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xpo out p1b sig vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xnsa platea p1 sig 0 sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpsa platea p1b sig vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xnsb plateb p1 sig 0 sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpsb plateb p1b sig vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* DAC switches, the dac block's sizes
+xpda platea gap refp vdd sg13_lv_pmos w=22u l=0.13u ng=4 ad=4.18p as=5.83p pd=23.52u ps=35.12u
+xnda platea gan refn 0 sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+xpdb plateb gbp refp vdd sg13_lv_pmos w=22u l=0.13u ng=4 ad=4.18p as=5.83p pd=23.52u ps=35.12u
+xndb plateb gbn refn 0 sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+
 * next stage load
-xnl load p2 out 0 sg13_lv_nmos w=8u l=0.13u
-xpl load p2b out vdd sg13_lv_pmos w=16u l=0.13u
-xnp load p1 vpre 0 sg13_lv_nmos w=4u l=0.13u
-xpp load p1b vpre vdd sg13_lv_pmos w=8u l=0.13u
+xnl load p2 out 0 sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xpl load p2b out vdd sg13_lv_pmos w=16u l=0.13u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xnp load p1 pre 0 sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xpp load p1b pre vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 .ends half
 
-* Both halves end at the extremes, vcm +- 0.4 V, from loads precharged to the opposite extremes.
-xup vinup vdaup vrefn vrefn vt vq vbh vbl p1 p1b p1e p1eb p2 p2b pd pdb vddup vdd outup half
-xdn vindn vrefp vdbdn vrefp vt vq vbh vbl p1 p1b p1e p1eb p2 p2b pd pdb vdddn vdd outdn half
+* STEP SET
+* A plate's PMOS gate on pdb takes it to vrefp, its NMOS gate on pd to vrefn, and vdd or 0 holds
+* that switch off. Each half settles to 2 vin - (va + vb)/2, and a pair of halves covers both signs.
+* The small step's load starts at its final value, every other load at the far extreme.
+*    plate a  plate b
+*    p   n    p   n
+xlp  vdd pd   vdd pd   vrefp vrefn vt vq vbhset vblset p1 p1b p1e p1eb p2 p2b vdd vddlp olp half vin={vcm} vpre={vcm-0.4}
+xln  pdb 0    pdb 0    vrefp vrefn vt vq vbhset vblset p1 p1b p1e p1eb p2 p2b vdd vddln oln half vin={vcm} vpre={vcm+0.4}
+xsp  pdb 0    vdd pd   vrefp vrefn vt vq vbhset vblset p1 p1b p1e p1eb p2 p2b vdd vdd   osp half vin={vcm+5m} vpre={vcm+10m}
+xsn  pdb 0    vdd pd   vrefp vrefn vt vq vbhset vblset p1 p1b p1e p1eb p2 p2b vdd vdd   osn half vin={vcm-5m} vpre={vcm-10m}
+xmp  pdb 0    pdb 0    vrefp vrefn vt vq vbhset vblset p1 p1b p1e p1eb p2 p2b vdd vdd   omp half vin={vcm+0.2} vpre={vcm-0.4}
+xmn  vdd pd   vdd pd   vrefp vrefn vt vq vbhset vblset p1 p1b p1e p1eb p2 p2b vdd vdd   omn half vin={vcm-0.2} vpre={vcm+0.4}
+xtp  pdb 0    pdb 0    vrefp vrefn vt vq vbhset vblset p1 p1b p1e p1eb p2 p2b vdd vdd   otp half vin={vcm+0.1} vpre={vcm+0.4}
+xtn  vdd pd   vdd pd   vrefp vrefn vt vq vbhset vblset p1 p1b p1e p1eb p2 p2b vdd vdd   otn half vin={vcm-0.1} vpre={vcm-0.4}
+xzp  pdb 0    vdd pd   vrefp vrefn vt vq vbhset vblset p1 p1b p1e p1eb p2 p2b vdd vdd   ozp half vin={vcm+0.1} vpre={vcm-0.4}
+xzn  pdb 0    vdd pd   vrefp vrefn vt vq vbhset vblset p1 p1b p1e p1eb p2 p2b vdd vdd   ozn half vin={vcm-0.1} vpre={vcm+0.4}
 
-.save v(outup) v(outdn) v(xup.x) v(xdn.x) v(vt) i(vddup) i(vdddn) i(vddref) i(v.xup.vsense) i(v.xdn.vsense)
+.save v(olp) v(oln) v(osp) v(osn) v(omp) v(omn) v(otp) v(otn) v(ozp) v(ozn)
+.save i(vddref) i(vddlp) i(vddln) i(v.xlp.vsense) i(v.xln.vsense)
+.save @n.xsp.xamp.xmn3.nsg13_lv_nmos[ids] @n.xsn.xamp.xmn3.nsg13_lv_nmos[ids]
+.save @n.xlp.xamp.xmn3.nsg13_lv_nmos[ids] @n.xln.xamp.xmn3.nsg13_lv_nmos[ids]
 .tran 10p {tstop}
 
 * MEASUREMENTS
-* Settling at p2 + 9 ns against the end of the held phase, ringing over its last 2 ns.
-.param t9={3.5*tper+9n}
+.param t9={tp2+9n}
 .param tend={tstop-10p}
 .param tring={tstop-2.01n}
-.meas tran up9 find v(outup) at={t9}
-.meas tran upend find v(outup) at={tend}
-.meas tran upmax max v(outup) from={tring} to={tend}
-.meas tran upmin min v(outup) from={tring} to={tend}
-.meas tran dn9 find v(outdn) at={t9}
-.meas tran dnend find v(outdn) at={tend}
-.meas tran dnmax max v(outdn) from={tring} to={tend}
-.meas tran dnmin min v(outdn) from={tring} to={tend}
-.meas tran xup find v(xup.x) at={tend}
-.meas tran xdn find v(xdn.x) at={tend}
-.meas tran vtend find v(vt) at={tend}
-.meas tran iup avg i(vddup) from={2*tper} to={3*tper}
-.meas tran idn avg i(vdddn) from={2*tper} to={3*tper}
-.meas tran iref avg i(vddref) from={2*tper} to={3*tper}
-.meas tran ipkup max i(v.xup.vsense) from={2*tper} to={3*tper}
-.meas tran ipkdn min i(v.xdn.vsense) from={2*tper} to={3*tper}
-.meas tran settle_up_mv param='1e3*abs(up9-upend)'
-.meas tran settle_dn_mv param='1e3*abs(dn9-dnend)'
-.meas tran ring_up_mv param='1e3*(upmax-upmin)'
-.meas tran ring_dn_mv param='1e3*(dnmax-dnmin)'
-.meas tran trip_offset_mv param='1e3*((xup+xdn)/2-vtend)'
-.meas tran power_mw param='-1e3*(iup+idn)/2*vdd'
-.meas tran ipeak_ma param='1e3*min(ipkup,-ipkdn)'
-.meas tran ref_power_mw param='-1e3*iref*vdd'
+* Residue at p2 + 9 ns against the end of the held phase, ringing over its last 2 ns
+.meas tran lp9 find v(olp) at={t9}
+.meas tran lpend find v(olp) at={tend}
+.meas tran lpmax max v(olp) from={tring} to={tend}
+.meas tran lpmin min v(olp) from={tring} to={tend}
+.meas tran ln9 find v(oln) at={t9}
+.meas tran lnend find v(oln) at={tend}
+.meas tran lnmax max v(oln) from={tring} to={tend}
+.meas tran lnmin min v(oln) from={tring} to={tend}
+.meas tran sp9 find v(osp) at={t9}
+.meas tran spend find v(osp) at={tend}
+.meas tran spmax max v(osp) from={tring} to={tend}
+.meas tran spmin min v(osp) from={tring} to={tend}
+.meas tran sn9 find v(osn) at={t9}
+.meas tran snend find v(osn) at={tend}
+.meas tran snmax max v(osn) from={tring} to={tend}
+.meas tran snmin min v(osn) from={tring} to={tend}
+.meas tran mp9 find v(omp) at={t9}
+.meas tran mpend find v(omp) at={tend}
+.meas tran mpmax max v(omp) from={tring} to={tend}
+.meas tran mpmin min v(omp) from={tring} to={tend}
+.meas tran mn9 find v(omn) at={t9}
+.meas tran mnend find v(omn) at={tend}
+.meas tran mnmax max v(omn) from={tring} to={tend}
+.meas tran mnmin min v(omn) from={tring} to={tend}
+.meas tran tp9 find v(otp) at={t9}
+.meas tran tpend find v(otp) at={tend}
+.meas tran tpmax max v(otp) from={tring} to={tend}
+.meas tran tpmin min v(otp) from={tring} to={tend}
+.meas tran tn9 find v(otn) at={t9}
+.meas tran tnend find v(otn) at={tend}
+.meas tran tnmax max v(otn) from={tring} to={tend}
+.meas tran tnmin min v(otn) from={tring} to={tend}
+.meas tran zp9 find v(ozp) at={t9}
+.meas tran zpend find v(ozp) at={tend}
+.meas tran zpmax max v(ozp) from={tring} to={tend}
+.meas tran zpmin min v(ozp) from={tring} to={tend}
+.meas tran zn9 find v(ozn) at={t9}
+.meas tran znend find v(ozn) at={tend}
+.meas tran znmax max v(ozn) from={tring} to={tend}
+.meas tran znmin min v(ozn) from={tring} to={tend}
 
+* supply, peak and idle currents
+.meas tran ilp1 find i(vddlp) at={tp2-1n}
+.meas tran iln1 find i(vddln) at={tp2-1n}
+.meas tran ilp2 avg i(vddlp) from={tp2} to={tp2+10n}
+.meas tran iln2 avg i(vddln) from={tp2} to={tp2+10n}
+.meas tran iref avg i(vddref) from={tp2} to={tp2+10n}
+.meas tran ipklp max i(v.xlp.vsense) from={tp2} to={tp2+10n}
+.meas tran ipkln min i(v.xln.vsense) from={tp2} to={tp2+10n}
+.meas tran idsp find @n.xsp.xamp.xmn3.nsg13_lv_nmos[ids] at={tend}
+.meas tran idsn find @n.xsn.xamp.xmn3.nsg13_lv_nmos[ids] at={tend}
+.meas tran idlp find @n.xlp.xamp.xmn3.nsg13_lv_nmos[ids] at={tend}
+.meas tran idln find @n.xln.xamp.xmn3.nsg13_lv_nmos[ids] at={tend}
+
+* FIGURES
+.meas tran settle_large_mv param='1e3*max(abs(lp9-lpend),abs(ln9-lnend))'
+.meas tran settle_small_mv param='1e3*max(abs(sp9-spend),abs(sn9-snend))'
+.meas tran settle_mid_mv param='1e3*max(abs(mp9-mpend),abs(mn9-mnend))'
+.meas tran settle_threshold_mv param='1e3*max(max(abs(tp9-tpend),abs(tn9-tnend)),max(abs(zp9-zpend),abs(zn9-znend)))'
+.meas tran settle_error_mv param='1e3*max(abs(lp9-lpend),max(abs(ln9-lnend),max(abs(sp9-spend),max(abs(sn9-snend),max(abs(mp9-mpend),max(abs(mn9-mnend),max(abs(tp9-tpend),max(abs(tn9-tnend),max(abs(zp9-zpend),abs(zn9-znend))))))))))'
+.meas tran ring_mv param='1e3*max(lpmax-lpmin,max(lnmax-lnmin,max(spmax-spmin,max(snmax-snmin,max(mpmax-mpmin,max(mnmax-mnmin,max(tpmax-tpmin,max(tnmax-tnmin,max(zpmax-zpmin,znmax-znmin)))))))))'
+.meas tran idle_ua param='1e6*min(min(idsp,idsn),min(idlp,idln))'
+.meas tran power_mw param='-1e3*vdd*(ilp1+iln1+ilp2+iln2)/4'
+.meas tran ref_power_mw param='-1e3*vdd*iref'
+.meas tran ipeak_ma param='1e3*min(ipklp,-ipkln)'
+.meas tran vds_min_v param='min(lnend,vdd-lpend)'
 .end

@@ -1,5 +1,6 @@
 tripref levels and supply current
 .include circuits/tripref.sp
+.options method=gear reltol=1e-4
 
 * Idle current is taken from a transient so that no operating-point shortcut hides a start-up fault.
 vdd vdd0 0 pwl(0 0 1n {vdd})
