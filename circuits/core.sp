@@ -1,9 +1,7 @@
 .subckt core vinp vinn voutp voutn pa pb na nb dz0 dz1 dz2 dz3 p1 p1b p1e p1eb p2 p2b vcm vdd vss
 
 * BIAS
-xtrip vt vtcm vdd vss tripref
-xladder vdd vss tl0 tl1 tl2 tl3 tl4 tl5 tl6 tl7 tl8 tl9 tl10 tl11 tl12 tl13 tl14 tl15 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 tcl tch dzladder
-xmux dz0 dz1 dz2 dz3 tl0 tl1 tl2 tl3 tl4 tl5 tl6 tl7 tl8 tl9 tl10 tl11 tl12 tl13 tl14 tl15 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 tcl tch vbl vbh vblcm vbhcm vdd vss dzmux
+xbias dz0 dz1 dz2 dz3 vt vtcm vbh vbl vbhcm vblcm vdd vss bias
 
 * POSITIVE HALF
 xtrackfp vinp voutp p1 p1b vdd vss bootswitch

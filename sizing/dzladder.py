@@ -1,128 +1,78 @@
-"""Dead-zone ladder: tap positions and unit resistor from the dV range and the current budget.
+"""Dead-zone ladder: unit rppd segments of the main and CMFB strings and of the core resistor.
 
-`python3 -m sizing.dzladder --write` regenerates circuits/dzladder.sp from these constants.
+`python3 -m sizing.dzladder --write` regenerates circuits/dzladder.sp from this file.
 """
 import argparse
-import math
 
+from sizing import dzbias
 from sizing.device import Device
-from sizing.spice import ROOT, corners
-
-# DV RANGE AT THE NOMINAL SUPPLY
-VDD_NOMINAL = 1.20
-DV_FIRST = 0.100  # code 0
-DV_LAST = 0.475  # code 15
-DV_CM = 0.200  # fixed taps for ringamp_cm
-CODES = 16
-RESOLUTION_V = 0.0005  # every level must be a multiple of this
-
-# BUDGET
-CURRENT_BUDGET = 50e-6  # ladder and mux, every corner
-LADDER_SHARE = 0.95  # the rest is mux leakage and margin
+from sizing.spice import ROOT
 
 # RPPD
 SHEET_OHM = 260.0  # typical sheet resistance
-SHEET_BCS_OHM = 234.0  # lowest sheet resistance, res bcs
-TC1 = 170e-6  # per kelvin
 WIDTH_EXTRA_UM = 0.012  # the model's weff and xw together
 END_OHM_UM = 35.0  # contact resistance of each end times the width
 UNIT_WIDTH_UM = 2.0
+DUMMIES = 2  # one at each end of the array
 
 NETLIST = ROOT / "circuits" / "dzladder.sp"
+PORTS = ["mid", "h0", "h1", "h2", "h3", "h4", "l0", "l1", "l2", "l3", "l4", "midcm", "ch", "cl", "ra", "vss"]
 
 
-def levels():
-    """dV of every code, in volts at the nominal supply."""
-    step = (DV_LAST - DV_FIRST) / (CODES - 1)
-    return [DV_FIRST + code * step for code in range(CODES)]
-
-
-def positions():
-    """Segment count and the tap positions in units from vss: (count, low taps, dVcm tap)."""
-    def steps(volts):
-        count = volts / RESOLUTION_V
-        if abs(count - round(count)) > 1e-6:
-            raise ValueError(f"{volts} V is not a multiple of {RESOLUTION_V} V")
-        return round(count)
-
-    counts = [steps(level) for level in levels()] + [steps(DV_CM), steps(VDD_NOMINAL)]
-    unit = math.gcd(*counts)
-    *low, cm, total = [count // unit for count in counts]
-    if not (0 < low[0] < low[-1] < total - low[-1] and 0 < cm < total - cm):
-        raise ValueError("taps must rise from vss and stay below mid-supply")
-    return total, low, cm
-
-
-def lowest_resistance_ratio():
-    """Lowest string resistance over the corners, relative to typical at 27 C."""
-    coldest = min(corner["temp"] for corner in corners().values())
-    return SHEET_BCS_OHM / SHEET_OHM * (1 + TC1 * (coldest - 27))
-
-
-def unit_length_um():
-    """Unit length that keeps the highest corner current (high supply, bcs, cold) in the budget."""
-    total, _, _ = positions()
-    highest_vdd = max(corner["vdd"] for corner in corners().values())
-    string = highest_vdd / (CURRENT_BUDGET * LADDER_SHARE) / lowest_resistance_ratio()
-    resistance = string / total
-    body = resistance - 2 * END_OHM_UM / UNIT_WIDTH_UM
+def segment_length_um(kind="pmos"):
+    """Unit of the high strings and the core (pmos), or of the low strings behind the NMOS follower."""
+    body = dzbias.unit_ohm(kind) - 2 * END_OHM_UM / UNIT_WIDTH_UM
     return round(body * (UNIT_WIDTH_UM + WIDTH_EXTRA_UM) / SHEET_OHM, 2)
 
 
-def tap_names():
-    """Node name at every position from vss (0) to vdd (total)."""
-    total, low, cm = positions()
-    names = {0: "vss", total: "vdd", cm: "tcl", total - cm: "tch"}
-    # a code tap wins a shared position, and the fixed tap then hangs on it through a stub unit
-    for code, position in enumerate(low):
-        names[position] = f"tl{code}"
-        names[total - position] = f"th{code}"
-    return [names.get(position, f"n{position}") for position in range(total + 1)]
+def segments():
+    """Every unit as (group, name, plus, minus, reason), group by group."""
+    counts = dzbias.fixed_counts()
+    found = []
+
+    def run(group, prefix, start, end, count, reason, kind="pmos"):
+        nodes = [start] + [f"{prefix}{index}" for index in range(1, count)] + [end]
+        found.extend((group, f"XR{prefix.upper()}_{index}", nodes[index - 1], nodes[index], reason, kind)
+                     for index in range(1, count + 1))
+
+    step_mv = dzbias.step() * 1e3
+    for line, side, kind in (("vbh", "h", "pmos"), ("vbl", "l", "nmos")):
+        group = f"{line.upper()} STRING"
+        longer = "" if kind == "pmos" else ", longer by the follower's body effect"
+        run(group, f"{side}f", "mid", f"{side}0", counts["high" if side == "h" else "low"],
+            f"{line} fixed part, {step_mv:.0f} mV a unit{longer}", kind)
+        for bit in range(dzbias.BITS):
+            weight = 2 ** bit
+            run(group, f"{side}{bit}s", f"{side}{bit}", f"{side}{bit + 1}", weight,
+                f"{line} bit {bit}, {weight} of {dzbias.CODES - 1} units", kind)
+    cm_mv = dzbias.CM_STRING_CURRENT * dzbias.unit_ohm() * 1e3
+    run("CMFB STRING", "cf", "midcm", "ch", counts["cm_high"], f"vbhcm fixed part, {cm_mv:.0f} mV a unit")
+    run("CMFB STRING", "cg", "midcm", "cl", counts["cm_low"], f"vblcm fixed part, {cm_mv:.0f} mV a unit", "nmos")
+    run("CORE RESISTOR", "k", "ra", "vss", dzbias.core_units(), "zero-TC Vgs across it sets the core current")
+    found += [("END DUMMIES", f"XRD{index}", "vss", "vss", "dummy unit, both ends on vss", "pmos")
+              for index in range(1, DUMMIES + 1)]
+    return found
 
 
 def devices():
-    total, _, _ = positions()
-    length = unit_length_um()
-    step_mv = VDD_NOMINAL / total * 1000
-    parts = [Device(f"XR{index}", "res", UNIT_WIDTH_UM, length,
-                    f"unit, {step_mv:.1f} mV at {VDD_NOMINAL} V, {total} units, "
-                    f"{CURRENT_BUDGET * LADDER_SHARE * 1e6:.1f} uA at ff_cold")
-             for index in range(1, total + 1)]
-    parts += [Device(f"XRD{index}", "res", UNIT_WIDTH_UM, length, "dummy unit, both ends on its rail")
-              for index in (1, 2)]
-    if shared_cm():
-        parts += [Device(f"XRS{index}", "res", UNIT_WIDTH_UM, length, "stub unit, no DC current")
-                  for index in (1, 2)]
-    return parts
-
-
-def shared_cm():
-    """True when the dVcm tap falls on a code tap."""
-    _, low, cm = positions()
-    return cm in low
+    return [Device(name, "res", UNIT_WIDTH_UM, segment_length_um(kind), reason)
+            for _, name, _, _, reason, kind in segments()]
 
 
 # NETLIST
 def netlist():
-    total, _, _ = positions()
-    nodes = tap_names()
-    ports = (["vdd", "vss"] + [f"tl{code}" for code in range(CODES)]
-             + [f"th{code}" for code in range(CODES)] + ["tcl", "tch"])
     sized = {device.name: device for device in devices()}
-
-    def line(name, plus, minus):
+    text = ["* Generated by 'python3 -m sizing.dzladder --write' from sizing/dzladder.py; edit that file.",
+            f".subckt dzladder {' '.join(PORTS)}"]
+    title = None
+    for group, name, plus, minus, _, _ in segments():
+        if group != title:
+            text += ["", f"* {group}"]
+            title = group
         device = sized[name]
         params = " ".join(f"{key}={value}" for key, value in device.params().items())
-        return f"{name} {plus} {minus} vss rppd {params} ; {device.reason}"
-
-    text = ["* Generated by 'python3 -m sizing.dzladder --write' from sizing/dzladder.py; edit that file.",
-            f".subckt dzladder {' '.join(ports)}", "", "* STRING FROM VSS TO VDD"]
-    text += [line(f"XR{index}", nodes[index - 1], nodes[index]) for index in range(1, total + 1)]
-    if shared_cm():
-        _, _, cm = positions()
-        text += ["", "* FIXED TAPS", line("XRS1", nodes[cm], "tcl"), line("XRS2", "tch", nodes[total - cm])]
-    text += ["", "* END DUMMIES", line("XRD1", "vss", "vss"), line("XRD2", "vdd", "vdd"),
-             "", ".ends dzladder", ""]
+        text.append(f"{name} {plus} {minus} vss rppd {params} ; {device.reason}")
+    text += ["", ".ends dzladder", ""]
     return "\n".join(text)
 
 
@@ -130,8 +80,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--write", action="store_true", help=f"write {NETLIST.relative_to(ROOT)}")
     args = parser.parse_args()
-    total, low, cm = positions()
-    print(f"{total} units, low taps at {low}, dVcm tap at {cm}, unit l = {unit_length_um()} um")
+    print(f"{len(segments())} units of {dzbias.unit_ohm() / 1e3:.2f} kohm, l = {segment_length_um()} um "
+          f"(behind the NMOS followers {segment_length_um('nmos')} um)")
     if args.write:
         NETLIST.write_text(netlist())
         print(f"wrote {NETLIST}")

@@ -6,8 +6,8 @@ import sys
 from sizing.device import differences
 from sizing.spice import ROOT
 
-BLOCKS = ["ringamp", "ringamp_cm", "tripref", "bootswitch", "strongarm", "clkgen", "dac",
-          "dzladder", "dzmux", "subadc", "cmfb", "core", "mdac"]
+BLOCKS = ["ringamp", "ringamp_cm", "tripref", "bootswitch", "strongarm", "clkgen", "dac", "dzbias",
+          "dzladder", "subadc", "cmfb", "core", "mdac"]
 
 
 def sized_blocks():

@@ -14,7 +14,7 @@ def test_netlist_matches_its_sizing(block):
 
 def test_every_leaf_block_is_sized():
     for block in ["bootswitch", "strongarm", "clkgen", "dac", "ringamp", "ringamp_cm", "tripref",
-                  "dzladder", "dzmux", "cmfb", "core"]:
+                  "dzladder", "dzbias", "cmfb", "core"]:
         assert BLOCKS.get(block), f"{block} has no sizing"
 
 

@@ -1,65 +1,49 @@
-dzladder taps, current and noise
+dzladder segments: unit, bit weights, fixed parts and core resistor
 .include circuits/dzladder.sp
 
-vsup vdd 0 {vdd} ac 1
-xladder vdd 0 tl0 tl1 tl2 tl3 tl4 tl5 tl6 tl7 tl8 tl9 tl10 tl11 tl12 tl13 tl14 tl15 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 tcl tch dzladder
+* Every string is driven from its middle with the current dzbias gives it, the middles held at
+* 0.6 V (main) and 0.5 V (CMFB). The core resistor takes 3 uA to vss.
+.param string=5u cmstring=2.5u core=3u
+.csparam string_current = {string}
+.csparam core_current = {core}
+vmid mid 0 0.6
+vmidcm midcm 0 0.5
+ih h4 0 dc {-string}
+il l4 0 dc {string}
+ich ch 0 dc {-cmstring}
+icl cl 0 dc {cmstring}
+ik 0 ra dc {core}
+xladder mid h0 h1 h2 h3 h4 l0 l1 l2 l3 l4 midcm ch cl ra 0 dzladder
 
 .control
-* SUPPLY CURRENT
-tran 0.1n 20n
-meas tran isupply avg i(vsup) from=5n to=20n
-let ladder_current = -isupply
-echo "ladder_current = $&ladder_current"
-
-* TAPS
 op
-let supply = v(vdd)
-let dv_first = v(tl0)
-let dv_last = v(tl15)
-let dv_cm = v(tcl)
-let dv_first_high = supply - v(th0)
-let dv_last_high = supply - v(th15)
-let dv_cm_high = supply - v(tch)
-let ratio_first = dv_first / supply
-let ratio_last = dv_last / supply
-let step_min = 1
-let step_max = 0
-let asymmetry = 0
-let code = 1
-while code < 16
-  let below = code - 1
-  let step = v(tl$&code) - v(tl$&below)
-  let step_high = v(th$&below) - v(th$&code)
-  let step_min = min(step_min, min(step, step_high))
-  let step_max = max(step_max, max(step, step_high))
-  let code = code + 1
-end
-let code = 0
-while code < 16
-  let asymmetry = max(asymmetry, abs(v(tl$&code) - supply + v(th$&code)))
-  let code = code + 1
-end
-let asymmetry = max(asymmetry, abs(v(tcl) - supply + v(tch)))
-echo "supply = $&supply"
-echo "dv_first = $&dv_first"
-echo "dv_last = $&dv_last"
-echo "dv_cm = $&dv_cm"
-echo "dv_first_high = $&dv_first_high"
-echo "dv_last_high = $&dv_last_high"
-echo "dv_cm_high = $&dv_cm_high"
-echo "ratio_first = $&ratio_first"
-echo "ratio_last = $&ratio_last"
-echo "step_min = $&step_min"
-echo "step_max = $&step_max"
-echo "asymmetry = $&asymmetry"
-
-* NOISE AT THE TOP LOW TAP
-* The source resistance there is (vdd - v) v / (vdd I); rppd must show 4kTR of it.
-let source_resistance = (supply - dv_last) * dv_last / (supply * -i(vsup))
-echo "source_resistance = $&source_resistance"
-noise v(tl15) vsup lin 2 1meg 1.001meg
-setplot noise1
-let density = onoise_spectrum[0]
-echo "noise_density = $&density"
+let unit_high = (v(h1) - v(h0)) / string_current
+let unit_low = (v(l0) - v(l1)) / string_current
+let weight_1 = (v(h2) - v(h1)) / (v(h1) - v(h0))
+let weight_2 = (v(h3) - v(h2)) / (v(h1) - v(h0))
+let weight_3 = (v(h4) - v(h3)) / (v(h1) - v(h0))
+let weight_low_1 = (v(l1) - v(l2)) / (v(l0) - v(l1))
+let weight_low_2 = (v(l2) - v(l3)) / (v(l0) - v(l1))
+let weight_low_3 = (v(l3) - v(l4)) / (v(l0) - v(l1))
+let fixed_high = v(h0) - v(mid)
+let fixed_low = v(mid) - v(l0)
+let fixed_cm_high = v(ch) - v(midcm)
+let fixed_cm_low = v(midcm) - v(cl)
+let core_resistance = v(ra) / core_current
+let core_units = core_resistance / unit_high
+echo "unit_high = $&unit_high"
+echo "unit_low = $&unit_low"
+echo "weight_1 = $&weight_1"
+echo "weight_2 = $&weight_2"
+echo "weight_3 = $&weight_3"
+echo "weight_low_1 = $&weight_low_1"
+echo "weight_low_2 = $&weight_low_2"
+echo "weight_low_3 = $&weight_low_3"
+echo "fixed_high = $&fixed_high"
+echo "fixed_low = $&fixed_low"
+echo "fixed_cm_high = $&fixed_cm_high"
+echo "fixed_cm_low = $&fixed_cm_low"
+echo "core_resistance = $&core_resistance"
+echo "core_units = $&core_units"
 .endc
 .end
