@@ -2,10 +2,14 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
+STAGE_SIM := build/signoff/mdac.sim.stage/spec
 
-.PHONY: all tables sizes stage test pytest signoff clean
+.PHONY: all packages tables sizes stage crossed test pytest signoff clean
 
-all: tables sizes stage
+all: packages tables sizes stage
+
+packages:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 tables: build/tables/tt/delay.csv
 
@@ -15,8 +19,18 @@ build/tables/tt/delay.csv: sizing/tables.py sizing/spice.py signoff/mdac.limits.
 sizes: tables
 	$(PYTHON) -m sizing.size --check
 
+# A missed row is a result and leaves make's status at 0; a bench run that failed is an error.
 stage: sizes
-	$(SIGNOFF) sim signoff/mdac.toml stage --corner tt --samples 0
+	@mkdir -p build
+	@$(SIGNOFF) sim signoff/mdac.toml stage --corner tt --samples 0 > build/stage_tt.log 2>&1; \
+	cat build/stage_tt.log; cat $(STAGE_SIM)/table.md; \
+	for run in $(STAGE_SIM)/stage/*/; do \
+	  if [ -f $$run/failed ] || [ ! -f $$run/finished ]; then echo "stage bench failed in $$run"; exit 1; fi; \
+	done
+
+# Outside CI: the shortest bench of each block at the crossed conditions, into build/crossed/results.md.
+crossed: sizes
+	$(PYTHON) benches/blocks/crossed.py --jobs 2
 
 pytest: tables
 	$(PYTHON) -m pytest -q tests

@@ -1,12 +1,12 @@
 * STAGE UNDER TEST
 xdut vinp vinn voutp voutn dh dl clk dz0 dz1 dz2 dz3 vrefp vrefn vcm vdd 0 mdac
 
-* STARTING STATE
-* The clock starts high, so the phase latches are guessed in p1 and the load in its p2. Without
-* these guesses the operating point fails at ff_cold on the clkgen latch. They are released once
-* the first solution is found, so 1 V stands for a high level at every supply.
-.nodeset v(xdut.p1)=1 v(xdut.p1b)=0 v(xdut.p1e)=1 v(xdut.p1eb)=0 v(xdut.p2)=0 v(xdut.p2b)=1 v(xdut.p2d)=0
-.nodeset v(lp1)=0 v(lp1b)=1 v(lp1e)=0 v(lp1eb)=1 v(lp2)=1 v(lp2b)=0 v(lp2d)=1
+* CLOCK
+* Track while clk is high, amplify while it is low. A deck stretches the amplify phase through tlow.
+* The run opens with a short amplify phase, so the bootstrap capacitors are charged before the
+* first sample.
+.param thigh={0.5/fclk} tlow={0.5/fclk} tlead=3n
+Vclk clk_source 0 pulse(0 {vdd} {tlead} 100p 100p {thigh - 100p} {thigh + tlow})
 
 * NEXT STAGE LOAD
 * The load runs on the inverted clock through its own clkgen, so it samples at clk rising + 0.1 ns.
@@ -22,9 +22,9 @@ XLOADQN voutn 0 cap_cmim w=2.53u l=2.53u
 Vloadcm loadcm 0 {vcm}
 
 * SUPPLIES
-.param ripple=0 supply_start=1 supply_ramp=1n
+.param ripple=0 ripple_start=0 supply_start=1 supply_ramp=1n
 Vdd supply_ramp 0 pwl(0 {vdd * supply_start} {supply_ramp} {vdd})
-Vripple vdd supply_ramp dc 0 sin(0 {ripple} 7e6)
+Vripple vdd supply_ramp dc 0 sin(0 {ripple} 7e6 {ripple_start})
 Vbench vddb 0 dc {vdd}
 
 * REFERENCES, 20 OHM EACH

@@ -1,25 +1,28 @@
-stage noise: amplify phase held, .noise estimate
+stage noise: amplify phase and track phase held, .noise estimates
+.include circuits/bias.sp
 .include circuits/cmfb.sp
 .include circuits/core.sp
 
-* SIGNAL PATH IN THE AMPLIFY PHASE
-* ngspice has no periodic noise analysis, so the signal path is held in p2 by DC phases, with the
-* plates on the references for D = 0, and its settled operating point is analysed. The clock
-* generator, sub-ADC and DAC logic are left out because their latches have no DC solution.
+* SIGNAL PATH WITH HELD PHASES
+* ngspice has no periodic noise analysis, so the signal path is held in one phase by DC
+* levels and its settled operating point is analysed. The clock generator, sub-ADC and DAC
+* logic are left out because their latches have no DC solution.
+.param amplify=1
 xcore vinp vinn voutp voutn pa pb na nb dz0 dz1 dz2 dz3 p1 p1b p1e p1eb p2 p2b vcm vdd 0 core
-Vp1 p1 0 0
-Vp1b p1b 0 {vdd}
-Vp1e p1e 0 0
-Vp1eb p1eb 0 {vdd}
-Vp2 p2 0 {vdd}
-Vp2b p2b 0 0
+Vp1 p1 0 {vdd * (1 - amplify)}
+Vp1b p1b 0 {vdd * amplify}
+Vp1e p1e 0 {vdd * (1 - amplify)}
+Vp1eb p1eb 0 {vdd * amplify}
+Vp2 p2 0 {vdd * amplify}
+Vp2b p2b 0 {vdd * (1 - amplify)}
 
 * The 1 Tohm resistors only give the summing nodes a DC path.
 Rdcp xcore.xp voutp 1e12
 Rdcn xcore.xn voutn 1e12
 
 * PLATES AND REFERENCES
-* 300 ohm stands for a DAC switch on its reference (20 ohm), as the DAC bench measured it.
+* 300 ohm stands for an on DAC switch (the DAC bench measured it) on its 20 ohm reference.
+* The plates sit on the references for D = 0 in the amplify phase.
 Vrefp refp 0 {vcm + vfs/4}
 Vrefn refn 0 {vcm - vfs/4}
 Rpa pa refp 320
@@ -47,10 +50,21 @@ XLOADCN loadcm voutn cap_cmim w=19.95u l=19.95u
 XLOADQP voutp 0 cap_cmim w=2.53u l=2.53u
 XLOADQN voutn 0 cap_cmim w=2.53u l=2.53u
 
+* SAMPLED CHARGE
+* In the track phase each half's charge on x, over its 1.2 pF, is the input-referred sample.
+Bsamplep samplep 0 v = (2 * v(voutp, xcore.xp) + v(pa, xcore.xp) + v(pb, xcore.xp)) / 4
+Bsamplen samplen 0 v = (2 * v(voutn, xcore.xn) + v(na, xcore.xn) + v(nb, xcore.xn)) / 4
+
 .control
 op
 noise v(voutp, voutn) vinp dec 20 1k 100g
 setplot noise1
-wrdata noise.txt onoise_spectrum
+wrdata noise_amplify.txt onoise_spectrum
+alterparam amplify=0
+reset
+op
+noise v(samplep, samplen) vinp dec 20 1k 100g
+setplot noise3
+wrdata noise_track.txt onoise_spectrum
 .endc
 .end

@@ -1,4 +1,3 @@
-"""Stage bench: runs every transistor deck on one part and prints the stage figures."""
 import os
 import re
 import subprocess
@@ -11,19 +10,37 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from mdac import measure  # noqa: E402
+from mdac import measure, trim  # noqa: E402
 
-# The trim procedure is not built yet, so every deck runs at this fixed dead-zone code.
-FIXED_CODE = 10
 NOMINAL_FCLK = 50e6
 SETTLE_SHARE = 0.45  # settling instant as a share of the period, 9 ns at 50 MS/s
 SETTLE_TOLERANCE = 0.4e-3
-FAST_DECKS = ["function", "psrr"]
-ALL_DECKS = ["function", "linearity", "settle", "stability", "psrr", "power", "startup", "noise"]
-INCLUDE = re.compile(r"^\.include\s+(\S+)", re.I | re.M)
-CAP_SCALE = {"bcs": 0.9, "wcs": 1.1, "typ": 1.0, "": 1.0}
-SAMPLE_CAP_F = 1.2e-12  # Cf + Cs of one half, nominal
-STAGE_GAIN = 2.0  # refers the output noise to the input
+LONG_PHASE = 40e-9
+INPUT_STEP = 0.4e-9  # inputs move this long after clk rises, once the next stage has sampled
+LEAD = 3e-9  # the opening amplify phase, tlead in the fixture
+TRIM_CONDITIONS = {"temp": 27.0, "vdd": 1.2, "vcm": 0.6}
+USUAL_CODE = {"tt": 8, "ss": 12, "ff": 5}  # where a sample's trim starts
+INCLUDE = re.compile(r"^\.include\s+((circuits|benches)/\S+)", re.I | re.M)
+NODE = re.compile(r"^([a-z][\w.]*)\s+=\s+([-+0-9.eE]+)\s*$", re.I | re.M)
+STAGE_GAIN = 2.0  # refers the amplify-phase output noise to the input
+DECKS = ["record", "function", "steps", "ripple", "startup", "noise"]
+
+
+# LEVEL TABLES
+# Each conversion: differential input (V), input common-mode shift (V), role.
+RAMP = [round(-0.8 + 0.05 * step, 3) for step in range(33)]
+RECORD = ([(0.0, 0.0, "lead"), (0.9, 0.0, "over")]
+          + [(level, 0.0, "ramp") for level in RAMP[:17]] + [(-0.9, 0.0, "over")]
+          + [(level, 0.0, "ramp") for level in RAMP[17:]]
+          + [(0.35, 0.05, "shift"), (-0.35, -0.05, "shift")])
+SHORT_FUNCTION = ([(0.0, 0.0, "lead")]
+                  + [(level, 0.0, "level") for level in (-0.8, -0.55, -0.35, -0.05, 0.0, 0.05, 0.35, 0.55, 0.8)]
+                  + [(0.2, 0.0, "level"), (-0.2, 0.0, "level")])
+STEPS = ([(0.8, 0.0, "lead")] + [(level, 0.0, "step") for level in (-0.8, 0.8, 0.0, 0.01, 0.2, -0.2)])
+RIPPLE = [(0.0, 0.0, "lead"), (0.0, 0.0, "quiet")] + [(0.0, 0.0, "rippled")] * 7
+STARTUP = [(0.35, 0.0, "level")] * 12
+TRIM_SMALL = [(0.01, 0.0, "lead"), (0.01, 0.0, "step")]
+TRIM_LARGE = [(-0.8, 0.0, "lead"), (0.8, 0.0, "step")]
 
 
 # CONDITIONS
@@ -38,51 +55,110 @@ class Conditions:
             self.vcm = float(environ["SIGNOFF_VCM"])
             self.fclk = float(environ["SIGNOFF_FCLK"])
             self.temp = float(environ["SIGNOFF_TEMP"])
+            self.process = environ["SIGNOFF_PROCESS"]
         except KeyError as missing:
             raise SystemExit(f"stage bench: {missing} is not set; run it through signoff")
         self.seed = environ.get("SIGNOFF_SEED", "")
-        self.cap = environ.get("SIGNOFF_CAP", "typ")
-        self.code = int(environ.get("MDAC_CODE", FIXED_CODE))
+        self.fixed_code = int(environ["MDAC_CODE"]) if environ.get("MDAC_CODE") else None
+        self.jobs = int(environ.get("MDAC_JOBS", "2"))
+        self.chosen = [name for name in environ.get("MDAC_DECKS", "").split(",") if name]
+        self.overrides = {}
 
     @property
     def vref(self):
         return self.vfs / 2
 
+    def at_trim_point(self):
+        """The same part at 27 C and 1.2 V, where the trim runs."""
+        other = object.__new__(Conditions)
+        other.__dict__.update(self.__dict__)
+        other.temp, other.vdd, other.vcm = (TRIM_CONDITIONS[key] for key in ("temp", "vdd", "vcm"))
+        other.overrides = dict(TRIM_CONDITIONS)
+        return other
+
     def decks(self):
-        chosen = os.environ.get("MDAC_DECKS")
-        if chosen:
-            return [name for name in ALL_DECKS if name in chosen.split(",")]
-        # mismatch samples are judged on function and psrr alone, and 80 MS/s on settling alone
+        # mismatch samples are judged on function and supply rejection, and 80 MS/s on settling
         if self.seed:
-            return FAST_DECKS
-        if abs(self.fclk - NOMINAL_FCLK) > 1:
-            return ["settle"]
-        return ALL_DECKS
+            names = ["function", "ripple"]
+        elif abs(self.fclk - NOMINAL_FCLK) > 1:
+            names = ["steps"]
+        else:
+            names = ["record", "steps", "ripple", "startup", "noise"]
+        if self.chosen:
+            unknown = set(self.chosen) - set(DECKS)
+            if unknown:
+                raise SystemExit(f"stage bench: no deck {', '.join(sorted(unknown))}")
+            return self.chosen
+        return names
 
 
 # DECK RUNS
-def compose(name, conditions):
+CPU = {}  # seconds of ngspice CPU by deck, the trim's probes under "steps" until the trim is done
+
+
+def stimulus(table, conditions, long_phase=False, presets=None):
+    """Input sources, stop time and starting values of one run, from its level table."""
+    high = 0.5 / conditions.fclk
+    period = high + (LONG_PHASE if long_phase else high)
+    lines = []
+    for name, sign in (("Vinp inp_source", 1), ("Vinn inn_source", -1)):
+        points = []
+        for index, (level, shift, _) in enumerate(table):
+            value = conditions.vcm + shift + sign * level / 2
+            start = 0.0 if index == 0 else LEAD + index * period + INPUT_STEP + 0.1e-9
+            end = LEAD + (index + 1) * period + INPUT_STEP
+            points += [f"{start:.4e} {value:.5f}", f"{end:.4e} {value:.5f}"]
+        lines.append(f"{name} 0 pwl({' '.join(points)})")
+    lines.append(f".csparam stop_time={LEAD + len(table) * period + 0.2e-9:.4e}")
+    for node, value in (presets or {}).items():
+        lines.append(f".ic v({node})={value:.6f}")
+    return "\n".join(lines) + "\n"
+
+
+def compose(name, conditions, code):
     """The deck as ngspice runs it: corner header, cells, code bits, then the deck body."""
     source = (ROOT / "benches" / f"{name}.sp").read_text()
     title, body = source.split("\n", 1)
     body = INCLUDE.sub(lambda match: f".include {ROOT / match.group(1)}", body)
-    bits = " ".join(f"dzb{bit}={(conditions.code >> bit) & 1}" for bit in range(4))
-    return "\n".join([title, f".include {conditions.header}", f".include {conditions.netlist}",
+    bits = " ".join(f"dzb{bit}={(code >> bit) & 1}" for bit in range(4))
+    override = []
+    if conditions.overrides:
+        override = [f".temp {conditions.temp:g}", f".param vdd={conditions.vdd:g} vcm={conditions.vcm:g}"]
+    return "\n".join([title, f".include {conditions.header}", *override, f".include {conditions.netlist}",
                       f".param {bits}", body])
 
 
-def simulate(name, conditions):
-    folder = conditions.folder / name
+def simulate(name, conditions, code, folder, stimulus_text=None):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(compose(name, conditions))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=3600)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    failed = result.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|aborted", log)
+    if stimulus_text is not None:
+        (folder / "stimulus.sp").write_text(stimulus_text)
+    (folder / "run.sp").write_text(compose(name, conditions, code))
+    with open(folder / "run.log", "w+") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log_file,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        log_file.seek(0)
+        log = log_file.read()
+    CPU[name] = CPU.get(name, 0.0) + usage.ru_utime + usage.ru_stime
+    failed = process.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|aborted", log)
     if failed:
         raise RuntimeError(f"deck {name} failed, see {folder / 'run.log'}")
-    return folder
+    return folder, log
+
+
+def bias_presets(conditions, code, folder):
+    """Node voltages of the bias network from its own operating point, as starting values for a stage run."""
+    _, log = simulate("bias", conditions, code, folder)
+    presets = {}
+    for node, value in NODE.findall(log):
+        node = node.lower()
+        if node.startswith("dz") or node == "vdd" or node.endswith(".dt"):
+            continue
+        presets[f"xdut.xcore.{node}"] = float(value)
+    if "xdut.xcore.vt" not in presets:
+        raise RuntimeError(f"the bias operating point printed no vt, see {folder / 'run.log'}")
+    return presets
 
 
 # CONVERSIONS
@@ -97,7 +173,8 @@ class Record:
         self.time = data["time"]
         self.data = data
         half = vdd / 2
-        self.falls = measure.crossings(self.time, data["clk"], half, rising=False)
+        # the clock driver starts from 0 V and crosses mid-rail once in its first picoseconds
+        self.falls = measure.crossings(self.time, data["clk"], half, rising=False, after=self.time[0] + 1e-9)
         rises = measure.crossings(self.time, data["clk"], half, rising=True)
         # each conversion samples at a falling edge and ends at the next rising edge
         self.ends = np.array([rises[rises > fall][0] for fall in self.falls if np.any(rises > fall)])
@@ -129,142 +206,223 @@ class Record:
         return (self.at("voutp", instants) + self.at("voutn", instants)) / 2
 
 
+def roles(record, table):
+    """The table's roles of the conversions in the record, which must hold all of them."""
+    if len(record.ends) != len(table):
+        raise ValueError(f"the record holds {len(record.ends)} conversions, the table {len(table)}")
+    return np.array([role for _, _, role in table])
+
+
 # FIGURES
 def ideal_decision(vin_d, vfs):
     threshold = vfs / 8
     return np.where(vin_d > threshold, 1, np.where(vin_d < -threshold, -1, 0))
 
 
-def function_figures(record, conditions, warm=2):
-    vin_d = record.inputs()[warm:]
-    residue = record.residues()[warm:]
-    high, low = (bits[warm:] for bits in record.decisions())
+def function_figures(record, conditions, table):
+    role = roles(record, table)
+    vin_d = record.inputs()
+    residue = record.residues()
+    high, low = record.decisions()
     threshold = conditions.vfs / 8
-    full_scale = conditions.vfs / 2
-    judged = np.abs(vin_d) <= full_scale + 1e-3
+    judged = (role != "lead") & (role != "over")
+    if not np.any(judged):
+        raise ValueError("the record has no judged conversion")
     error = measure.function_error_pct(vin_d[judged], residue[judged], high[judged], low[judged],
                                        conditions.vref, conditions.vfs)
     # a decision 150 mV or more from a threshold must be the ideal one
-    far = judged & (np.min(np.abs(np.abs(vin_d)[:, None] - [threshold]), axis=1) >= 0.15 - 1e-3)
+    far = judged & (np.abs(np.abs(vin_d) - threshold) >= 0.15 - 1e-3)
     wrong = np.count_nonzero((high + low - 1)[far] != ideal_decision(vin_d[far], conditions.vfs))
-    over = np.nonzero(~judged)[0]
-    after = [index + 1 for index in over if index + 1 < len(vin_d) and judged[index + 1]]
-    recovery = measure.function_error_pct(vin_d[after], residue[after], high[after], low[after],
-                                          conditions.vref, conditions.vfs) if after else float("nan")
-    cm_error = np.max(np.abs(record.common_mode()[warm:][judged] - conditions.vcm))
-    return {"function_error_pct": 100.0 if wrong else error, "function_wrong_decisions": wrong,
-            "overrange_recovery_pct": recovery, "cm_error_mv": cm_error * 1e3}
+    figures = {"function_error_pct": 100.0 if wrong else error, "function_wrong_decisions": wrong,
+               "cm_error_mv": np.max(np.abs(record.common_mode()[judged] - conditions.vcm)) * 1e3}
+    after = [index + 1 for index in np.flatnonzero(role == "over") if index + 1 < len(role)]
+    if after:
+        figures["overrange_recovery_pct"] = measure.function_error_pct(
+            vin_d[after], residue[after], high[after], low[after], conditions.vref, conditions.vfs)
+    return figures
 
 
-def linearity_figures(record, conditions, warm=2):
-    vin_d = record.inputs()[warm:]
-    residue = record.residues()[warm:]
-    high, low = (bits[warm:] for bits in record.decisions())
+def linearity_figures(record, conditions, table):
+    ramp = roles(record, table) == "ramp"
+    vin_d = record.inputs()[ramp]
+    residue = record.residues()[ramp]
+    high, low = (bits[ramp] for bits in record.decisions())
     gain, offset, peak = measure.linearity_error(vin_d, residue, high + low - 1, conditions.vref)
-    outputs = np.concatenate([record.at("voutp", record.ends[warm:]), record.at("voutn", record.ends[warm:])])
+    ends = record.ends[ramp]
+    outputs = np.concatenate([record.at("voutp", ends), record.at("voutn", ends)])
     least_vds = min(outputs.min(), conditions.vdd - outputs.max())
     # the fit is against the ideal residue, whose gain from the input is 2
     return {"linearity_error_mv": peak * 1e3, "stage_gain": 2 * gain, "stage_offset_mv": offset * 1e3,
             "least_vds_mv": least_vds * 1e3}
 
 
-def long_phases(record):
-    """Conversions whose amplify phase was stretched to 40 ns or more."""
-    return [index for index, (start, end) in enumerate(zip(record.p2, record.ends)) if end - start > 35e-9]
+def power_figures(record, conditions, table):
+    judged = np.flatnonzero(roles(record, table) != "lead")
+    start, stop = record.ends[judged[0] - 1], record.ends[judged[-1]]
+    current = measure.average(record.time, -record.data["current"], start, stop)
+    return {"power_mw": current * conditions.vdd * 1e3}
 
 
-def settle_figures(record, conditions):
+def step_errors(record, conditions, table):
+    """Each judged step's error at the settling instant against the end of its 40 ns phase."""
+    judged = np.flatnonzero(roles(record, table) == "step")
     window = SETTLE_SHARE / conditions.fclk
     differential = record.data["voutp"] - record.data["voutn"]
-    errors = [measure.settle_error(record.time, differential, record.p2[index] + window, record.ends[index] - 0.1e-9)
-              for index in long_phases(record)]
-    if not errors:
-        raise ValueError("the settle record has no 40 ns amplify phase")
+    errors = []
+    for index in judged:
+        if record.ends[index] - record.p2[index] < LONG_PHASE - 5e-9:
+            raise ValueError(f"conversion {index} has no 40 ns amplify phase")
+        errors.append(measure.settle_error(record.time, differential, record.p2[index] + window,
+                                           record.ends[index] - 0.1e-9))
+    return judged, np.array(errors)
+
+
+def settle_figures(record, conditions, table):
+    judged, errors = step_errors(record, conditions, table)
     # the bias lines move when the pair gates are switched on at p2
-    droops = [measure.peak_to_peak(record.time, record.data[line], start - 0.1e-9, start + window)
-              for line in ("vbh", "vbl") for start in record.p2]
-    return {"settle_error_mv": max(errors) * 1e3, "bias_droop_mv": max(droops) * 1e3}
+    window = SETTLE_SHARE / conditions.fclk
+    droops = [measure.peak_to_peak(record.time, record.data[line], record.p2[index] - 0.1e-9,
+                                   record.p2[index] + window)
+              for line in ("vbh", "vbl") for index in judged]
+    return {"settle_error_mv": errors.max() * 1e3, "bias_droop_mv": max(droops) * 1e3}
 
 
-def stability_figures(record):
+def stability_figures(record, table):
+    judged = np.flatnonzero(roles(record, table) == "step")
     differential = record.data["voutp"] - record.data["voutn"]
     common = (record.data["voutp"] + record.data["voutn"]) / 2
     rings, cm_rings = [], []
-    for index in long_phases(record):
+    for index in judged:
         start, stop = record.ends[index] - 2.1e-9, record.ends[index] - 0.1e-9
         rings.append(measure.peak_to_peak(record.time, differential, start, stop))
         cm_rings.append(measure.peak_to_peak(record.time, common, start, stop))
-    if not rings:
-        raise ValueError("the stability record has no 40 ns amplify phase")
     return {"ring_dm_mv": max(rings) * 1e3, "ring_cm_mv": max(cm_rings) * 1e3}
 
 
-def psrr_figures(quiet, rippled, warm=2):
-    # at mid-scale every quiet conversion gives the same residue, so the last one stands for all
-    moved = rippled.residues()[warm:]
-    steady = np.full(len(moved), quiet.residues()[-1])
-    movement = measure.ripple_movement(steady, moved)
-    return {"psrr_error_mv": movement * 1e3}
-
-
-def power_figures(path, conditions, warm=2):
-    data = measure.read_wrdata(path, ["time", "clk", "current"])
-    rises = measure.crossings(data["time"], data["clk"], conditions.vdd / 2, rising=True)
-    start = rises[warm - 1]
-    stop = rises[-1]
-    current = measure.average(data["time"], -data["current"], start, stop)
-    return {"power_mw": current * conditions.vdd * 1e3}
+def psrr_figures(record, table):
+    role = roles(record, table)
+    residue = record.residues()
+    quiet = residue[role == "quiet"]
+    if quiet.size != 1:
+        raise ValueError("the ripple record needs exactly one quiet conversion")
+    moved = residue[role == "rippled"]
+    return {"psrr_error_mv": measure.ripple_movement(np.full(moved.size, quiet[0]), moved) * 1e3}
 
 
 def startup_figures(record, conditions):
     ready = measure.crossings(record.time, record.data["vdd"], 0.95 * conditions.vdd, rising=True)[0]
-    residues = record.residues()
-    counted = residues[record.falls > ready]
-    cycles = measure.startup_cycles(counted, counted[-1], SETTLE_TOLERANCE)
-    return {"startup_cycles": cycles}
+    counted = record.residues()[record.falls > ready]
+    return {"startup_cycles": measure.startup_cycles(counted, counted[-1], SETTLE_TOLERANCE)}
 
 
-def noise_figures(path, conditions, gain=STAGE_GAIN):
-    data = measure.read_wrdata(path, ["frequency", "density"])
-    output = measure.integrated_rms(data["frequency"], data["density"])
-    capacitance = SAMPLE_CAP_F * CAP_SCALE[conditions.cap]
-    sampled = measure.kt_c_rms(capacitance, conditions.temp)
+def noise_figures(amplify_path, track_path, gain=STAGE_GAIN):
+    amplify = measure.read_wrdata(amplify_path, ["frequency", "density"])
+    track = measure.read_wrdata(track_path, ["frequency", "density"])
+    output = measure.integrated_rms(amplify["frequency"], amplify["density"])
+    sampled = measure.integrated_rms(track["frequency"], track["density"])
     return {"noise_uv": measure.input_noise(output, gain, sampled) * 1e6,
             "noise_amplify_uv": output / gain * 1e6, "noise_sampled_uv": sampled * 1e6}
 
 
+# TRIM
+def transient(name, conditions, code, folder, table, long_phase, names, presets_at=None):
+    """One stage transient from a level table, its bias preset from an operating point at the same code."""
+    presets = bias_presets(presets_at or conditions, code, folder / "bias")
+    text = stimulus(table, conditions, long_phase, presets)
+    folder, _ = simulate(name, conditions, code, folder, text)
+    return Record(folder / f"{name}.txt", conditions.vdd, names)
+
+
+STEP_WAVES = WAVES + ["vbh", "vbl"]
+
+
+def trim_part(conditions):
+    """The part's code, picked at 27 C and 1.2 V on its own process and mismatch."""
+    point = conditions.at_trim_point()
+    base = conditions.folder / "trim"
+
+    def probe(code, table, label):
+        record = transient("steps", point, code, base / f"{label}{code}", table, True, STEP_WAVES)
+        _, errors = step_errors(record, point, table)
+        return float(errors[0])
+
+    def read_small(code):
+        return trim.Probe(code, probe(code, TRIM_SMALL, "small"))
+
+    def read_large(code):
+        return trim.Probe(code, float("nan"), probe(code, TRIM_LARGE, "large"))
+
+    start = USUAL_CODE.get(conditions.process) if conditions.seed else None
+    return trim.pick(read_small, read_large, start=start)
+
+
 # MAIN
+def run_deck(name, conditions, code):
+    folder = conditions.folder / name
+    vdd = conditions.vdd
+    if name == "function":
+        record = transient("record", conditions, code, folder, SHORT_FUNCTION, False, WAVES + ["current"])
+        return function_figures(record, conditions, SHORT_FUNCTION)
+    if name == "record":
+        record = transient("record", conditions, code, folder, RECORD, False, WAVES + ["current"])
+        return {**function_figures(record, conditions, RECORD), **linearity_figures(record, conditions, RECORD),
+                **power_figures(record, conditions, RECORD)}
+    if name == "steps":
+        record = transient("steps", conditions, code, folder, STEPS, True, STEP_WAVES)
+        return {**settle_figures(record, conditions, STEPS), **stability_figures(record, STEPS)}
+    if name == "ripple":
+        record = transient("ripple", conditions, code, folder, RIPPLE, False, WAVES)
+        return psrr_figures(record, RIPPLE)
+    if name == "startup":
+        simulate("startup", conditions, code, folder, stimulus(STARTUP, conditions))
+        return startup_figures(Record(folder / "startup.txt", vdd, WAVES + ["vdd"]), conditions)
+    if name == "noise":
+        simulate("noise", conditions, code, folder)
+        return noise_figures(folder / "noise_amplify.txt", folder / "noise_track.txt")
+    raise ValueError(f"no deck {name}")
+
+
 def main():
     conditions = Conditions(os.environ)
-    decks = conditions.decks()
-    with ThreadPoolExecutor(max_workers=int(os.environ.get("MDAC_JOBS", "4"))) as pool:
-        folders = dict(zip(decks, pool.map(lambda name: simulate(name, conditions), decks)))
-
-    figures = {"dead_zone_code": conditions.code}
-    vdd = conditions.vdd
-    groups = {
-        "function": lambda folder: function_figures(Record(folder / "function.txt", vdd), conditions),
-        "linearity": lambda folder: linearity_figures(Record(folder / "linearity.txt", vdd), conditions),
-        "settle": lambda folder: settle_figures(Record(folder / "settle.txt", vdd, WAVES + ["vbh", "vbl"]),
-                                                conditions),
-        "stability": lambda folder: stability_figures(Record(folder / "stability.txt", vdd)),
-        "psrr": lambda folder: psrr_figures(Record(folder / "psrr_quiet.txt", vdd),
-                                            Record(folder / "psrr_ripple.txt", vdd)),
-        "power": lambda folder: power_figures(folder / "power.txt", conditions),
-        "startup": lambda folder: startup_figures(Record(folder / "startup.txt", vdd, WAVES + ["vdd"]),
-                                                  conditions),
-        "noise": lambda folder: noise_figures(folder / "noise.txt", conditions),
-    }
-    for name in decks:
-        # a figure that cannot be read is left out, so its row fails as not measured
-        try:
-            figures.update(groups[name](folders[name]))
-        except ValueError as error:
-            print(f"stage bench: no {name} figures: {error}", file=sys.stderr)
-
+    for marker in ("finished", "failed"):
+        (conditions.folder / marker).unlink(missing_ok=True)
+    try:
+        figures = measure_part(conditions)
+    except Exception as error:
+        (conditions.folder / "failed").write_text(f"{type(error).__name__}: {error}\n")
+        raise
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    (conditions.folder / "finished").write_text("")
     return 0
+
+
+def measure_part(conditions):
+    figures = {}
+    if conditions.fixed_code is not None:
+        code = conditions.fixed_code
+    else:
+        try:
+            result = trim_part(conditions)
+            code = result.code
+            figures.update({"trim_edge_code": result.edge, "trim_probes": len(result.probes)})
+        except trim.TrimError as error:
+            # the part would be rejected; its figures are still taken at its least-bad code
+            code = error.best()
+            if code is None:
+                raise
+            print(f"stage bench: trim found no code ({error}); running at code {code}", file=sys.stderr)
+            figures["trim_failed"] = 1
+        figures["cpu_trim_s"] = CPU.pop("steps", 0.0) + CPU.pop("bias", 0.0)
+    figures["dead_zone_code"] = code
+
+    decks = conditions.decks()
+    with ThreadPoolExecutor(max_workers=conditions.jobs) as pool:
+        results = list(pool.map(lambda name: run_deck(name, conditions, code), decks))
+    for found in results:
+        figures.update(found)
+    figures.update({f"cpu_{name}_s": seconds for name, seconds in CPU.items()})
+    return figures
 
 
 if __name__ == "__main__":

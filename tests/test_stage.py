@@ -61,9 +61,18 @@ def test_record_cuts_conversions_at_clock_edges(tmp_path):
     assert record.p2 - record.falls == pytest.approx(np.full(3, 0.3e-9), abs=60e-12)
 
 
+def table(levels, lead=2, role="level"):
+    """A level table as the bench writes it: leading conversions, over-range marked, the rest judged."""
+    rows = []
+    for index, vin in enumerate(levels):
+        kind = "lead" if index < lead else ("over" if abs(vin) > 0.8 else role)
+        rows.append((vin, 0.0, kind))
+    return rows
+
+
 def test_function_figures_of_an_ideal_stage(tmp_path):
     levels = [0, 0, 0.0, 0.2, -0.35, 0.8, 0.9, 0.5]
-    figures = stage.function_figures(write_record(tmp_path / "r.txt", levels), Conditions())
+    figures = stage.function_figures(write_record(tmp_path / "r.txt", levels), Conditions(), table(levels))
     assert figures["function_error_pct"] == pytest.approx(0, abs=1e-6)
     assert figures["function_wrong_decisions"] == 0
     assert figures["overrange_recovery_pct"] == pytest.approx(0, abs=1e-6)
@@ -73,15 +82,29 @@ def test_function_figures_of_an_ideal_stage(tmp_path):
 def test_function_error_scales_with_the_residue_error(tmp_path):
     levels = [0, 0, 0.0, 0.35]
     offset = lambda k, vin, high, low: 2 * vin - (high + low - 1) * 0.8 + (0.016 if k == 3 else 0)
-    figures = stage.function_figures(write_record(tmp_path / "r.txt", levels, residue=offset), Conditions())
-    assert figures["function_error_pct"] == pytest.approx(1.0, rel=1e-3)
+    record = write_record(tmp_path / "r.txt", levels, residue=offset)
+    assert stage.function_figures(record, Conditions(), table(levels))["function_error_pct"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_lead_conversions_are_not_judged(tmp_path):
+    levels = [0, 0, 0.0, 0.35]
+    wild = lambda k, vin, high, low: 0.3 if k < 2 else 2 * vin - (high + low - 1) * 0.8
+    record = write_record(tmp_path / "r.txt", levels, residue=wild)
+    assert stage.function_figures(record, Conditions(), table(levels))["function_error_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_a_table_of_another_length_fails(tmp_path):
+    levels = [0, 0, 0.0, 0.35]
+    record = write_record(tmp_path / "r.txt", levels)
+    with pytest.raises(ValueError):
+        stage.function_figures(record, Conditions(), table(levels[:-1]))
 
 
 def test_a_wrong_decision_far_from_a_threshold_fails(tmp_path):
     levels = [0, 0, 0.05, 0.35]
     # the upper comparator is 200 mV late: 0.35 reads D = 0, and the residue agrees with that D
     late = lambda k, vin: (int(vin > 0.4), int(vin > -0.2))
-    figures = stage.function_figures(write_record(tmp_path / "r.txt", levels, bits=late), Conditions())
+    figures = stage.function_figures(write_record(tmp_path / "r.txt", levels, bits=late), Conditions(), table(levels))
     assert figures["function_wrong_decisions"] == 1
     assert figures["function_error_pct"] == 100.0
 
@@ -89,39 +112,54 @@ def test_a_wrong_decision_far_from_a_threshold_fails(tmp_path):
 def test_recovery_is_read_on_the_conversion_after_overrange(tmp_path):
     levels = [0, 0, 0.9, 0.5, -0.9, -0.5]
     sticky = lambda k, vin, high, low: 2 * vin - (high + low - 1) * 0.8 + (0.032 if k == 5 else 0)
-    figures = stage.function_figures(write_record(tmp_path / "r.txt", levels, residue=sticky), Conditions())
-    assert figures["overrange_recovery_pct"] == pytest.approx(2.0, rel=1e-3)
+    record = write_record(tmp_path / "r.txt", levels, residue=sticky)
+    assert stage.function_figures(record, Conditions(), table(levels))["overrange_recovery_pct"] == pytest.approx(2.0, rel=1e-3)
 
 
 def test_common_mode_error_keeps_its_size_for_either_sign(tmp_path):
     for shift in (0.02, -0.03):
         record = write_record(tmp_path / "r.txt", [0, 0, 0.1], cm=VCM + shift)
-        assert stage.function_figures(record, Conditions())["cm_error_mv"] == pytest.approx(abs(shift) * 1e3)
+        figures = stage.function_figures(record, Conditions(), table([0, 0, 0.1]))
+        assert figures["cm_error_mv"] == pytest.approx(abs(shift) * 1e3)
 
 
-def test_settle_and_ring_read_only_long_phases(tmp_path):
-    record = write_record(tmp_path / "r.txt", [0, 0.8, -0.8, 0.1], long_phase=(2,))
-    assert stage.long_phases(record) == [2]
+def test_settle_compares_the_settling_instant_with_the_end_of_the_phase(tmp_path):
+    levels = [0.8, -0.8, 0.1]
+    # a creep of 1 mV after p2 + 9 ns on the second step only
+    record = write_record(tmp_path / "r.txt", levels, long_phase=(0, 1, 2))
+    late = (record.time > record.p2[2] + 9.5e-9) & (record.time < record.ends[2])
+    record.data["voutp"] = record.data["voutp"] + np.where(late, 0.0005, 0.0)
+    record.data["voutn"] = record.data["voutn"] - np.where(late, 0.0005, 0.0)
     record.data["vbh"] = np.full(len(record.time), 0.9)
     record.data["vbl"] = np.full(len(record.time), 0.3)
-    figures = stage.settle_figures(record, Conditions())
-    assert figures["settle_error_mv"] == pytest.approx(0, abs=1e-6)
+    steps = table(levels, lead=1, role="step")
+    figures = stage.settle_figures(record, Conditions(), steps)
+    assert figures["settle_error_mv"] == pytest.approx(1.0, rel=1e-3)
     assert figures["bias_droop_mv"] == pytest.approx(0, abs=1e-6)
-    assert stage.stability_figures(record)["ring_dm_mv"] == pytest.approx(0, abs=1e-6)
+    assert stage.stability_figures(record, steps)["ring_dm_mv"] == pytest.approx(0, abs=1e-6)
 
 
 def test_settle_fails_without_a_long_phase(tmp_path):
-    record = write_record(tmp_path / "r.txt", [0, 0.8, -0.8])
+    levels = [0, 0.8, -0.8]
+    record = write_record(tmp_path / "r.txt", levels)
     with pytest.raises(ValueError):
-        stage.stability_figures(record)
+        stage.step_errors(record, Conditions(), table(levels, lead=1, role="step"))
 
 
 def test_psrr_takes_the_worst_movement_of_either_sign(tmp_path):
-    quiet = write_record(tmp_path / "q.txt", [0, 0, 0, 0])
+    levels = [0, 0, 0, 0, 0]
+    ripple = [(0, 0, "lead"), (0, 0, "lead"), (0, 0, "quiet"), (0, 0, "rippled"), (0, 0, "rippled")]
     for moved in ([0.001, -0.002], [-0.002, 0.001]):
-        residue = lambda k, vin, high, low: moved[k - 2] if k >= 2 else 0.0
-        rippled = write_record(tmp_path / "r.txt", [0, 0, 0, 0], residue=residue)
-        assert stage.psrr_figures(quiet, rippled)["psrr_error_mv"] == pytest.approx(2.0, rel=1e-3)
+        residue = lambda k, vin, high, low: moved[k - 3] if k >= 3 else 0.0
+        record = write_record(tmp_path / "r.txt", levels, residue=residue)
+        assert stage.psrr_figures(record, ripple)["psrr_error_mv"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_psrr_needs_its_quiet_conversion(tmp_path):
+    levels = [0, 0, 0]
+    record = write_record(tmp_path / "r.txt", levels)
+    with pytest.raises(ValueError):
+        stage.psrr_figures(record, [(0, 0, "lead"), (0, 0, "rippled"), (0, 0, "rippled")])
 
 
 def test_missing_record_fails(tmp_path):
@@ -132,20 +170,51 @@ def test_missing_record_fails(tmp_path):
 def test_linearity_reports_the_stage_gain_from_the_input(tmp_path):
     levels = [0, 0] + [round(-0.8 + 1.6 * k / 8, 4) for k in range(9)]
     compressed = lambda k, vin, high, low: 0.99 * (2 * vin - (high + low - 1) * 0.8)
-    figures = stage.linearity_figures(write_record(tmp_path / "r.txt", levels, residue=compressed), Conditions())
+    record = write_record(tmp_path / "r.txt", levels, residue=compressed)
+    figures = stage.linearity_figures(record, Conditions(), table(levels, role="ramp"))
     assert figures["stage_gain"] == pytest.approx(1.98, rel=1e-4)
     assert figures["linearity_error_mv"] == pytest.approx(0, abs=1e-6)
     assert figures["least_vds_mv"] == pytest.approx((VCM - 0.4 * 0.99) * 1e3, rel=1e-3)
 
 
+def test_linearity_reads_only_the_ramp(tmp_path):
+    levels = [0, 0, -0.5, 0.0, 0.5, 0.3]
+    bent = lambda k, vin, high, low: 2 * vin - (high + low - 1) * 0.8 + (0.01 if k == 5 else 0)
+    record = write_record(tmp_path / "r.txt", levels, residue=bent)
+    rows = table(levels, role="ramp")
+    rows[5] = (0.3, 0.05, "shift")
+    assert stage.linearity_figures(record, Conditions(), rows)["linearity_error_mv"] == pytest.approx(0, abs=1e-6)
+
+
 def test_noise_adds_sampled_and_amplified_parts(tmp_path):
-    path = tmp_path / "noise.txt"
     frequency = np.linspace(1e3, 1e9 + 1e3, 101)
     # 40 nV/sqrt(Hz) flat over 1 GHz: 1.265 mV rms at the output, 632 uV at the input
-    np.savetxt(path, np.column_stack([frequency, np.full(101, 40e-9)]))
-    conditions = Conditions()
-    conditions.cap, conditions.temp = "typ", 27.0
-    figures = stage.noise_figures(path, conditions)
+    amplify = tmp_path / "amplify.txt"
+    np.savetxt(amplify, np.column_stack([frequency, np.full(101, 40e-9)]))
+    # 3 nV/sqrt(Hz) over 1 GHz on the sampling plates: 94.9 uV, already input-referred
+    track = tmp_path / "track.txt"
+    np.savetxt(track, np.column_stack([frequency, np.full(101, 3e-9)]))
+    figures = stage.noise_figures(amplify, track)
     assert figures["noise_amplify_uv"] == pytest.approx(632.5, rel=1e-3)
-    assert figures["noise_sampled_uv"] == pytest.approx(83.1, rel=1e-2)
-    assert figures["noise_uv"] == pytest.approx(np.hypot(632.5, 83.1), rel=1e-2)
+    assert figures["noise_sampled_uv"] == pytest.approx(94.87, rel=1e-3)
+    assert figures["noise_uv"] == pytest.approx(np.hypot(632.5, 94.87), rel=1e-3)
+
+
+def test_noise_fails_on_a_missing_track_record(tmp_path):
+    frequency = np.linspace(1e3, 1e9, 11)
+    amplify = tmp_path / "amplify.txt"
+    np.savetxt(amplify, np.column_stack([frequency, np.full(11, 40e-9)]))
+    with pytest.raises(ValueError):
+        stage.noise_figures(amplify, tmp_path / "absent.txt")
+
+
+def test_stimulus_holds_each_level_for_one_period(tmp_path):
+    class Fast(Conditions):
+        vcm = 0.6
+    rows = [(0.0, 0.0, "lead"), (0.4, 0.05, "level")]
+    text = stage.stimulus(rows, Fast(), presets={"xdut.xcore.vt": 0.61})
+    vinp = text.splitlines()[0]
+    assert "0.85000" in vinp and "0.60000" in vinp
+    assert "0.45000" in text.splitlines()[1]
+    assert ".ic v(xdut.xcore.vt)=0.610000" in text
+    assert ".csparam stop_time=4.3200e-08" in text

@@ -1,0 +1,17 @@
+stage supply rejection: 30 mVpp at 7 MHz on VDD from the third conversion, mid-scale input
+.include circuits/bias.sp
+.include circuits/subadc.sp
+.include circuits/cmfb.sp
+.include circuits/core.sp
+.include circuits/mdac.sp
+.include benches/fixture.sp
+.include stimulus.sp
+.param ripple=15m ripple_start={tlead + 2/fclk}
+.option method=gear reltol=1e-4
+
+.control
+save v(clk) v(vinp) v(vinn) v(voutp) v(voutn) v(dh) v(dl) v(xdut.p2)
+tran 0.1n $&stop_time uic
+wrdata ripple.txt v(clk) v(vinp) v(vinn) v(voutp) v(voutn) v(dh) v(dl) v(xdut.p2)
+.endc
+.end
