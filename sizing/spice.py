@@ -61,10 +61,10 @@ def run(deck, outputs=(), timeout=600):
 
 
 def run_deck(deck_path, corner_name, folder=None, extra_params=None, timeout=1800):
-    """Run a project deck at one corner in its own run folder under build/runs; return stdout."""
-    corner = corners()[corner_name]
+    """Run a project deck at one corner (a name of the limits file, or a corner of its own) in its own run folder."""
+    corner = corner_name if isinstance(corner_name, dict) else corners()[corner_name]
     deck_path = Path(deck_path).resolve()
-    folder = Path(folder or ROOT / "build" / "runs" / f"{deck_path.stem}_{corner_name}")
+    folder = Path(folder or ROOT / "build" / "runs" / f"{deck_path.stem}_{corner['name']}")
     folder.mkdir(parents=True, exist_ok=True)
     osdi = kit() / "libs.tech/ngspice/osdi"
     init = [f"osdi '{osdi / name}'" for name in OSDI]
