@@ -24,8 +24,8 @@ def devices():
             Device(f"XMRP{half}", "pmos", 2 * sense_switch, 0.13, "plate reset to vcm, 0.1 ns"),
         ]
     found += [
-        Device("XMYN", "nmos", y_switch, 0.13, "y reset, 0.5 ns on 120 fF"),
-        Device("XMYP", "pmos", 2 * y_switch, 0.13, "y reset, 0.5 ns on 120 fF"),
+        Device("XMYN", "nmos", y_switch, 0.13, "y reset to the trip node, 0.5 ns on 120 fF"),
+        Device("XMYP", "pmos", 2 * y_switch, 0.13, "y reset to the trip node, 0.5 ns on 120 fF"),
         Device("XMON", "nmos", cmo_switch, 0.13, "cmo reset, 0.5 ns on 300 fF"),
         Device("XMOP", "pmos", 2 * cmo_switch, 0.13, "cmo reset, 0.5 ns on 300 fF"),
     ]

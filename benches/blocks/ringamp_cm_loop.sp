@@ -1,170 +1,179 @@
-ringamp_cm in the common-mode loop of two main half circuits
+common-mode loop: cmfb and ringamp_cm around two main half circuits
 .include circuits/ringamp.sp
 .include circuits/ringamp_cm.sp
 .include circuits/tripref.sp
 .include circuits/cmfb.sp
 
-.param dv=0.2
-.param dvcm=0.2
-.param verr=0                   ; x reset offset from vt
-.param vicm=0                   ; input common mode offset from vcm
-.param tper={1/fclk}
+.param vx27=0.48
+.param vxcm27=0.40
+.param slope=0.9e-3
+.param slopecm=0.9e-3
+.param tp2=2n
 .param tr=100p
 .param tlong=40n
-.param tstop={3.5*tper+tlong}
-.options method=gear reltol=5e-5 abstol=1e-13 vntol=1e-7 chgtol=1e-17
+.param tstop={tp2+tlong}
+.options method=gear reltol=1e-4
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
-vddp vddp 0 {vdd}
-vddn vddn 0 {vdd}
-vddcm vddcm 0 {vdd}
 vddref vddref 0 {vdd}
+vddcm vddcm 0 {vdd}
 vcm vq 0 {vcm}
-vinp vinp0 0 {vcm+vicm+0.2}
-rinp vinp0 vinp 50
-vinn vinn0 0 {vcm+vicm-0.2}
-rinn vinn0 vinn 50
-vrefp vrefp0 0 {vcm+0.4}
-rrefp vrefp0 vrefp 20
-vrefn vrefn0 0 {vcm-0.4}
-rrefn vrefn0 vrefn 20
+vrefp vrefp 0 {vcm+0.4}
+vrefn vrefn 0 {vcm-0.4}
 
-* DEAD-ZONE BIAS
-* The mux output is modelled by its resistance and decoupling. dv and dvcm are the
-* ladder taps at 1.2 V and scale with the supply, as the ladder does.
-vbl vbl0 0 {dv*vdd/1.2}
-rbl vbl0 vbl 5k
-cbl vbl 0 1p
-vbh vbh0 0 {vdd-dv*vdd/1.2}
-rbh vbh0 vbh 5k
-cbh vbh 0 1p
+* TRIP REFERENCE AND BIAS LINES
+* Main lines vt +- Vx and CMFB lines vtcm +- Vxcm, both falling 0.9 mV/K and clipped at the
+* rails. Each stage below has its own 10 kohm and 1 pF per line in place of the bias generator.
+xref vt vtcm vddref 0 tripref
+bvbh vbhset 0 v = min(v(vt) + {vx27} - {slope}*(temper - 27), {vdd})
+bvbl vblset 0 v = max(v(vt) - {vx27} + {slope}*(temper - 27), 0)
+bvbhcm vbhcmset 0 v = min(v(vtcm) + {vxcm27} - {slopecm}*(temper - 27), {vdd})
+bvblcm vblcmset 0 v = max(v(vtcm) - {vxcm27} + {slopecm}*(temper - 27), 0)
 
 * CLOCKS
-* Three cycles at fclk, then one amplify phase held for tlong.
-vp2 p2s 0 pwl(0 0 {0.5*tper} 0 {0.5*tper+tr} {vdd} {tper} {vdd} {tper+tr} 0
-+ {1.5*tper} 0 {1.5*tper+tr} {vdd} {2*tper} {vdd} {2*tper+tr} 0
-+ {2.5*tper} 0 {2.5*tper+tr} {vdd} {3*tper} {vdd} {3*tper+tr} 0
-+ {3.5*tper} 0 {3.5*tper+tr} {vdd})
-vp2b p2bs 0 pwl(0 {vdd} {0.5*tper} {vdd} {0.5*tper+tr} 0 {tper} 0 {tper+tr} {vdd}
-+ {1.5*tper} {vdd} {1.5*tper+tr} 0 {2*tper} 0 {2*tper+tr} {vdd}
-+ {2.5*tper} {vdd} {2.5*tper+tr} 0 {3*tper} 0 {3*tper+tr} {vdd}
-+ {3.5*tper} {vdd} {3.5*tper+tr} 0)
-vp1 p1s 0 pwl(0 {vdd} {0.5*tper-0.4n} {vdd} {0.5*tper-0.3n} 0
-+ {tper+0.3n} 0 {tper+0.4n} {vdd} {1.5*tper-0.4n} {vdd} {1.5*tper-0.3n} 0
-+ {2*tper+0.3n} 0 {2*tper+0.4n} {vdd} {2.5*tper-0.4n} {vdd} {2.5*tper-0.3n} 0
-+ {3*tper+0.3n} 0 {3*tper+0.4n} {vdd} {3.5*tper-0.4n} {vdd} {3.5*tper-0.3n} 0)
-vp1b p1bs 0 pwl(0 0 {0.5*tper-0.4n} 0 {0.5*tper-0.3n} {vdd}
-+ {tper+0.3n} {vdd} {tper+0.4n} 0 {1.5*tper-0.4n} 0 {1.5*tper-0.3n} {vdd}
-+ {2*tper+0.3n} {vdd} {2*tper+0.4n} 0 {2.5*tper-0.4n} 0 {2.5*tper-0.3n} {vdd}
-+ {3*tper+0.3n} {vdd} {3*tper+0.4n} 0 {3.5*tper-0.4n} 0 {3.5*tper-0.3n} {vdd})
-vp1e p1es 0 pwl(0 {vdd} {0.5*tper-0.5n} {vdd} {0.5*tper-0.4n} 0
-+ {tper+0.3n} 0 {tper+0.4n} {vdd} {1.5*tper-0.5n} {vdd} {1.5*tper-0.4n} 0
-+ {2*tper+0.3n} 0 {2*tper+0.4n} {vdd} {2.5*tper-0.5n} {vdd} {2.5*tper-0.4n} 0
-+ {3*tper+0.3n} 0 {3*tper+0.4n} {vdd} {3.5*tper-0.5n} {vdd} {3.5*tper-0.4n} 0)
-vp1eb p1ebs 0 pwl(0 0 {0.5*tper-0.5n} 0 {0.5*tper-0.4n} {vdd}
-+ {tper+0.3n} {vdd} {tper+0.4n} 0 {1.5*tper-0.5n} 0 {1.5*tper-0.4n} {vdd}
-+ {2*tper+0.3n} {vdd} {2*tper+0.4n} 0 {2.5*tper-0.5n} 0 {2.5*tper-0.4n} {vdd}
-+ {3*tper+0.3n} {vdd} {3*tper+0.4n} 0 {3.5*tper-0.5n} 0 {3.5*tper-0.4n} {vdd})
-* DAC plates switch 1.4 ns after p2 and are settled near p2 + 1.5 ns.
-vpd pds 0 pwl(0 0 {0.5*tper+1.4n} 0 {0.5*tper+1.5n} {vdd} {tper} {vdd} {tper+tr} 0
-+ {1.5*tper+1.4n} 0 {1.5*tper+1.5n} {vdd} {2*tper} {vdd} {2*tper+tr} 0
-+ {2.5*tper+1.4n} 0 {2.5*tper+1.5n} {vdd} {3*tper} {vdd} {3*tper+tr} 0
-+ {3.5*tper+1.4n} 0 {3.5*tper+1.5n} {vdd})
-vpdb pdbs 0 pwl(0 {vdd} {0.5*tper+1.4n} {vdd} {0.5*tper+1.5n} 0 {tper} 0 {tper+tr} {vdd}
-+ {1.5*tper+1.4n} {vdd} {1.5*tper+1.5n} 0 {2*tper} 0 {2*tper+tr} {vdd}
-+ {2.5*tper+1.4n} {vdd} {2.5*tper+1.5n} 0 {3*tper} 0 {3*tper+tr} {vdd}
-+ {3.5*tper+1.4n} {vdd} {3.5*tper+1.5n} 0)
-rp2 p2s p2 100
-rp2b p2bs p2b 100
-rp1 p1s p1 100
-rp1b p1bs p1b 100
-rp1e p1es p1e 100
-rp1eb p1ebs p1eb 100
-rpd pds pd 100
-rpdb pdbs pdb 100
-
-* CMFB BIAS
-vblcm vblcm0 0 {dvcm*vdd/1.2}
-rblcm vblcm0 vblcm 5k
-cblcm vblcm 0 1p
-vbhcm vbhcm0 0 {vdd-dvcm*vdd/1.2}
-rbhcm vbhcm0 vbhcm 5k
-cbhcm vbhcm 0 1p
-
-* TRIP REFERENCE
-* x is reset verr above vt, which plants an output common-mode error of about -2.3 verr.
-xref vt vtcm vddref 0 tripref
-verr vtx vt {verr}
+* The deck starts from the operating point in p1 and runs one amplify phase held for tlong.
+vp1e p1e 0 pulse({vdd} 0 {tp2-0.5n} {tr} {tr} 1)
+vp1eb p1eb 0 pulse(0 {vdd} {tp2-0.5n} {tr} {tr} 1)
+vp1 p1 0 pulse({vdd} 0 {tp2-0.4n} {tr} {tr} 1)
+vp1b p1b 0 pulse(0 {vdd} {tp2-0.4n} {tr} {tr} 1)
+vp2 p2 0 pulse(0 {vdd} {tp2} {tr} {tr} 1)
+vp2b p2b 0 pulse({vdd} 0 {tp2} {tr} {tr} 1)
+vpd pd 0 pulse(0 {vdd} {tp2+1.4n} {tr} {tr} 1)
+vpdb pdb 0 pulse({vdd} 0 {tp2+1.4n} {tr} {tr} 1)
 
 * HALF CIRCUIT
-.subckt half vin vda vdb vpre vt x vbh vbl p1 p1b p1e p1eb p2 p2b pd pdb vdda vdd out
-xamp x outa vbh vbl p2 p2b vdda 0 ringamp
-vsense outa out 0
+* Cf 600 fF, Cs as two 300 fF halves with the dac block's switches (PMOS to vrefp, NMOS to
+* vrefn), x reset to vt, and the next stage's 600 fF + 10 fF switched in at p2 from vpre.
+.subckt half gap gan gbp gbn vrefp vrefn vt vbh vbl p1 p1b p1e p1eb p2 p2b vdd x out params: vin=0 vpre=0
+xamp x out vbh vbl p2 p2b vdd 0 ringamp
+
+* sources
+vsig sig0 0 {vin}
+rsig sig0 sig 50
+rrefp vrefp refp 20
+rrefn vrefn refn 20
+vpre pre 0 {vpre}
+
+* capacitors
 xcf x out cap_cmim w=19.95u l=19.95u
 xcsa x platea cap_cmim w=14.09u l=14.09u
 xcsb x plateb cap_cmim w=14.09u l=14.09u
 xcl load 0 cap_cmim w=19.95u l=19.95u
 ccmp load 0 10f
+cwx x 0 4f
+cwout out 0 10f
+
 * x reset
-xnx x p1e vt 0 sg13_lv_nmos w=2u l=0.13u
-xpx x p1eb vt vdd sg13_lv_pmos w=4u l=0.13u
-* output tracks the input
-xno out p1 vin 0 sg13_lv_nmos w=4u l=0.13u
-xpo out p1b vin vdd sg13_lv_pmos w=8u l=0.13u
-* sampling plates and DAC switches
-xnsa platea p1 vin 0 sg13_lv_nmos w=2u l=0.13u
-xpsa platea p1b vin vdd sg13_lv_pmos w=4u l=0.13u
-xnsb plateb p1 vin 0 sg13_lv_nmos w=2u l=0.13u
-xpsb plateb p1b vin vdd sg13_lv_pmos w=4u l=0.13u
-xnda platea pd vda 0 sg13_lv_nmos w=2u l=0.13u
-xpda platea pdb vda vdd sg13_lv_pmos w=4u l=0.13u
-xndb plateb pd vdb 0 sg13_lv_nmos w=2u l=0.13u
-xpdb plateb pdb vdb vdd sg13_lv_pmos w=4u l=0.13u
+xnx x p1e vt 0 sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpx x p1eb vt vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* output and plates track the input
+xno out p1 sig 0 sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xpo out p1b sig vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xnsa platea p1 sig 0 sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpsa platea p1b sig vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xnsb plateb p1 sig 0 sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpsb plateb p1b sig vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* DAC switches, the dac block's sizes
+xpda platea gap refp vdd sg13_lv_pmos w=22u l=0.13u ng=4 ad=4.18p as=5.83p pd=23.52u ps=35.12u
+xnda platea gan refn 0 sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+xpdb plateb gbp refp vdd sg13_lv_pmos w=22u l=0.13u ng=4 ad=4.18p as=5.83p pd=23.52u ps=35.12u
+xndb plateb gbn refn 0 sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+
 * next stage load
-xnl load p2 out 0 sg13_lv_nmos w=8u l=0.13u
-xpl load p2b out vdd sg13_lv_pmos w=16u l=0.13u
-xnp load p1 vpre 0 sg13_lv_nmos w=4u l=0.13u
-xpp load p1b vpre vdd sg13_lv_pmos w=8u l=0.13u
+xnl load p2 out 0 sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xpl load p2b out vdd sg13_lv_pmos w=16u l=0.13u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xnp load p1 pre 0 sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xpp load p1b pre vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 .ends half
 
-* D = 0 at vin,d = +0.4 V, the Cs halves at opposite references: the outputs end at vcm +- 0.4 V
-* from loads precharged to the opposite extremes.
-xp vinp vrefp vrefn vrefn vtx sump vbh vbl p1 p1b p1e p1eb p2 p2b pd pdb vddp vdd outp half
-xn vinn vrefp vrefn vrefp vtx sumn vbh vbl p1 p1b p1e p1eb p2 p2b pd pdb vddn vdd outn half
+* STAGE
+* Both halves, their own line networks and the cmfb parent. D sets the plates as the dac block
+* does: +1 takes both plates of the positive half to vrefp and of the negative half to vrefn,
+* 0 takes plate a to vrefp and plate b to vrefn in both halves.
+.subckt stage pap pan pbp pbn nap nan nbp nbn vrefp vrefn vt vtcm vq vbhset vblset vbhcmset vblcmset
++ p1 p1b p1e p1eb p2 p2b vdd vddcm outp outn params: vind=0 vicm=0 vprep=0 vpren=0
+xp pap pan pbp pbn vrefp vrefn vt vbh vbl p1 p1b p1e p1eb p2 p2b vdd xp outp half vin={vcm+vicm+vind/2} vpre={vprep}
+xn nap nan nbp nbn vrefp vrefn vt vbh vbl p1 p1b p1e p1eb p2 p2b vdd xn outn half vin={vcm+vicm-vind/2} vpre={vpren}
+xcm outp outn xp xn cm vtcm vbhcm vblcm p1 p1b p2 p2b vddcm 0 cmfb
 
-* CMFB
-* The parent block is used whole, so that the sense switches, the y and cmo resets and the
-* injection capacitors are its own.
-xcm outp outn sump sumn vq vtcm vbhcm vblcm p1 p1b p2 p2b vddcm 0 cmfb
+rcm vq cm 20
+rbh vbhset vbh 10k
+cbh vbh 0 1p
+rbl vblset vbl 10k
+cbl vbl 0 1p
+rbhcm vbhcmset vbhcm 10k
+cbhcm vbhcm 0 1p
+rblcm vblcmset vblcm 10k
+cblcm vblcm 0 1p
+.ends stage
 
-.save v(outp) v(outn) v(xcm.y) v(xcm.cmo) v(vtcm) i(vddcm) i(vddref)
+* INPUT SET
+* Every load starts at the far extreme from its final value. full is the full-scale input, with
+* both outputs at the ends of the swing, high and low are the stage's shifted levels (+-0.35 V
+* at vcm +- 50 mV), mid ends at mid-scale, thp and thn sit on the two thresholds, decided +1 and 0.
+*       positive half     negative half
+*       a         b        a         b
+*       p    n    p    n   p    n    p    n
+xfull   pdb  0    pdb  0   vdd  pd   vdd  pd   vrefp vrefn vt vtcm vq vbhset vblset vbhcmset vblcmset
++ p1 p1b p1e p1eb p2 p2b vdd vddcm fullp fulln stage vind=0.8 vicm=0 vprep={vcm-0.4} vpren={vcm+0.4}
+xhigh   pdb  0    pdb  0   vdd  pd   vdd  pd   vrefp vrefn vt vtcm vq vbhset vblset vbhcmset vblcmset
++ p1 p1b p1e p1eb p2 p2b vdd vdd highp highn stage vind=0.35 vicm=0.05 vprep={vcm+0.4} vpren={vcm-0.4}
+xlow    vdd  pd   vdd  pd  pdb  0    pdb  0    vrefp vrefn vt vtcm vq vbhset vblset vbhcmset vblcmset
++ p1 p1b p1e p1eb p2 p2b vdd vdd lowp lown stage vind=-0.35 vicm=-0.05 vprep={vcm-0.4} vpren={vcm+0.4}
+xmid    pdb  0    pdb  0   vdd  pd   vdd  pd   vrefp vrefn vt vtcm vq vbhset vblset vbhcmset vblcmset
++ p1 p1b p1e p1eb p2 p2b vdd vdd midp midn stage vind=0.4 vicm=0 vprep={vcm-0.4} vpren={vcm+0.4}
+xthp    pdb  0    pdb  0   vdd  pd   vdd  pd   vrefp vrefn vt vtcm vq vbhset vblset vbhcmset vblcmset
++ p1 p1b p1e p1eb p2 p2b vdd vdd thpp thpn stage vind=0.2 vicm=0 vprep={vcm+0.4} vpren={vcm-0.4}
+xthn    pdb  0    vdd  pd  pdb  0    vdd  pd   vrefp vrefn vt vtcm vq vbhset vblset vbhcmset vblcmset
++ p1 p1b p1e p1eb p2 p2b vdd vdd thnp thnn stage vind=-0.2 vicm=0 vprep={vcm+0.4} vpren={vcm-0.4}
+
+.save v(fullp) v(fulln) v(highp) v(highn) v(lowp) v(lown) v(midp) v(midn) v(thpp) v(thpn) v(thnp) v(thnn)
+.save v(xfull.xcm.cmo) v(xhigh.xcm.cmo) v(xlow.xcm.cmo) v(xmid.xcm.cmo) v(xthp.xcm.cmo) v(xthn.xcm.cmo)
+.save i(vddcm)
 .tran 10p {tstop}
 
 * MEASUREMENTS
-.param t9={3.5*tper+9n}
+.param t9={tp2+9n}
 .param tend={tstop-10p}
 .param tring={tstop-2.01n}
-.meas tran p9 find v(outp) at={t9}
-.meas tran n9 find v(outn) at={t9}
-.meas tran pend find v(outp) at={tend}
-.meas tran nend find v(outn) at={tend}
-.meas tran cmmax max par('(v(outp)+v(outn))/2') from={tring} to={tend}
-.meas tran cmmin min par('(v(outp)+v(outn))/2') from={tring} to={tend}
-.meas tran dmmax max par('v(outp)-v(outn)') from={tring} to={tend}
-.meas tran dmmin min par('v(outp)-v(outn)') from={tring} to={tend}
-.meas tran cmoend find v(xcm.cmo) at={tend}
-.meas tran yend find v(xcm.y) at={tend}
-.meas tran vtcmend find v(vtcm) at={tend}
-.meas tran icm avg i(vddcm) from={2*tper} to={3*tper}
-.meas tran cm_error_mv param='1e3*((pend+nend)/2-vcm)'
-.meas tran cm9_error_mv param='1e3*((p9+n9)/2-vcm)'
-.meas tran cm_settle_mv param='1e3*abs((p9+n9)/2-(pend+nend)/2)'
-.meas tran cm_ring_mv param='1e3*(cmmax-cmmin)'
-.meas tran dm_settle_mv param='1e3*abs((p9-n9)-(pend-nend))'
-.meas tran dm_ring_mv param='1e3*(dmmax-dmmin)'
-.meas tran cmo_step_mv param='1e3*(cmoend-vcm)'
-.meas tran y_offset_mv param='1e3*(yend-vtcmend)'
-.meas tran cm_power_mw param='-1e3*icm*vdd'
+* output common mode at p2 + 9 ns, and its span over the last 2 ns
+.meas tran full9 find par('(v(fullp)+v(fulln))/2') at={t9}
+.meas tran fullmax max par('(v(fullp)+v(fulln))/2') from={tring} to={tend}
+.meas tran fullmin min par('(v(fullp)+v(fulln))/2') from={tring} to={tend}
+.meas tran high9 find par('(v(highp)+v(highn))/2') at={t9}
+.meas tran highmax max par('(v(highp)+v(highn))/2') from={tring} to={tend}
+.meas tran highmin min par('(v(highp)+v(highn))/2') from={tring} to={tend}
+.meas tran low9 find par('(v(lowp)+v(lown))/2') at={t9}
+.meas tran lowmax max par('(v(lowp)+v(lown))/2') from={tring} to={tend}
+.meas tran lowmin min par('(v(lowp)+v(lown))/2') from={tring} to={tend}
+.meas tran midmax max par('(v(midp)+v(midn))/2') from={tring} to={tend}
+.meas tran midmin min par('(v(midp)+v(midn))/2') from={tring} to={tend}
+.meas tran thpmax max par('(v(thpp)+v(thpn))/2') from={tring} to={tend}
+.meas tran thpmin min par('(v(thpp)+v(thpn))/2') from={tring} to={tend}
+.meas tran thnmax max par('(v(thnp)+v(thnn))/2') from={tring} to={tend}
+.meas tran thnmin min par('(v(thnp)+v(thnn))/2') from={tring} to={tend}
 
+* correction held on cmo at p2 + 9 ns
+.meas tran cmofull find v(xfull.xcm.cmo) at={t9}
+.meas tran cmohigh find v(xhigh.xcm.cmo) at={t9}
+.meas tran cmolow find v(xlow.xcm.cmo) at={t9}
+.meas tran cmomid find v(xmid.xcm.cmo) at={t9}
+.meas tran cmothp find v(xthp.xcm.cmo) at={t9}
+.meas tran cmothn find v(xthn.xcm.cmo) at={t9}
+
+* cmfb supply in p1 and over the first 10 ns of p2
+.meas tran icm1 find i(vddcm) at={tp2-1n}
+.meas tran icm2 avg i(vddcm) from={tp2} to={tp2+10n}
+
+* FIGURES
+.meas tran cm_error_mid_mv param='1e3*(full9-vcm)'
+.meas tran cm_error_high_mv param='1e3*(high9-vcm)'
+.meas tran cm_error_low_mv param='1e3*(low9-vcm)'
+.meas tran cm_error_mv param='1e3*max(abs(full9-vcm),max(abs(high9-vcm),abs(low9-vcm)))'
+.meas tran ring_cm_mv param='1e3*max(fullmax-fullmin,max(highmax-highmin,max(lowmax-lowmin,max(midmax-midmin,max(thpmax-thpmin,thnmax-thnmin)))))'
+.meas tran cmo_swing_mv param='1e3*max(abs(cmofull-vcm),max(abs(cmohigh-vcm),max(abs(cmolow-vcm),max(abs(cmomid-vcm),max(abs(cmothp-vcm),abs(cmothn-vcm))))))'
+.meas tran cm_power_mw param='-1e3*vdd*(icm1+icm2)/2'
 .end
