@@ -19,7 +19,7 @@ LONG_PHASE = 40e-9
 INPUT_STEP = 0.4e-9  # inputs move this long after clk rises, once the next stage has sampled
 LEAD = 3e-9  # the opening amplify phase, tlead in the fixture
 TRIM_CONDITIONS = {"temp": 27.0, "vdd": 1.2, "vcm": 0.6}
-USUAL_CODE = {"tt": 4, "ss": 6, "ff": 8}  # where a sample's trim starts
+START_CODE = 0  # the typical part's creep edge at 27 C; a part that creeps there walks up
 INCLUDE = re.compile(r"^\.include\s+((circuits|benches)/\S+)", re.I | re.M)
 NODE = re.compile(r"^([a-z][\w.]*)\s+=\s+([-+0-9.eE]+)\s*$", re.I | re.M)
 STAGE_GAIN = 2.0  # refers the amplify-phase output noise to the input
@@ -352,8 +352,7 @@ def trim_part(conditions):
     def read_large(code):
         return trim.Probe(code, float("nan"), probe(code, TRIM_LARGE, "large"))
 
-    start = USUAL_CODE.get(conditions.process) if conditions.seed else None
-    return trim.pick(read_small, read_large, start=start)
+    return trim.pick(read_small, read_large, start=START_CODE)
 
 
 # MAIN

@@ -55,7 +55,7 @@ def test_a_start_code_walks_to_the_same_edge(start):
     small, large, calls = part(6)
     result = trim.pick(small, large, start=start)
     assert result.edge == 6
-    assert result.code == 8
+    assert result.code == 6 + trim.MARGIN_CODES
 
 
 def test_a_start_next_to_the_edge_needs_two_probes():
@@ -79,7 +79,7 @@ def test_the_command_reads_a_probe_file(tmp_path, capsys):
     path = tmp_path / "probes.json"
     path.write_text(json.dumps(rows))
     assert trim.main([str(path)]) == 0
-    assert "code = 6" in capsys.readouterr().out
+    assert f"code = {4 + trim.MARGIN_CODES}" in capsys.readouterr().out
 
 
 def test_the_command_fails_on_a_garbled_file(tmp_path):
