@@ -17,9 +17,10 @@ RUN = ROOT / "build" / "signoff" / "mdac" / "spec" / "stage" / "tt"
 
 
 def transfer(run, out):
-    record = stage.Record(run / "linearity" / "linearity.txt", 1.2)
-    vin, residue = record.inputs()[2:], record.residues()[2:]
-    high, low = (bits[2:] for bits in record.decisions())
+    record = stage.Record(run / "record" / "record.txt", 1.2, stage.WAVES + ["current"])
+    ramp = stage.roles(record, stage.RECORD) == "ramp"
+    vin, residue = record.inputs()[ramp], record.residues()[ramp]
+    high, low = (bits[ramp] for bits in record.decisions())
     ideal = 2 * vin - (high + low - 1) * 0.8
     gain, offset = np.polyfit(ideal, residue, 1)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 5), sharex=True)
@@ -36,14 +37,16 @@ def transfer(run, out):
 
 
 def settling(run, out):
-    record = stage.Record(run / "settle" / "settle.txt", 1.2, stage.WAVES + ["vbh", "vbl"])
+    record = stage.Record(run / "steps" / "steps.txt", 1.2, stage.STEP_WAVES)
     figure, axis = plt.subplots(figsize=(5, 3.2))
-    for index in stage.long_phases(record):
+    labels = ["large down", "large up", "mid-scale", "small D = 0", "upper threshold", "lower threshold"]
+    judged = np.flatnonzero(stage.roles(record, stage.STEPS) == "step")
+    for index, label in zip(judged, labels):
         start, end = record.p2[index], record.ends[index]
         final = record.residues([end - 0.1e-9])[0]
         times = np.linspace(start + 1e-9, start + 20e-9, 400)
         error = np.abs(record.residues(times) - final)
-        axis.semilogy(1e9 * (times - start), 1e3 * np.maximum(error, 1e-6), label=f"step {index}")
+        axis.semilogy(1e9 * (times - start), 1e3 * np.maximum(error, 1e-6), label=label)
     axis.axvline(9, color="grey", linestyle=":")
     axis.axhline(0.4, color="grey", linestyle=":")
     axis.set_xlabel("time after p2 rises (ns)")
