@@ -13,11 +13,25 @@ Ring amplifier
 - **Slow drift at dV above about 0.45 V (tt).** The dead zone pushes the second stage into triode, and the ringamp stops in class-B with a drift of 1 to 2 mV. This sets the upper edge of the dV window.
 - **No dV window at ss_cold (unmet).** At 1.08 V and -40 C both inner stages sit below threshold at their trip points. The first-stage current falls about ten times against tt while the output drive falls only 1.5 times, so a loop delay of about 0.4 ns sustains a 180 to 250 mV p-p limit cycle at every dV. Larger inner stages, output devices down to 0.5/1 um, long-channel NMOS and dV from 0 to 0.6 V were tried in the half-circuit block bench, and each still oscillated. The best figure was dV = 0.35 V with 0.59 mV settling on the rising step and 117 mV on the falling one. A topology or supply change is needed. The settling and stability rows stay pending at ss_cold with these three attempts recorded.
 
+- **Limit cycle at ss_cold at every dead-zone voltage (first build).** The first stage carried 14 uA there against 177 uA at tt, so the loop delay grew to about 0.6 ns and the control nodes sat at the rails. The first stage now has a diode-connected load inverter (4/8 um, four fingers of the first stage's 1 um finger), which holds its gain at 1.7 to 1.8 over the corners, and the tripref replica carries one finger of the same load so that vt stays the loaded stage's own trip point.
+- **Rail-referenced dead zone failed over supply and temperature.** One code cannot serve a part when vbh = VDD - dV. The pair lines are now referred to vt, vbh = vt + Vx and vbl = vt - Vx, with Vx falling 0.9 mV/K. In the half-circuit block bench (ringamp_settle, lines from bench sources following that law through 10 kohm and 1 pF) the loaded chain passed the step set at tt, ss_hot, ff_cold and ff_hot and at ss 27 C 1.2 V, ss -40 C 1.32 V, ff 27 C 1.2 V and ff 125 C 1.08 V. The windows of Vx27 were ss 0.50 to at least 0.70 V, tt 0.42 to at least 0.64 V and ff 0.42 to at least 0.50 V (upper edges not probed). ss_hot at 0.50 V left 0.341 mV against 0.4 mV.
+- **ss_cold settling still out of reach (three attempts or more, unmet).** With the lines clipped at the rails the pair is fully on, the output idles at 0.57 uA, and the chain rings with a period of 4 to 10 ns. Seven attempts in the half-circuit block bench, all at Vx27 0.55 V unless named: the loaded first-build chain 17.8 mV (large step 17.8, small 3.35, mid-scale 13.9, threshold 5.1 mV); the same at Vx27 0.40 V with unclipped lines 22.8 mV (idle 0.04 uA); a load as wide as the first stage 20.7 mV; the faster chain of the plan's trials (first stage 10/20 um, load 3.5/7 um, second stage 9/18 um) at Vx27 0.67 V a 283 mV p-p limit cycle; the pair widened to 3/6 um 25.8 mV; a quarter-width load (gain about 3.5) a 249 mV p-p limit cycle; second and output stages doubled with a 3/6 um pair 46 mV. The best figure is 17.8 mV. The chain of the first build with the load is kept, and the settling row stays pending at ss_cold.
+- **DAC kick at the plate switches.** At ss_cold the 22 um PMOS turning on against the 12 um NMOS kicks x by about -40 mV even for D = 0. The stage's DAC does the same, so the half-circuit bench now uses the DAC's own switch sizes. A first version of that bench with a transmission gate on every plate overstated the kick.
+- **Least output Vds at ss_hot short by 8 mV.** The low residue ends about 10 mV below vcm - 0.4 V (injection and the trip offset), so the output NMOS keeps 0.129 V against the 0.137 V (4 kT/q) it needs (half-circuit block bench, ss_hot).
+- **tripref over its power budget.** The load finger raised the replica to 0.082 mW against 0.06 mW at tt (tripref_op deck). It is kept, because vt must be the loaded stage's trip point.
+
 Common-mode loop
 ----------------
 
 - **Output common mode followed the input common mode.** In the first plan the sense capacitors followed the outputs during p1, so y came back to vtcm only when the outputs sat at the sampled input common mode. The sense plates now sit on vcm in p1 and on the outputs in p2.
 - **CMFB loop barely acted in the stage (tt).** With an input common mode 50 mV above vcm the outputs ended 104 mV above vcm, which is the value with no CMFB at all (the DAC gives a common-mode gain of two). The class-B dead zone at dVcm = 0.55 V kept both output devices of ringamp_cm off for y within about 50 mV of vtcm, and the input capacitance of the long first stage attenuated the sense signal to about a quarter. A stage run with dVcm = 0.2 V cut the error to 55 mV, and a block run with dVcm = 0.1 V to 4 mV but too slowly for p2 + 9 ns.
+
+- **y reset to ringamp_cm's own trip point.** In p1 two transmission gates join ctrlp and ctrlm to a trip node, which makes the first stage a diode, and footer and header switches hold the output devices off. The y reset switch takes y to that trip node and opens at p1 falling, before the join opens at p2, so y is released from a quiet node. A separate replica would differ from the first stage by about 4.2 mV (1 sigma).
+- **CM loop limit cycle at ss_cold.** With 1/2 um outputs ringamp_cm cycled at 200 mV p-p with a 5 ns period, because it slews cmo faster than the main ringamps follow there (about 12 ns with the CM loop opened). The outputs are 0.5/1.0 um, sized for a 2 ns cmo slew. The ringamp_cm_loop block deck still leaves 2.03 mV p-p at ss_cold (unmet). Vxcm27 of 0.25 and 0.32 V did not help, 0.5 and 0.6 V made it worse, and 0.3/0.6 um outputs at L = 0.25 um were stable there (0.18 mV) but left 32 mV of common-mode error at ss_hot.
+- **y's balance point moves at ss_hot (unmet).** The settled y sat 3 to 7 mV above its p1 reset level at ss_hot, 6 to 11 mV of output common mode, because Vxcm falls to 0.31 V at 125 C with the -0.9 mV/K law, so ctrlm idles at 0.16 to 0.20 V and the first-stage NMOS nears triode. A flat CM law lifted ctrlm to about 0.36 V and gave 7.2 mV in the block deck. It is not adopted yet, because dzbias gives the CM lines the same law as the main lines. The block deck gives 6.7 mV at tt, 10.5 mV at ss_hot, 20.3 mV at ss_cold, 10.1 mV at ff_cold and 20.0 mV at ff_hot, against 5 mV at ss_hot and 15 mV everywhere.
+- **Slow final approach of the output common mode.** The class-B output barely idles, so the output common mode creeps after p2 + 9 ns (tt full scale: +2.3 mV at 9 ns, -4.8 mV at 40 ns). Outputs of 0.7/1.4 um overshot instead at ss_hot and ss_cold.
+- **cmo range nearly used up.** The input common-mode cases of +-50 mV take 430 to 533 mV of the +-540 mV range, and at ss_cold cmo ends about 7 mV above ground. The main stage's own common-mode offset, about +10 mV at ss_cold with the loop open, takes most of the margin. A full-scale input at vcm - 50 mV at ss_cold gave a 100 mV common-mode limit cycle with the low output near 0.03 V, so the shifted levels of the stage record are +-0.35 V.
+- **CM loop oscillated in the joined stage (tt).** With the first-build ringamp_cm and the replica-referred CM lines, the trim's large-step probe rang by 220 mV p-p of output common mode at every code. Cutting Cinj to 1 um squares in a copy of that probe settled the step within 0.03 mV, which placed the fault in the CM loop. The ringamp_cm above replaced it.
 
 Switches, sub-ADC, clocks and DAC
 ---------------------------------
@@ -28,11 +42,24 @@ Switches, sub-ADC, clocks and DAC
 - **StrongARM took 1.15 ns at 5 mV overdrive at ss_cold.** The input pair went from 4 to 8 um, the tail to 16 um and the latch PMOS from 2 to 1 um, giving 0.92 ns.
 - **clkgen missed three timing limits in its first cut.** p1e fell 0.36 ns after clk, the non-overlap was 0.54 ns at ss_cold and p2d came 0.77 ns after p2 at ss_hot. p1eb now comes from a NAND one gate after clk, the non-overlap chain uses six short-channel inverters taken before the p1 drivers, and the deadline chain went from six to four stages.
 - **DAC plates settled late after the deadline.** The switches were sized for 600 ohm. They are now 400 ohm with stronger drivers, and the valid delay went from four stages to two.
+- **Decision logic slimmed.** The clock generator went from 58 to 24 devices, the DAC from 106 to 60 and each comparator from 35 to 30, and the dac_chain block deck (clock generator, sub-ADC and DAC at four input levels) fell from 66 to 35 s of CPU at tt. p2 is now NAND(p1 late, delayed clk), p2d one L = 0.18 um inverter after p2b, and the DAC decides with one NAND4 for the decided side and one complex gate for the D = 0 side, each blocking the other, so a decision after p2d is ignored and an undecided comparator lands on D = 0.
+- **valid ahead of the latched decision.** A plain NOR and inverter made valid rise 35 to 97 ps before the DAC's q complement, because the rising output of a NOR SR latch switches second. The latch is now cleared in every reset phase and valid is NOR(q, sr), which trails q by 42 to 100 ps.
+- **Completion detector and long-channel valid gates too slow.** An AOI22 detector kept the order but took 1.21 to 1.24 ns for 5 mV at ss_cold, and an L = 1 um valid gate 1.04 ns, both against 1 ns. Neither is used.
+- **Set-only SR latch.** A transient pulse on sl could latch a wrong q. One NMOS now resets q from sr.
+- **p2 hold and deadline at the corners.** An L = 1 um hold inverter gave 0.23 ns of hold at ff_cold against 0.3 ns, so it is L = 2 um (0.35 ns). Deadline inverters of L = 0.5 and 0.25 um put p2d at p2 + 0.92 and 0.62 ns at ss_hot, because long devices are slowest at ss_hot, so it is L = 0.18 um (0.56 ns). A 0.13 um non-overlap inverter left 0.16 ns between p1 and p2 at ff_cold, so it is L = 0.2 um (0.19 ns).
+- **Late plate after the deadline (1 % at 1.51 ns, unmet by 10 ps).** In the dac_settle deck a plate latched at the deadline settles to 1 % at p2 + 1.51 ns at ss_cold against 1.5 ns. The first-build DAC gave 1.507 ns on the same deck.
+- **Figures lost to long names.** ngspice prints a name of 20 characters or more without a space before '=', so a pattern that expects the space misses it. Block deck figure names are now 19 characters or fewer.
 - **Block deck operating point failed at ss_cold.** The clkgen and latch feedback loops left the DC solution without convergence. The joint block deck starts with uic and a 21 ns lead-in.
 
 Dead-zone bias
 --------------
 
+- **Dead-zone bias, first cut of the replica-referred lines.** Each line is a level-shifting follower: a fixed current runs through a reference string whose middle is tied to vt (or vtcm), the code shorts binary segments on either side, and a law device follows each string end and drives the gate of a pull device at the line. The follower's own Vgs at a fixed current density is the law part (about -0.9 mV/K), and the code part is a ratio of matched rppd segments on a current from a Vgs/R core at the NMOS zero-TC density. The dzbias block deck gave no non-monotonic step at any corner, 22 to 24 uA of supply current, and code 0 at 27 C and 1.2 V of 0.47 V (ss), 0.41 V (tt) and 0.35 V (ff).
+- **Core current not flat.** The core voltage fell 0.11 mV/K at the table's zero-TC density, because the 0.23 um device differs from the 1 um table device. The core now runs at 1.2 times that density, where the dzbias block deck found it flat.
+- **Law follower out of saturation.** With a line 0.3 V or more from its rail a strong pull put its gate close to the line, and the slope fell to about -0.67 mV/K. The main lines' pulls are sized for 0.47 V of gate drive at ff_hot. vbhcm at ff still has -0.47 mV/K (unmet), because vtcm sits about 0.15 V below vt and the CMFB pulls need their own size.
+- **Low line steps and slope (NMOS follower body effect).** A follower gain of about 0.8 made vbl steps 15 to 16 mV and its slope -0.69 mV/K. The low-string units are 1.25 times longer, and the NMOS law device is sized for -1.125 mV/K at Vsb = 0.
+- **Line settling and start-up too slow (unmet).** The lines settle after a code change with time constants of 20 to 60 ns against 10 ns, and take 7 to 14 cycles to start from 0 V (dzbias block deck). The weak pulls and the reference-string nodes, which carry the law devices' gates and the code switches behind about 100 kohm, are the likely cause. The stage decks and the trim start from the bias network's operating point, so they do not wait for it, but the start-up row does.
+- **vbl moves with VDD (unmet).** The NMOS mirror copies of the narrow core device give about 4.3 uA against a 4.9 uA source. The difference flows into vt (7.8 mV at ss_cold), and vbl moves 30 mV between 1.08 and 1.32 V at tt, code 0.
 - **Slow tail on the bias lines.** Minimum-size select inverters drove 0.4 to 1.4 pF of switch gates, and each line step coupled onto the slow select lines. The select inverters are sized from the delay table for 0.3 ns.
 - **Switches 2.7 times too wide.** The table sizing used saturation 1/gm with no body effect. Separate body-shift constants for NMOS and PMOS now give 401 and 355 ohm at ss_cold against the 350 ohm target.
 - **Ladder current 3% low, then over budget at ff_cold.** The rppd end resistance had been taken per end at half its value, and the unit was derived at tt. Both were fixed, and the unit is now derived at the worst corner (47 uA at ff_cold).
@@ -45,5 +72,8 @@ Stage benches
 - **The noise deck had no operating point.** With the clock held low the clkgen, StrongARM and DAC latches have no reliable DC solution, and ngspice stopped with a time step too small at node clk. The signal path now sits in its own parent, core, and the noise deck holds it in p2 with DC phases and the plates on the references.
 - **Operating point failed at ff_cold.** The first signoff run stopped at ff_cold with a time step too small at xdut.p1eb, because the clkgen latches gave the DC solver no unique start. The fixture now gives .nodeset guesses for both clock generators' phases in their starting states.
 - **Operating point still fails at ss_cold (unmet).** With the phase guesses the ff_cold decks start, but at ss_cold (1.08 V, -40 C) gmin and source stepping both fail and the transient operating point stops at xdut.p1eb or at clk. More stepping (gminsteps and srcsteps of 50, a larger iteration limit) and skipping the operating-point iteration were tried on the function deck, and each failed the same way. The stage bench therefore fails at ss_cold, and every row measured there stays pending. Starting from uic with a lead-in long enough for the 2 pF replica decoupling (about 120 ns at 9 uA) is the next thing to try.
+- **The settling figure depends on the largest time step.** The steps deck at tt (first-build blocks, code 10) gave errors of 0.13, 0.003, 0.06, 0.09, 0.10 and 0.07 mV with a largest step of 0.1 ns, 0.14 to 0.19 mV with 0.05 ns, and up to 0.32 mV with 1 ns, while every final residue agreed within 10 uV. The dead-zone creep near p2 + 9 ns is sampled by the step. The decks keep the 0.1 ns step, and figures near the limit carry about 0.1 mV of this uncertainty.
+- **Stage operating point at ss_cold.** Every transient deck now starts from uic with the bias network preset. A separate operating point of the bias parent (trip replicas and dead-zone bias, no latches) gives every node of that network its starting value, and the clock generators, comparators and DAC resolve in the first two conversions, which are not judged.
+- **A record broken by a half-edited netlist.** A 39-conversion stage record read a 164 mV output common-mode error and 53 mV of linearity error. Its copy of the leaf netlists had been taken while the DAC and clock netlists were being rewritten. The same deck on the committed netlists gave 0.12% and 5.9 mV (function deck, tt), so the stage bench itself was sound.
 - **Main ringamps limit-cycled at mid-scale in the stage (tt).** At codes 4, 6, 7 and 9 the outputs cycled by about 70 mV each around mid-rail after small steps (stage stability deck: 266 to 333 mV p-p differential at codes 4, 6 and 7, 288 mV at code 9), although the half-circuit block bench passed at dV = 0.2 V. The stage's own loads and bias network leave less margin than the block bench. Code 12 stopped the cycling but left a slow weak-zone tail (1.35 mV at p2 + 9 ns), and code 10 (dV = 0.35 V) met both settling and ring-down at tt (stage settle and stability decks), so the stage runs at code 10.
 - **A loose tolerance hid the limit cycle.** The same linearity deck at code 6 gave 1.4 mV with reltol = 1e-3 and 141 mV with reltol = 1e-4, because Gear integration with large steps damped the cycle. Every stage deck now runs at reltol = 1e-4.

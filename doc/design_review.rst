@@ -98,3 +98,103 @@ Second review
      - figures could pass on schematics only
      - once a block is drawn, the stage and model benches include its extracted netlist at every corner and fail if it is missing
      - still to come with the layout; the rule is written in signoff/pending
+
+Third review, after the first build
+-----------------------------------
+
+The first build was read as a designer reads a landing, and three trial runs of the ringamp half circuit and of a conversion's cost followed. The revised plan was read once more by a reviewer who had no part in it, and a third reading covered the replica-referred bias. The table gives each case with the run or test that covers it after the second build. "Block deck" names a deck under benches/blocks/, and "stage" the stage bench in signoff/mdac.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-10
+     - The ringamp limit-cycles at ss_cold at every dead-zone voltage, 226 and 246 mV p-p, because its first stage starves there and the control nodes sit at the rails.
+     - breaks settling, stability and linearity at ss_cold
+     - a diode-connected load inverter on the first stage, and the same load in the tripref replica
+     - ringamp_settle block deck at every corner; settling and stability rows at ss_cold, which stay unmet (17.8 mV in the block deck after seven recorded attempts)
+   * - DR-11
+     - One rail-referenced dead zone cannot serve a part over temperature and supply; the tt code rings by 228 mV at ss_hot.
+     - breaks every row at ss_hot or ss_cold once one code is applied
+     - lines referred to the trip replica, vbh = vt + Vx and vbl = vt - Vx, with Vx falling 0.9 mV/K; one code picked at 27 C and 1.2 V and applied at every corner
+     - dzbias block deck at every corner; every stage row with the trimmed code
+   * - DR-12
+     - A small D = 0 step settles slowly at the slow corners, and a settle deck stepping only from the opposite extreme passed while the function record still moved.
+     - breaks settling and linearity
+     - the settling row takes the worst of a step set
+     - stage steps deck: the largest DAC step both ways, mid-scale, a small D = 0 step and both thresholds, each against the end of its own 40 ns phase
+   * - DR-13
+     - CI cost 289 CPU minutes, which a 2-core machine cannot finish in 120 minutes.
+     - blocks every landing
+     - a budget kept in conversions, dzbias in place of the mux, one record for several rows
+     - the CPU of .ci/run and of each stage run in the README; still above 200 CPU minutes
+   * - DR-14
+     - make stopped with status 1 on a fresh clone, and the set-up needed a separate pip step.
+     - the main job fails for new users
+     - make installs its packages, prints signoff's results table and fails only when a bench run failed; small figures are listed in as_printed
+     - make on a fresh clone
+   * - DR-15
+     - The sampled kT/C part of the noise row was a formula with a capacitor scale.
+     - the noise row is not an estimate from .noise
+     - a track-phase .noise run integrated on the sampling plates
+     - stage noise deck at every corner (85 uV sampled at tt, against 83 uV for 2kT/1.2 pF)
+   * - DR-16
+     - The stage decks had no operating point at ss_cold.
+     - every row unmeasured at ss_cold
+     - every transient deck starts from uic, with the bias network preset from its own operating point and a 3 ns opening amplify phase
+     - every stage row at ss_cold
+   * - DR-17
+     - A threshold-tracking current through a switched ladder across the rails misses the temperature window by 45 to 70 mV.
+     - breaks settling and stability at the ss corners
+     - the law part from a follower's Vgs, the code part on a flat current
+     - dzbias block deck: each code's line offsets at every corner and the slope at both end codes
+   * - DR-18
+     - A rail-referenced dead zone moves with VDD, so the ss part misses at the very point of its trim.
+     - breaks settling and stability at the ss corners
+     - replica-referred lines
+     - dzbias block deck at 1.08 and 1.32 V (vbl still moves 30 mV at tt, unmet); crossed corners (make crossed)
+   * - DR-19
+     - The trim cannot see a 0.4 mV error through a 3.1 mV back-end LSB, and a full-against-shortened difference cancels a static error.
+     - a wrong code passes
+     - the trim reads the residue through the analog test access at the settling instant and at the end of a 40 ns phase of the same small step, bisects for the creep edge and checks the large step at the chosen code
+     - trim unit tests (known edge, every code failing, a ringing large step, garbled input); the stage prints its code at every corner
+   * - DR-20
+     - The budget did not count the trims or the slow corners.
+     - risks every landing
+     - a trim of a few probes, bias lines preset for each probe
+     - trim CPU printed by the stage bench (cpu_trim_s) and recorded in the README
+   * - DR-21
+     - At ss_hot full scale the low output keeps 125 mV against the 137 mV its NMOS needs.
+     - costs linearity margin at ss_hot
+     - common-mode budget of 5 mV at ss_hot, least Vds printed
+     - stage record: least_vds_mv and cm_error_mv at every corner (0.129 V in the ringamp block deck at ss_hot, unmet)
+   * - DR-22
+     - At ss the line ends sit within 50 mV of the rails, where no current source has room.
+     - breaks the ss trim and ss_cold settling
+     - each line is driven by a pull device under a follower, which works next to the rail and clips cleanly
+     - dzbias block deck: every code at ss 27 C 1.2 V, and the clipped lines at ss_cold
+   * - DR-23
+     - One law current through the coded string makes the slope follow the code.
+     - costs margin
+     - the slope from the follower, the code from a flat current
+     - dzbias block deck: slope at code 0 of -0.83 to -0.91 mV/K; at code 15 the lines clip in most conditions, so the slope there is measured only at ff 1.32 V (-0.59 and -0.91 mV/K)
+   * - DR-24
+     - The lines settle too slowly for trim probes and start-up.
+     - risks CI time and the startup row
+     - trim probes and stage decks preset from the bias network's operating point
+     - stage startup row; dzbias block deck (time constants of 20 to 60 ns, unmet)
+   * - DR-25
+     - The CPU budget did not close, and a conversion cost 15 s against about 8.5 s.
+     - risks every landing
+     - the clock generator, DAC and comparator logic slimmed from 234 to 144 devices, the mux of 136 devices replaced by 37
+     - CPU of each stage run in the README
+   * - DR-26
+     - A separate replica for ringamp_cm's trip point differs from it by about 4.2 mV, 15 mV of output common mode at 3 sigma.
+     - costs linearity margin on real parts
+     - y reset in p1 to ringamp_cm's own trip point
+     - ringamp_cm_loop block deck; output common mode printed in every mismatch sample
