@@ -1,16 +1,29 @@
 elbow-ring residue stage
 ========================
 
-The stage is a pseudo-differential 1.5-bit flip-around MDAC for 10-bit, 50 MS/s pipelined ADCs on IHP SG13G2. It runs from 1.08 to 1.32 V between -40 and 125 C and draws no current from its references beyond the DAC charge and the sub-ADC divider. Each half amplifies with a three-inverter ring amplifier whose dead zone comes from an anti-parallel CMOS pair between the second stage's drains, after Lagos et al., "A Single-Channel, 600-MS/s, 12-b, Ringamp-Based Pipelined ADC in 28-nm CMOS" (IEEE JSSC, 2019, Section III). A two-stage class-B ringamp closes the common-mode loop (Section IV-C there). A 4-bit code on dz3..dz0 sets the dead zone and is the only trim.
+The stage is a pseudo-differential 1.5-bit flip-around MDAC for 10-bit, 50 MS/s pipelined ADCs on IHP SG13G2. It runs from 1.08 to 1.32 V between -40 and 125 C and draws no current from its references beyond the DAC charge and the sub-ADC divider. Each half amplifies with a three-inverter ring amplifier whose dead zone comes from an anti-parallel CMOS pair between the second stage's drains, after Lagos et al., "A Single-Channel, 600-MS/s, 12-b, Ringamp-Based Pipelined ADC in 28-nm CMOS" (IEEE JSSC, 2019, Section III). A diode-connected load on the first stage holds its gain near 2 at every corner. A two-stage class-B ringamp closes the common-mode loop (Section IV-C there). A 4-bit code on dz3..dz0 sets the dead zone and is the only trim.
 
 Operation
 ---------
 
-While clk is high (p1) each half tracks its input on the feedback capacitor, whose plate is the ringamp output, and on both halves of its sampling capacitor. The ringamps are off with their outputs at high impedance, and the summing nodes are held at vt, the trip point of a replica of the ringamp's first stage. p1e opens the summing-node switches first, which sets the sampling instant, and strobes both comparators at the same edge.
+While clk is high (p1) each half tracks its input on the feedback capacitor, whose plate is the ringamp output, and on both halves of its sampling capacitor. The ringamps are off with their outputs at high impedance, and the summing nodes are held at vt, the trip point of a replica of the loaded first stage. p1e opens the summing-node switches first, which sets the sampling instant, and strobes both comparators at the same edge.
 
-While clk is low (p2) the ringamps drive their summing nodes back to their trip points. The DAC latches each comparator when it is valid, or 0.6 ns after p2 at the latest, with an undecided comparator on the D = 0 side. The output is then vout = 2 vin - D vref, with vref = vrefp - vrefn = vfs/2. p2 is held until 0.3 ns after clk rises, so a next stage clocked on the inverted clock samples a driven output.
+While clk is low (p2) the ringamps drive their summing nodes back to their trip points. The DAC takes each comparator's decision when it is valid, or 0.6 ns after p2 at the latest, with an undecided comparator on the D = 0 side. The output is then vout = 2 vin - D vref, with vref = vrefp - vrefn = vfs/2. p2 is held until 0.3 ns after clk rises, so a next stage clocked on the inverted clock samples a driven output.
 
-The common-mode loop senses the outputs through 50 fF capacitors that sit on vcm during p1, so the outputs return to vcm whatever the input common mode. The CMFB ringamp injects its correction into both summing nodes through 150 fF, and its output is reset every p1.
+The common-mode loop senses the outputs through 50 fF capacitors that sit on vcm during p1, so the outputs return to vcm whatever the input common mode. The CMFB ringamp injects its correction into both summing nodes through 150 fF. In p1 its output is reset to vcm, and its input node y is reset to the CMFB ringamp's own trip point with its first stage joined as a diode.
+
+Dead zone and trim
+------------------
+
+The pair's gates take vbh = vt + Vx (NMOS) and vbl = vt - Vx (PMOS). A larger Vx gives a stronger output idle current and a narrower dead zone. Vx is the sum of a code part, a ratio of matched rppd segments on a temperature-flat current, and a law part, the Vgs of a follower device, which falls about 0.9 mV/K. Where vt + Vx would pass a rail the line clips there. The CMFB lines sit at vtcm +- 0.40 V at 27 C with the same law.
+
+A part is trimmed once, at 27 C and 1.2 V, and keeps its code over temperature and supply. The procedure (``mdac/trim.py``) reads the residue through the analog test access, the differential output sampled by the tester's digitizer, at p2 + 9 ns and at the end of a 40 ns amplify phase of the same step:
+
+- A small step (5 mV at each half's input, D = 0, the next stage precharged to the final value by the conversion before) is converted at a probed code. A code whose two readings differ by more than 0.2 mV creeps. The lowest code that does not creep is the creep edge. The search starts at code 0, the typical part's edge, and walks up one code while the probed code creeps. Given no start code the procedure bisects the codes instead (four or five probes).
+- The code five steps above the edge is taken, because at ff the edge at 27 C lies below code 0 while ff_hot needs a Vx27 of about 0.42 V. The largest DAC step (from -0.8 to +0.8 V differential) is then converted at that code, and while it misses 0.4 mV the code is stepped back toward the edge.
+- A part with no such code is rejected.
+
+Each probe takes two conversions with 40 ns amplify phases.
 
 Pins
 ----
@@ -35,7 +48,7 @@ Pins
      - sample clock, high for tracking and low for amplifying
    * - dz3..dz0
      - input
-     - dead-zone code, static; a larger code gives a wider dead zone
+     - dead-zone code, static; a larger code gives a larger Vx (a stronger idle and a narrower dead zone)
    * - vrefp, vrefn
      - input
      - DAC references, vcm + vfs/4 and vcm - vfs/4
@@ -49,7 +62,7 @@ Pins
 Performance
 -----------
 
-The figures come from the signoff run of commit 09fd8c9 on a clean clone, on schematic netlists with estimated wire loads, at the fixed dead-zone code 10. Worst figures are taken over the five corners, over ten fixed-seed mismatch samples at tt for the mismatch rows, and at 80 MS/s for settling_80. Noise is an estimate from .noise of the held amplify phase plus the sampled kT/C, because ngspice has no periodic noise analysis. At ss_cold the stage bench finds no operating point, so no row has a value there.
+The figures come from the signoff run of commit 6b8c261 on a clean clone (``.ci/run``), on schematic netlists with estimated wire loads, each corner's part trimmed at 27 C and 1.2 V and run at the corner's own temperature and supply. Worst figures are taken over the five corners, over ten fixed-seed mismatch samples at tt for the mismatch rows, and at 80 MS/s for settling_80. Both parts of the noise figure are estimates from .noise (the amplify phase held in p2, the track phase held in p1 and integrated on the sampling plates), because ngspice has no periodic noise analysis.
 
 .. list-table::
    :header-rows: 1
@@ -61,119 +74,215 @@ The figures come from the signoff run of commit 09fd8c9 on a clean clone, on sch
      - Status
    * - function_tt
      - at most 5 % of full scale
-     - 0.127
-     - 0.127 (tt)
+     - 0.371
+     - 0.371 (tt)
      - met
    * - function
      - at most 5 % of full scale
-     - 0.127
-     - 0.264 (ff hot)
-     - not met, no value at ss_cold
+     - 0.371
+     - 1.80 (ss_cold)
+     - met
    * - function_mismatch
      - at most 5 % of full scale
      -  
-     - 1.08 (tt sample 6)
+     - 1.65 (tt sample 8)
      - met
    * - linearity
      - at most 0.8 mV peak
-     - 0.871
-     - 10.9 (ss hot)
-     - not met, no value at ss_cold
+     - 0.836
+     - 30.2 (ss_cold)
+     - not met
    * - settling
      - at most 0.4 mV
-     - 0.0722
-     - 2 (ss hot)
-     - not met, no value at ss_cold
+     - 0.0104
+     - 31.6 (ss_cold)
+     - not met
    * - settling_80
      - at most 0.4 mV
-     -  
-     - 29.5 (ss hot)
-     - stretch, not met, no value at ss_cold
+     - 0.074
+     - 55.3 (ss_cold)
+     - stretch, not met
    * - psrr
      - at most 1.5 mV peak
-     - 0.035
-     - 1.36 (ss hot)
-     - not met, no value at ss_cold
+     - 0.000043
+     - 19.1 (ss_cold)
+     - not met
    * - psrr_mismatch
      - at most 1.5 mV peak
      -  
-     - 0.936 (tt sample 4)
+     - 0.623 (tt sample 7)
      - met
    * - noise
      - at most 200 uV rms
-     - 97.9
-     - 129 (ss hot)
-     - not met, no value at ss_cold
+     - 99.6
+     - 238 (ss_hot)
+     - not met
    * - power
      - at most 2.0 mW
-     - 0.778
-     - 0.778 (tt)
+     - 1.01
+     - 1.01 (tt)
      - met
    * - stability
      - at most 0.1 mV p-p
-     - 0.00051
-     - 228 (ss hot)
-     - not met, no value at ss_cold
+     - 0.00099
+     - 0.407 (ss_cold)
+     - not met
    * - stability_cm
      - at most 1.0 mV p-p
-     - 0.0755
-     - 7.24 (ss hot)
-     - not met, no value at ss_cold
+     - 0.0478
+     - 121 (ss_cold)
+     - not met
    * - startup
      - at most 10 cycles
      - 4
-     - 12 (ss hot)
-     - not met, no value at ss_cold
-   * - model_gain
-     - at most 0.1 %
-     -  
-     -  
-     - not built
-   * - pipeline_sndr
-     - at least 56 dB
-     -  
-     -  
-     - not built
-   * - pipeline_sfdr
-     - at least 70 dBc
-     -  
-     -  
-     - not built
-   * - cal_bench
-     - at most 0 checks
-     -  
-     -  
-     - not built
-   * - cal_reset
-     - at most 0 outputs
-     -  
-     -  
-     - not built
-   * - cal_route
-     - at most 0 violations
-     -  
-     -  
-     - not built
-   * - cal_slack_slow
-     - at least 0 ns
-     -  
-     -  
-     - not built
-   * - cal_slack_fast
-     - at least 0 ns
-     -  
-     -  
-     - not built
+     - 10 (ss_cold)
+     - met
    * - output_cm
      - at most 15 mV
-     - 6.74
-     - 10.9 (ss hot)
-     - not met, no value at ss_cold
+     - 3.29
+     - 58.8 (ss_cold)
+     - not met
+   * - model_gain, pipeline_sndr, pipeline_sfdr
+     -  
+     -  
+     -  
+     - not built
+   * - cal_bench, cal_reset, cal_route, cal_slack_slow, cal_slack_fast
+     -  
+     -  
+     -  
+     - not built
+
+The same run at each corner, with the code that each corner's part was trimmed to:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - trimmed code
+     - 5
+     - 5
+     - 5
+     - 5
+     - 5
+   * - linearity (mV)
+     - 0.836
+     - 30.2
+     - 0.228
+     - 1.97
+     - 1.84
+   * - settling (mV)
+     - 0.0104
+     - 31.6
+     - 0.162
+     - 0.0887
+     - 1.12
+   * - noise (uV rms)
+     - 99.6
+     - 81.7
+     - 238
+     - 94.8
+     - 130
+   * - power (mW)
+     - 1.01
+     - 0.221
+     - 0.487
+     - 2.33
+     - 3.31
+   * - output common mode (mV)
+     - 3.29
+     - 58.8
+     - 7.49
+     - 6.75
+     - 18.7
+   * - stage gain
+     - 1.99
+     - 1.98
+     - 1.99
+     - 1.98
+     - 1.97
+
+Crossed conditions
+------------------
+
+The shortest bench of each block was run once at the crossings of the specification's ranges by ``make crossed`` (``benches/blocks/crossed.py``, schematic), on the block netlists of commit 5a08e85. The ringamp half circuit keeps Vx27 = 0.48 V, the typical part's value, so the two supply crossings at 27 C stand for a trimmed code applied at 1.08 and 1.32 V. Nothing failed there. The ringamp_cm_loop deck was not part of that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block deck
+     - ss, 1.32 V, -40 C
+     - ff, 1.08 V, 125 C
+     - tt, wcs passives
+     - tt, bcs passives
+     - tt, 1.08 V
+     - tt, 1.32 V
+   * - ringamp_settle: settle_error_mv
+     - 0.049
+     - 0.042
+     - 0.0055
+     - 0.0096
+     - 0.165
+     - 0.014
+   * - ringamp_settle: idle_ua
+     - 1.02
+     - 14.1
+     - 4.82
+     - 4.82
+     - 3.84
+     - 5.93
+   * - dzbias: Vx at code 0 and 15, high line (V)
+     - 0.522, 0.646
+     - 0.245, 0.492
+     - 0.401, 0.581
+     - 0.417, 0.581
+     - 0.407, 0.521
+     - 0.410, 0.641
+   * - dzbias: nonmonotonic_steps
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - clkgen_phases: gap p1 to p2, p2 hold (ns)
+     - 0.257, 0.473
+     - 0.293, 0.655
+     - 0.279, 0.543
+     - 0.279, 0.543
+     - 0.352, 0.645
+     - 0.233, 0.472
+   * - dac_chain: err_end_mv
+     - 0.0002
+     - 0.0007
+     - 0.0002
+     - 0.0002
+     - 0.0002
+     - 0.0002
+   * - strongarm_decision: 5 mV decision (ns)
+     - 0.40
+     - 0.37
+     - 0.40
+     - 0.40
+     - 0.54
+     - 0.31
+   * - bootswitch_track: tau on Cf (ns)
+     - 0.132
+     - 0.222
+     - 0.159
+     - 0.176
+     - 0.225
+     - 0.133
 
 Plots
 -----
 
-Both plots are made by ``python3 doc/plots.py`` from the stage bench's typical-corner run folder of the signoff run named above (schematic).
+Both plots are made by ``python3 doc/plots.py`` from the stage bench's typical-corner run folder of the signoff run named above (schematic, trimmed code 5).
 
 .. image:: residue_transfer.png
 
@@ -182,6 +291,8 @@ Both plots are made by ``python3 doc/plots.py`` from the stage bench's typical-c
 Limitations
 -----------
 
-- At ss_cold (1.08 V, -40 C) the main ringamp holds a limit cycle at every dead-zone code, so the stage does not work there yet. The design notes record what was tried.
-- The trim procedure is not built. Every figure here is at the fixed code 10 (dV = 0.35 V at 1.2 V, ratiometric to VDD).
+- At ss_cold (1.08 V, -40 C) the main ringamps and the common-mode loop cycle with their lines clipped at the rails, so the stage does not meet its accuracy rows there. The design notes record the attempts.
+- At ff_hot the trimmed code leaves 1.1 mV of settling error, and linearity misses at tt (0.84 mV) and at both ff corners.
+- The dead-zone lines settle with time constants of 20 to 60 ns after a code change, against 10 ns.
 - Nothing is drawn yet, so every figure comes from schematics with estimated wire loads.
+- The model, the gain-search engine and the calibration rows are not built.

@@ -65,6 +65,14 @@ Dead-zone bias
 - **Ladder current 3% low, then over budget at ff_cold.** The rppd end resistance had been taken per end at half its value, and the unit was derived at tt. Both were fixed, and the unit is now derived at the worst corner (47 uA at ff_cold).
 - **Bias lines decay with 10 to 12.6 ns after the switched-gate step (unmet aim).** All four decoupling capacitors hang on one ladder, and the unequal loads of the two trees excite the ladder's common mode, which charges through the outer segments only. The 1 mV per cycle rule still holds (0.88 mV worst, dzmux block bench).
 
+Trim
+----
+
+- **The large-step probe read a step from a wrong first conversion.** A run that starts from uic with the clock high sampled its first input before the bootstrap capacitors had charged, so the first conversion of a -0.8 V input read +0.78 V and the judged +0.8 V conversion was no large step at all. Every transient deck now opens with a 3 ns amplify phase (tlead in the fixture), which charges them, and the first conversion read -0.79 V at tt.
+- **No code passed while the CM loop oscillated.** In the joined stage with the first-build ringamp_cm, every code's large step rang by about 40 mV, so the trim ended at the creep edge and rejected the part (tt, code 2 to 5). The mended CM loop (Common-mode loop above) removed it.
+- **A margin of two codes above the creep edge left ff_hot unsettled.** At 27 C the creep edge of every process lies at or below code 0, so the edge says nothing about the ff part at 125 C, where Vx falls to about 0.25 V at code 0 (dzbias block deck). The stage steps deck at ff_hot, code 4, left 1.13 mV. The trim now takes the code five steps above the edge (code 5 for the typical part), which still leaves 1.12 mV at ff_hot (stage, run of 6b8c261), so the settling row stays pending there.
+- **No code at 80 MS/s for the ss part.** At 80 MS/s the ss part's creep edge at 27 C and 1.2 V is code 1, and its large step misses 0.4 mV at every code from 6 down to 1 (1.35 mV at code 1), so the trim rejects it and the ss_cold and ss_hot runs at 80 MS/s take code 1. settling_80 is a stretch row.
+
 Stage benches
 -------------
 

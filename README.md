@@ -1,6 +1,6 @@
 # elbow-ring
 
-elbow-ring is a residue stage for 10-bit, 50 MS/s pipelined ADCs on IHP SG13G2. It is a pseudo-differential 1.5-bit flip-around MDAC built around ring amplifiers, and it runs from 1.08 to 1.32 V between -40 and 125 C. Each half has its own speed-optimized three-inverter ringamp whose dead zone comes from an anti-parallel CMOS pair between the second stage's drains, biased class-AB. A third, two-stage ringamp biased class-B closes the common-mode loop. A 4-bit rppd ladder sets the dead zone, and its code (dz3..dz0) is the only trim.
+elbow-ring is a residue stage for 10-bit, 50 MS/s pipelined ADCs on IHP SG13G2. It is a pseudo-differential 1.5-bit flip-around MDAC built around ring amplifiers, and it runs from 1.08 to 1.32 V between -40 and 125 C. Each half has its own speed-optimized three-inverter ringamp whose dead zone comes from an anti-parallel CMOS pair between the second stage's drains, biased class-AB. The first stage carries a diode-connected load, which holds its gain near 2 at every corner. A third, two-stage ringamp biased class-B closes the common-mode loop. The pair's gate lines sit at vt + Vx and vt - Vx around the trip point vt of a replica of the loaded first stage, and Vx falls 0.9 mV/K. A 4-bit code (dz3..dz0) sets Vx through an rppd ladder and is the only trim. A Python procedure picks it once per part at 27 C and 1.2 V.
 
 ```
             clk ──► clkgen ──► p1, p1e, p2, p2d
@@ -9,68 +9,107 @@ elbow-ring is a residue stage for 10-bit, 50 MS/s pipelined ADCs on IHP SG13G2. 
        ├─ bootswitch ─► Cs_a 300 fF ─┐  dac        │     ┌─────────┐       │
        ├─ bootswitch ─► Cs_b 300 fF ─┴─ vrefp/vrefn xp ─►│ ringamp ├───────┴─► voutp ─► next stage
        │            tripref.vt ─ bootswitch ─ xp         └─────────┘
-       └─► subadc (2 x strongarm, thresholds ±vfs/8) ─► dac latch ─► dh, dl
+       └─► subadc (2 x strongarm, thresholds ±vfs/8) ─► dac ─► dh, dl
  vinn ─── mirror half ───────────────────────────────────────────────────────► voutn
  cmfb: Csense 2 x 50 fF (vcm in p1, outputs in p2) ─► y ─► ringamp_cm ─► cmo ─► Cinj 2 x 150 fF ─► xp, xn
- dzladder ─► dzmux (dz3..dz0) ─► vbh, vbl ─► series switch and local clamps in each ringamp
+ tripref (vt, vtcm) ─► dzbias + dzladder (dz3..dz0) ─► vbh, vbl = vt ± Vx; vbhcm, vblcm = vtcm ± Vxcm
 ```
 
 ## Results
 
-The table gives every row of the specification and the project's own output_cm row from one `signoff run signoff/mdac.toml` on a clean clone (the run of commit 09fd8c9 that the running times below come from). Every figure comes from schematic netlists in ngspice, at the fixed dead-zone code 10, because the trim procedure is not built yet. The noise figure is an estimate from .noise of the amplify phase plus the sampled kT/C. Rows that are not met or not built are listed with their reasons in `signoff/pending`, which CI prints.
+The table gives every row of the specification and the project's own rows from one `.ci/run` on a clean clone of commit 6b8c261 (`signoff run` on each configuration in `signoff/`). Every figure comes from schematic netlists with estimated wire loads in ngspice, because no block is drawn yet. Each corner's part is trimmed first, at 27 C and 1.2 V on the corner's process, and the decks then run at the corner's own temperature and supply with that code. The worst figure of a row is taken over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, over the ten fixed-seed mismatch samples at tt for the mismatch rows, and at 80 MS/s for settling_80. Noise is an estimate from two .noise runs, the amplify phase held in p2 and the track phase held in p1 integrated on the sampling plates, because ngspice has no periodic noise analysis. Rows that are not met or not built are listed with their reasons in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | Worst measured (where) | Status |
 |---|---|---|---|---|
-| function_tt | at most 5 % of full scale | 0.127 | 0.127 (tt) | met |
-| function | at most 5 % of full scale | 0.127 | 0.264 (ff hot) | not met, no value at ss_cold |
-| function_mismatch | at most 5 % of full scale |  | 1.08 (tt sample 6) | met |
-| linearity | at most 0.8 mV peak | 0.871 | 10.9 (ss hot) | not met, no value at ss_cold |
-| settling | at most 0.4 mV | 0.0722 | 2 (ss hot) | not met, no value at ss_cold |
-| settling_80 | at most 0.4 mV |  | 29.5 (ss hot) | stretch, not met, no value at ss_cold |
-| psrr | at most 1.5 mV peak | 0.035 | 1.36 (ss hot) | not met, no value at ss_cold |
-| psrr_mismatch | at most 1.5 mV peak |  | 0.936 (tt sample 4) | met |
-| noise | at most 200 uV rms | 97.9 | 129 (ss hot) | not met, no value at ss_cold |
-| power | at most 2.0 mW | 0.778 | 0.778 (tt) | met |
-| stability | at most 0.1 mV p-p | 0.00051 | 228 (ss hot) | not met, no value at ss_cold |
-| stability_cm | at most 1.0 mV p-p | 0.0755 | 7.24 (ss hot) | not met, no value at ss_cold |
-| startup | at most 10 cycles | 4 | 12 (ss hot) | not met, no value at ss_cold |
+| function_tt | at most 5 % of full scale | 0.371 | 0.371 (tt) | met |
+| function | at most 5 % of full scale | 0.371 | 1.80 (ss_cold) | met |
+| function_mismatch | at most 5 % of full scale | | 1.65 (tt sample 8) | met |
+| linearity | at most 0.8 mV peak | 0.836 | 30.2 (ss_cold) | not met, pending |
+| settling | at most 0.4 mV | 0.0104 | 31.6 (ss_cold) | not met, pending |
+| settling_80 | at most 0.4 mV | 0.074 | 55.3 (ss_cold) | stretch, not met |
+| psrr | at most 1.5 mV peak | 0.000043 | 19.1 (ss_cold) | not met, pending |
+| psrr_mismatch | at most 1.5 mV peak | | 0.623 (tt sample 7) | met |
+| noise | at most 200 uV rms | 99.6 | 238 (ss_hot) | not met, pending |
+| power | at most 2.0 mW | 1.01 | 1.01 (tt) | met |
+| stability | at most 0.1 mV p-p | 0.00099 | 0.407 (ss_cold) | not met, pending |
+| stability_cm | at most 1.0 mV p-p | 0.0478 | 121 (ss_cold) | not met, pending |
+| startup | at most 10 cycles | 4 | 10 (ss_cold) | met |
 | model_gain | at most 0.1 % | | | not built |
 | pipeline_sndr | at least 56 dB | | | not built |
-| pipeline_sfdr | at least 70 dBc | | | not built |
+| pipeline_sfdr | at least 70 dBc | | | stretch, not built |
 | cal_bench | at most 0 checks | | | not built |
 | cal_reset | at most 0 outputs | | | not built |
 | cal_route | at most 0 violations | | | not built |
 | cal_slack_slow | at least 0 ns | | | not built |
 | cal_slack_fast | at least 0 ns | | | not built |
-| output_cm | at most 15 mV | 6.74 | 10.9 (ss hot) | not met, no value at ss_cold |
+| output_cm | at most 15 mV | 3.29 | 58.8 (ss_cold) | not met, pending |
+| dac_plates | at most 2 mV | 0.00017 | 0.00019 (ff_hot) | met |
 
-The worst figure of each row is taken over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, over the ten fixed-seed mismatch samples at tt for the mismatch rows, and at 80 MS/s for settling_80. At ss_cold the stage bench finds no operating point, so no row has a value there.
+output_cm and dac_plates are the project's own rows. dac_plates runs the decision chain deck (benches/blocks/dac_chain.sp) at five input levels and guards the DAC's plate steering, which the planted fault breaks. The stage figures at each corner of the same run follow.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| trimmed code | 5 | 5 | 5 | 5 | 5 |
+| function (% of full scale) | 0.371 | 1.80 | 0.350 | 0.439 | 0.887 |
+| linearity (mV) | 0.836 | 30.2 | 0.228 | 1.97 | 1.84 |
+| settling (mV) | 0.0104 | 31.6 | 0.162 | 0.0887 | 1.12 |
+| psrr (mV) | 0.000043 | 19.1 | 0.00248 | 0.000072 | 0.000057 |
+| noise (uV rms) | 99.6 | 81.7 | 238 | 94.8 | 130 |
+| power (mW, judged at tt) | 1.01 | 0.221 | 0.487 | 2.33 | 3.31 |
+| stability (mV p-p) | 0.00099 | 0.407 | 0.00139 | 0.0043 | 0.0494 |
+| stability_cm (mV p-p) | 0.0478 | 121 | 0.227 | 0.00147 | 0.00833 |
+| startup (cycles) | 4 | 10 | 9 | 3 | 3 |
+| output_cm (mV) | 3.29 | 58.8 | 7.49 | 6.75 | 18.7 |
+| least output Vds (mV) | 202 | 117 | 138 | 258 | 254 |
+| stage gain | 1.99 | 1.98 | 1.99 | 1.98 | 1.97 |
+| settling at 80 MS/s (mV) | 0.074 | 55.3 | 2.95 | 0.137 | 1.39 |
+| trimmed code at 80 MS/s | 5 | none found, run at 1 | none found, run at 1 | 5 | 5 |
+
+At ss_cold (1.08 V, -40 C) the main ringamps and the common-mode loop still cycle, so every accuracy row misses there. The half-circuit deck of the ringamp found no chain that settles there after seven recorded attempts (design notes, "Ring amplifier"). At ff_hot the trimmed code leaves the large step 1.1 mV from its final value at p2 + 9 ns.
 
 ## Set-up
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (ngspice models and OSDI files), ngspice 45, Python 3.11 with the packages in `requirements.txt`, and `signoff`, the project's sign-off tool. `signoff` is installed on the design machines and is not part of this repository. Its last line is its verdict, and only `SIGNOFF PASS` is signed off.
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (ngspice models and OSDI files), ngspice 45, Python 3.11 and `signoff`, the project's sign-off tool, which is installed on the design machines and is not part of this repository. The last line that `signoff` prints is its verdict, and only `SIGNOFF PASS` is signed off.
 
 ```
-python3 -m pip install -r requirements.txt
 make
+make test
 ```
 
-`make` builds the gm/ID and delay tables, checks every netlist against the sizing scripts, and runs the stage bench at the typical corner. `make test` runs the Python tests and `signoff run` on each configuration in `signoff/`. This is the command that CI runs.
+`make` installs the Python packages in `requirements.txt`, builds the gm/ID and delay tables, checks every netlist against the sizing scripts, runs the stage bench at the typical corner (and at 80 MS/s there) and prints signoff's results table. A missed row leaves its status at 0, and a bench run that failed makes it fail. `make test` runs the Python tests and `signoff run` on each configuration in `signoff/`. This is the command that CI runs. `make crossed` runs the shortest bench of each block at the crossed conditions and writes build/crossed/results.md.
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
-| circuits/ | one ngspice subcircuit a file, leaf blocks and the parents subadc, cmfb and mdac |
+| circuits/ | one ngspice subcircuit a file, leaf blocks and the parents bias, subadc, cmfb, core and mdac |
 | sizing/ | gm/ID and delay tables from ngspice sweeps (into build/tables) and the sizing of each block |
 | benches/ | the stage decks, their common fixture, the command bench `stage`, and block decks under blocks/ |
-| mdac/ | measurement code used by the stage bench |
-| signoff/ | the configuration, the locked limits and the pending list |
+| mdac/ | measurement code and the trim procedure |
+| signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest of the Python code; cases/, fixtures/ and faults/ |
-| doc/ | datasheet, design review, design notes |
+| doc/ | datasheet, design review, design notes, plots |
 
 ## Running time
 
-Every stage deck runs with `reltol=1e-4` and Gear integration, the tolerance that the 0.1 mV stability row needs. A loose tolerance hid a real limit cycle at mid-scale during design, so no deck runs looser. One stage run at tt takes about 50 CPU minutes (process times of its eight decks, read while the CI run below was going). The linearity deck is the longest, at about 16 CPU minutes for 35 conversions, and a conversion costs 12 to 30 s of CPU. This is far above the 8 CPU minutes that we aimed at. The cost is in the PSP device evaluations of about 620 transistors per time point, and the decks already save only the nodes that a figure needs.
+Every stage deck runs with `reltol=1e-4` and Gear integration, the tolerance that the 0.1 mV stability row needs, and starts from uic with the bias network preset from its own operating point. A stage run trims its part in two to three probes, each two conversions with 40 ns amplify phases, and then runs its decks: the 38-conversion record (function, linearity, power, output common mode), the step set in 40 ns phases (settling, ring-down), the ripple record, start-up and the two .noise runs. A mismatch sample runs the trim, a 12-conversion function record and the ripple record, and an 80 MS/s run the trim and the step set.
 
-The run of `.ci/run` on a clean clone of 09fd8c9 with 8 cores took 68 minutes of wall time: 54 minutes for the specification rows and 14 minutes for the planted fault, which reruns the whole stage at tt. That run ended SIGNOFF FAIL, because the noise row had no value at ss_cold and was not yet on the pending list. The list now holds it, and every other miss of that run was already covered. The whole run was not repeated afterwards. On a machine with 2 cores the same run would take roughly three times as long and would overrun the 120-minute CI limit.
+The run of `.ci/run` on a clean clone of 6b8c261 with an empty HOME took 147.5 CPU minutes (8818 s user and 32 s system, from `/usr/bin/time -v`) and 24 minutes of wall time on 8 cores, while a `make` on another clean clone ran beside it. It ended with status 0, and every configuration ended SIGNOFF OPEN. The stage bench's own ngspice runs took 139 of those minutes. The planted fault reran the decision chain deck at five corners in 34 s of wall time, and the Python tests took 66 s. A 2-core machine needs at least 74 minutes of wall time for the same work, within the 120-minute limit. The table gives each stage run's ngspice CPU in seconds, as the bench printed it (cpu_*_s).
+
+| Stage run | trim | record | steps | ripple | startup | noise | total |
+|---|---|---|---|---|---|---|---|
+| tt | 80 | 403 | 105 | 113 | 127 | 4 | 834 |
+| ss_cold | 85 | 406 | 112 | 109 | 124 | 3 | 841 |
+| ss_hot | 79 | 387 | 105 | 105 | 124 | 4 | 805 |
+| ff_cold | 79 | 409 | 111 | 113 | 134 | 4 | 851 |
+| ff_hot | 81 | 372 | 103 | 104 | 121 | 4 | 787 |
+| tt at 80 MS/s | 55 | | 95 | | | | 151 |
+| ss_cold at 80 MS/s | 242 | | 83 | | | | 326 |
+| ss_hot at 80 MS/s | 245 | | 74 | | | | 320 |
+| ff_cold at 80 MS/s | 58 | | 103 | | | | 162 |
+| ff_hot at 80 MS/s | 65 | | 73 | | | | 138 |
+| ten tt samples (each) | 57 to 109 | 122 to 145 | | 92 to 109 | | | 276 to 338 |
+
+A stage conversion now costs about 10 s of CPU at every corner, ss_cold included (the 38-conversion record takes 372 to 409 s). The first build's blocks took 389 s for a 13-conversion function record at tt in the same deck, about 30 s a conversion.
+
+`make` on a clean clone with an empty HOME took 15.9 minutes of wall time and 18.3 CPU minutes, and ended with status 0.
