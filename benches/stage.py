@@ -1,3 +1,4 @@
+import copy
 import os
 import re
 import subprocess
@@ -36,11 +37,11 @@ RECORD = ([(0.0, 0.0, "lead"), (0.9, 0.0, "over")]
 SHORT_FUNCTION = ([(0.0, 0.0, "lead")]
                   + [(level, 0.0, "level") for level in (-0.8, -0.55, -0.35, -0.05, 0.0, 0.05, 0.35, 0.55, 0.8)]
                   + [(0.2, 0.0, "level"), (-0.2, 0.0, "level")])
-STEPS = ([(0.8, 0.0, "lead")] + [(level, 0.0, "step") for level in (-0.8, 0.8, 0.0, 0.01, 0.2, -0.2)])
+STEPS = ([(0.8, 0.0, "precharge")] + [(level, 0.0, "step") for level in (-0.8, 0.8, 0.0, 0.01, 0.2, -0.2)])
 RIPPLE = [(0.0, 0.0, "lead"), (0.0, 0.0, "quiet")] + [(0.0, 0.0, "rippled")] * 7
 STARTUP = [(0.35, 0.0, "level")] * 12
-TRIM_SMALL = [(0.01, 0.0, "lead"), (0.01, 0.0, "step")]
-TRIM_LARGE = [(-0.8, 0.0, "lead"), (0.8, 0.0, "step")]
+TRIM_SMALL = [(0.01, 0.0, "precharge"), (0.01, 0.0, "step")]
+TRIM_LARGE = [(-0.8, 0.0, "precharge"), (0.8, 0.0, "step")]
 
 
 # CONDITIONS
@@ -55,7 +56,6 @@ class Conditions:
             self.vcm = float(environ["SIGNOFF_VCM"])
             self.fclk = float(environ["SIGNOFF_FCLK"])
             self.temp = float(environ["SIGNOFF_TEMP"])
-            self.process = environ["SIGNOFF_PROCESS"]
         except KeyError as missing:
             raise SystemExit(f"stage bench: {missing} is not set; run it through signoff")
         self.seed = environ.get("SIGNOFF_SEED", "")
@@ -70,8 +70,7 @@ class Conditions:
 
     def at_trim_point(self):
         """The same part at 27 C and 1.2 V, where the trim runs."""
-        other = object.__new__(Conditions)
-        other.__dict__.update(self.__dict__)
+        other = copy.copy(self)
         other.temp, other.vdd, other.vcm = (TRIM_CONDITIONS[key] for key in ("temp", "vdd", "vcm"))
         other.overrides = dict(TRIM_CONDITIONS)
         return other

@@ -210,7 +210,7 @@ The same run at each corner, with the code that each corner's part was trimmed t
 Crossed conditions
 ------------------
 
-The shortest bench of each block was run once at the crossings of the specification's ranges by ``make crossed`` (``benches/blocks/crossed.py``, schematic), on the block netlists of commit 5a08e85. The ringamp half circuit keeps Vx27 = 0.48 V, the typical part's value, so the two supply crossings at 27 C stand for a trimmed code applied at 1.08 and 1.32 V. Nothing failed there. The ringamp_cm_loop deck was not part of that run.
+The shortest bench of each block was run once at the crossings of the specification's ranges by ``make crossed`` (``benches/blocks/crossed.py``, schematic), on the block netlists of commit 5a08e85. The ringamp half circuit keeps Vx27 = 0.48 V, the typical part's value, so the two supply crossings at 27 C stand for a trimmed code applied at 1.08 and 1.32 V. Nothing failed there. The ringamp_cm_loop deck ran later by the same script on the netlists of commit d8323f8.
 
 .. list-table::
    :header-rows: 1
@@ -236,6 +236,20 @@ The shortest bench of each block was run once at the crossings of the specificat
      - 4.82
      - 3.84
      - 5.93
+   * - ringamp_cm_loop: ring_cm_mv
+     - 0.088
+     - 0.0010
+     - 0.110
+     - 0.075
+     - 0.225
+     - 0.019
+   * - ringamp_cm_loop: cm_error_mv
+     - 7.9
+     - 12.5
+     - 6.6
+     - 6.8
+     - 8.9
+     - 5.2
    * - dzbias: Vx at code 0 and 15, high line (V)
      - 0.522, 0.646
      - 0.245, 0.492
