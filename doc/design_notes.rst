@@ -59,6 +59,7 @@ Dead-zone bias
 - **Law follower out of saturation.** With a line 0.3 V or more from its rail a strong pull put its gate close to the line, and the slope fell to about -0.67 mV/K. The main lines' pulls are sized for 0.47 V of gate drive at ff_hot. vbhcm at ff still has -0.47 mV/K (unmet), because vtcm sits about 0.15 V below vt and the CMFB pulls need their own size.
 - **Low line steps and slope (NMOS follower body effect).** A follower gain of about 0.8 made vbl steps 15 to 16 mV and its slope -0.69 mV/K. The low-string units are 1.25 times longer, and the NMOS law device is sized for -1.125 mV/K at Vsb = 0.
 - **Line settling and start-up too slow (unmet).** The lines settle after a code change with time constants of 20 to 60 ns against 10 ns, and take 7 to 14 cycles to start from 0 V (dzbias block deck). The weak pulls and the reference-string nodes, which carry the law devices' gates and the code switches behind about 100 kohm, are the likely cause. The stage decks and the trim start from the bias network's operating point, so they do not wait for it, but the start-up row does.
+- **ff_hot settling limited by the bias lines' recovery (unmet).** At ff_hot the large down step creeps with a tail of some 20 ns (-1.34 mV at p2 + 5 ns, -1.11 mV at 9 ns, -0.27 mV at 30 ns), while the lines droop by 40 mV when the pair gates are switched on at p2 and recover with dzbias's 20 to 60 ns time constants (stage steps deck, run of 6b8c261). Three times the line decoupling in a copy of dzbias cut the droop to 21 mV and the settling error to 0.50 mV at ff_hot, code 5, with tt unchanged at 0.012 mV. It is not adopted in this build, because the start-up row, which already reads 10 cycles at ss_cold, was not run with the larger capacitors. A faster line servo is the fix that the plan asks for.
 - **vbl moves with VDD (unmet).** The NMOS mirror copies of the narrow core device give about 4.3 uA against a 4.9 uA source. The difference flows into vt (7.8 mV at ss_cold), and vbl moves 30 mV between 1.08 and 1.32 V at tt, code 0.
 - **Slow tail on the bias lines.** Minimum-size select inverters drove 0.4 to 1.4 pF of switch gates, and each line step coupled onto the slow select lines. The select inverters are sized from the delay table for 0.3 ns.
 - **Switches 2.7 times too wide.** The table sizing used saturation 1/gm with no body effect. Separate body-shift constants for NMOS and PMOS now give 401 and 355 ohm at ss_cold against the 350 ohm target.
