@@ -39,9 +39,6 @@ class Result:
     edge: int
     probes: list = field(default_factory=list)
 
-    def conversions(self, per_probe):
-        return per_probe * len(self.probes)
-
 
 def _checked(probe, code, reading="small_error"):
     if not isinstance(probe, Probe) or probe.code != code:
