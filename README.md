@@ -17,7 +17,7 @@ elbow-ring is a residue stage for 10-bit, 50 MS/s pipelined ADCs on IHP SG13G2. 
 
 ## Results
 
-The table gives every row of the specification and the project's own rows from one `.ci/run` on a clean clone of commit 6b8c261 (`signoff run` on each configuration in `signoff/`). Every figure comes from schematic netlists with estimated wire loads in ngspice, because no block is drawn yet. Each corner's part is trimmed first, at 27 C and 1.2 V on the corner's process, and the decks then run at the corner's own temperature and supply with that code. The worst figure of a row is taken over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, over the ten fixed-seed mismatch samples at tt for the mismatch rows, and at 80 MS/s for settling_80. Noise is an estimate from two .noise runs, the amplify phase held in p2 and the track phase held in p1 integrated on the sampling plates, because ngspice has no periodic noise analysis. Rows that are not met or not built are listed with their reasons in `signoff/pending`, which CI prints.
+The table gives every row of the specification and the project's own rows from one `.ci/run` on a clean clone of commit 6b8c261 (`signoff run` on each configuration in `signoff/`), and a second clean-clone run of 21c3dd8 gave the same figures. Every figure comes from schematic netlists with estimated wire loads in ngspice, because no block is drawn yet. Each corner's part is trimmed first, at 27 C and 1.2 V on the corner's process, and the decks then run at the corner's own temperature and supply with that code. The worst figure of a row is taken over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, over the ten fixed-seed mismatch samples at tt for the mismatch rows, and at 80 MS/s for settling_80. Noise is an estimate from two .noise runs, the amplify phase held in p2 and the track phase held in p1 integrated on the sampling plates, because ngspice has no periodic noise analysis. Rows that are not met or not built are listed with their reasons in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | Worst measured (where) | Status |
 |---|---|---|---|---|
@@ -94,22 +94,22 @@ make test
 
 Every stage deck runs with `reltol=1e-4` and Gear integration, the tolerance that the 0.1 mV stability row needs, and starts from uic with the bias network preset from its own operating point. A stage run trims its part in two to three probes, each two conversions with 40 ns amplify phases, and then runs its decks: the 38-conversion record (function, linearity, power, output common mode), the step set in 40 ns phases (settling, ring-down), the ripple record, start-up and the two .noise runs. A mismatch sample runs the trim, a 12-conversion function record and the ripple record, and an 80 MS/s run the trim and the step set.
 
-The run of `.ci/run` on a clean clone of 6b8c261 with an empty HOME took 147.5 CPU minutes (8818 s user and 32 s system, from `/usr/bin/time -v`) and 24 minutes of wall time on 8 cores, while a `make` on another clean clone ran beside it. It ended with status 0, and every configuration ended SIGNOFF OPEN. The stage bench's own ngspice runs took 139 of those minutes. The planted fault reran the decision chain deck at five corners in 34 s of wall time, and the Python tests took 66 s. A 2-core machine needs at least 74 minutes of wall time for the same work, within the 120-minute limit. The table gives each stage run's ngspice CPU in seconds, as the bench printed it (cpu_*_s).
+The last run of `.ci/run` on a clean clone, of commit 21c3dd8 with an empty HOME and nothing else running, took 179.4 CPU minutes (10725 s user and 38 s system, from `/usr/bin/time -v`) and 27 minutes of wall time on 8 cores. It ended with status 0, and every configuration ended SIGNOFF OPEN. The stage bench's own ngspice runs took 170 of those minutes. The planted fault reran the decision chain deck at five corners in 34 s of wall time, and the Python tests took 65 s. A 2-core machine needs at least 90 minutes of wall time for the same work, within the 120-minute limit. An earlier clean-clone run of 6b8c261, the same benches with a `make` running beside it, took 147.5 CPU minutes and gave the same figures, so the CPU of equal work varies by about 20% on this machine and the margin to the 200-minute budget is small. The table gives each stage run's ngspice CPU in seconds in the run of 21c3dd8, as the bench printed it (cpu_*_s).
 
 | Stage run | trim | record | steps | ripple | startup | noise | total |
 |---|---|---|---|---|---|---|---|
-| tt | 80 | 403 | 105 | 113 | 127 | 4 | 834 |
-| ss_cold | 85 | 406 | 112 | 109 | 124 | 3 | 841 |
-| ss_hot | 79 | 387 | 105 | 105 | 124 | 4 | 805 |
-| ff_cold | 79 | 409 | 111 | 113 | 134 | 4 | 851 |
-| ff_hot | 81 | 372 | 103 | 104 | 121 | 4 | 787 |
-| tt at 80 MS/s | 55 | | 95 | | | | 151 |
-| ss_cold at 80 MS/s | 242 | | 83 | | | | 326 |
-| ss_hot at 80 MS/s | 245 | | 74 | | | | 320 |
-| ff_cold at 80 MS/s | 58 | | 103 | | | | 162 |
-| ff_hot at 80 MS/s | 65 | | 73 | | | | 138 |
-| ten tt samples (each) | 57 to 109 | 122 to 145 | | 92 to 109 | | | 276 to 338 |
+| tt | 86 | 480 | 114 | 133 | 166 | 4 | 985 |
+| ss_cold | 85 | 500 | 127 | 136 | 158 | 3 | 1012 |
+| ss_hot | 88 | 464 | 113 | 124 | 160 | 5 | 956 |
+| ff_cold | 84 | 497 | 124 | 136 | 165 | 5 | 1013 |
+| ff_hot | 85 | 455 | 112 | 122 | 157 | 5 | 939 |
+| tt at 80 MS/s | 73 | | 124 | | | | 199 |
+| ss_cold at 80 MS/s | 319 | | 101 | | | | 420 |
+| ss_hot at 80 MS/s | 314 | | 89 | | | | 403 |
+| ff_cold at 80 MS/s | 85 | | 125 | | | | 211 |
+| ff_hot at 80 MS/s | 84 | | 90 | | | | 174 |
+| ten tt samples (each) | 77 to 140 | 153 to 170 | | 114 to 138 | | | 357 to 426 |
 
-A stage conversion now costs about 10 s of CPU at every corner, ss_cold included (the 38-conversion record takes 372 to 409 s). The first build's blocks took 389 s for a 13-conversion function record at tt in the same deck, about 30 s a conversion.
+A stage conversion costs about 12 s of CPU at every corner, ss_cold included (the 38-conversion record takes 455 to 500 s). The first build's blocks took 389 s for a 13-conversion function record at tt in the same deck, about 30 s a conversion.
 
 `make` on a clean clone with an empty HOME took 15.9 minutes of wall time and 18.3 CPU minutes, and ended with status 0.
