@@ -92,7 +92,7 @@ make test
 
 ## Running time
 
-Every stage deck runs with `reltol=1e-4` and Gear integration, the tolerance that the 0.1 mV stability row needs, and starts from uic with the bias network preset from its own operating point. A stage run trims its part in two to three probes, each two conversions with 40 ns amplify phases, and then runs its decks: the 38-conversion record (function, linearity, power, output common mode), the step set in 40 ns phases (settling, ring-down), the ripple record, start-up and the two .noise runs. A mismatch sample runs the trim, a 12-conversion function record and the ripple record, and an 80 MS/s run the trim and the step set.
+Every stage deck runs with `reltol=1e-4` and Gear integration, the tolerance that the 0.1 mV stability row needs, and starts from uic with the bias network preset from its own operating point. A stage run trims its part in two or three probes (up to eight at 80 MS/s), each two conversions with 40 ns amplify phases, and then runs its decks: the 38-conversion record (function, linearity, power, output common mode), the step set in 40 ns phases (settling, ring-down), the ripple record, start-up and the two .noise runs. A mismatch sample runs the trim, a 12-conversion function record and the ripple record, and an 80 MS/s run the trim and the step set.
 
 The last run of `.ci/run` on a clean clone, of commit 21c3dd8 with an empty HOME and nothing else running, took 179.4 CPU minutes (10725 s user and 38 s system, from `/usr/bin/time -v`) and 27 minutes of wall time on 8 cores. It ended with status 0, and every configuration ended SIGNOFF OPEN. The stage bench's own ngspice runs took 170 of those minutes. The planted fault reran the decision chain deck at five corners in 34 s of wall time, and the Python tests took 65 s. A 2-core machine needs at least 90 minutes of wall time for the same work, within the 120-minute limit. An earlier clean-clone run of 6b8c261, the same benches with a `make` running beside it, took 147.5 CPU minutes and gave the same figures, so the CPU of equal work varies by about 20% on this machine and the margin to the 200-minute budget is small. The table gives each stage run's ngspice CPU in seconds in the run of 21c3dd8, as the bench printed it (cpu_*_s).
 
