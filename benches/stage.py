@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -93,6 +94,7 @@ class Conditions:
 
 # DECK RUNS
 CPU = {}  # seconds of ngspice CPU by deck, the trim's probes under "steps" until the trim is done
+CPU_LOCK = threading.Lock()  # decks run in parallel and each adds its bias run under "bias"
 
 
 def stimulus(table, conditions, long_phase=False, presets=None):
@@ -139,7 +141,8 @@ def simulate(name, conditions, code, folder, stimulus_text=None):
         process.returncode = os.waitstatus_to_exitcode(status)
         log_file.seek(0)
         log = log_file.read()
-    CPU[name] = CPU.get(name, 0.0) + usage.ru_utime + usage.ru_stime
+    with CPU_LOCK:
+        CPU[name] = CPU.get(name, 0.0) + usage.ru_utime + usage.ru_stime
     failed = process.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|aborted", log)
     if failed:
         raise RuntimeError(f"deck {name} failed, see {folder / 'run.log'}")
@@ -323,10 +326,9 @@ def noise_figures(amplify_path, track_path, gain=STAGE_GAIN):
             "noise_amplify_uv": output / gain * 1e6, "noise_sampled_uv": sampled * 1e6}
 
 
-# TRIM
-def transient(name, conditions, code, folder, table, long_phase, names, presets_at=None):
+def transient(name, conditions, code, folder, table, long_phase, names):
     """One stage transient from a level table, its bias preset from an operating point at the same code."""
-    presets = bias_presets(presets_at or conditions, code, folder / "bias")
+    presets = bias_presets(conditions, code, folder / "bias")
     text = stimulus(table, conditions, long_phase, presets)
     folder, _ = simulate(name, conditions, code, folder, text)
     return Record(folder / f"{name}.txt", conditions.vdd, names)
@@ -335,6 +337,7 @@ def transient(name, conditions, code, folder, table, long_phase, names, presets_
 STEP_WAVES = WAVES + ["vbh", "vbl"]
 
 
+# TRIM
 def trim_part(conditions):
     """The part's code, picked at 27 C and 1.2 V on its own process and mismatch."""
     point = conditions.at_trim_point()
