@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 STAGE_SIM := build/signoff/mdac.sim.stage/spec
 
-.PHONY: all packages tables sizes stage crossed test pytest signoff clean
+.PHONY: all packages tables sizes layout stage crossed test pytest signoff clean
 
 all: packages tables sizes stage
 
@@ -35,7 +35,10 @@ crossed: sizes
 pytest: tables
 	$(PYTHON) -m pytest -q tests
 
-signoff: sizes
+layout:
+	$(PYTHON) layout/draw.py
+
+signoff: sizes layout
 	@for config in $(RUNS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 test: pytest signoff

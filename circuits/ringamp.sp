@@ -31,11 +31,4 @@ XCLL gbl en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28
 XCLP ctrlp en vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; control clamp, turns the output off within 0.1 ns
 XCLM ctrlm enb vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; control clamp, turns the output off within 0.1 ns
 
-* WIRE LOADS
-Cwv1 v1 vss 2f
-Cwctrlp ctrlp vss 2f
-Cwctrlm ctrlm vss 2f
-Cwgbh gbh vss 1f
-Cwgbl gbl vss 1f
-
 .ends ringamp

@@ -31,11 +31,4 @@ XSWLP gbl enb vbl vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68
 XCLH gbh enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; gate clamp, minimum
 XCLL gbl en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; gate clamp, minimum
 
-* WIRE LOADS
-Cwctrlp ctrlp vss 1f
-Cwctrlm ctrlm vss 1f
-Cwtrip trip vss 1f
-Cwgbh gbh vss 0.5f
-Cwgbl gbl vss 0.5f
-
 .ends ringamp_cm
