@@ -21,7 +21,7 @@ LONG_PHASE = 40e-9
 INPUT_STEP = 0.4e-9  # inputs move this long after clk rises, once the next stage has sampled
 LEAD = 3e-9  # the opening amplify phase, tlead in the fixture
 TRIM_CONDITIONS = {"temp": 27.0, "vdd": 1.2, "vcm": 0.6}
-START_CODE = 0  # the typical part's creep edge at 27 C; a part that creeps there walks up
+START_CODE = 0  # the typical part's creep edge at 27 C; a part that creeps there bisects the codes above
 INCLUDE = re.compile(r"^\.include\s+((circuits|benches)/\S+)", re.I | re.M)
 NODE = re.compile(r"^([a-z][\w.]*)\s+=\s+([-+0-9.eE]+)\s*$", re.I | re.M)
 STAGE_GAIN = 2.0  # refers the amplify-phase output noise to the input

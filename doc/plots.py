@@ -1,4 +1,4 @@
-"""Datasheet plots from a stage bench run folder (default: the typical corner of the last signoff run)."""
+"""Datasheet plots from a stage bench run folder (default: the typical corner of the last signoff run) and the drawn blocks."""
 import argparse
 import sys
 from pathlib import Path
@@ -58,11 +58,42 @@ def settling(run, out):
     figure.savefig(out / "settling.png", dpi=80)
 
 
+# LAYOUT
+# Drawing layers, back to front: (GDS layer, colour)
+LAYERS = [(31, "#d8c8e8"), (1, "#7fbf7f"), (14, "#f0d080"), (5, "#d04040"), (128, "#e08030"),
+          (8, "#4060d0"), (10, "#a050c0"), (30, "#40a0a0")]
+
+
+def layout(block, out):
+    import gdstk
+
+    cell = gdstk.read_gds(ROOT / "build" / "gds" / f"{block}.gds").top_level()[0]
+    (left, bottom), (right, top) = cell.bounding_box()
+    scale = 4.0 / max(right - left, top - bottom)
+    figure, axis = plt.subplots(figsize=((right - left) * scale + 0.4, (top - bottom) * scale + 0.6))
+    for layer, colour in LAYERS:
+        for polygon in cell.get_polygons(layer=layer, datatype=0):
+            axis.fill(*polygon.points.T, color=colour, alpha=0.6, linewidth=0)
+    axis.set_aspect("equal")
+    axis.set_xlim(left, right)
+    axis.set_ylim(bottom, top)
+    axis.set_xlabel("um")
+    axis.set_title(f"{block}, drawn", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out / f"layout_{block}.png", dpi=80)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", type=Path, default=RUN, help="stage bench run folder")
+    parser.add_argument("--layout", action="store_true", help="only the drawn blocks, from build/gds")
     args = parser.parse_args()
     out = ROOT / "doc"
+    if args.layout:
+        for block in ("ringamp", "ringamp_cm", "dzladder"):
+            layout(block, out)
+        return
     transfer(args.run, out)
     settling(args.run, out)
 

@@ -55,8 +55,9 @@ def _checked(probe, code, reading="small_error"):
 def find_edge(read_small, start=None, codes=CODES):
     """Lowest code whose small-step error is within CREEP_LIMIT, assuming a larger code creeps less.
 
-    read_small(code) -> Probe. Without a start the search bisects all codes (four probes for 16);
-    from a start code it walks one code at a time, which is cheaper when the start is close.
+    read_small(code) -> Probe. Without a start the search bisects all codes (four probes for 16).
+    A start code that passes walks down one code at a time, which is cheaper when the start is
+    close; a start code that creeps bisects the codes above it.
     """
     probes = {}
 
@@ -65,8 +66,7 @@ def find_edge(read_small, start=None, codes=CODES):
             probes[code] = _checked(read_small(code), code)
         return probes[code].small_error <= CREEP_LIMIT
 
-    if start is None:
-        low, high = -1, codes
+    def bisect(low, high):
         while high - low > 1:
             middle = (low + high) // 2
             if passes(middle):
@@ -76,20 +76,18 @@ def find_edge(read_small, start=None, codes=CODES):
         if high == codes:
             raise TrimError(f"every code creeps: the least small-step error is "
                             f"{min(p.small_error for p in probes.values()) * 1e3:.3f} mV", probes.values())
-        return high, probes
+        return high
 
+    if start is None:
+        return bisect(-1, codes), probes
     if not 0 <= start < codes:
         raise TrimError(f"start code {start} is outside 0 to {codes - 1}")
+    if not passes(start):
+        return bisect(start, codes), probes
     code = start
-    if passes(code):
-        while code > 0 and passes(code - 1):
-            code -= 1
-        return code, probes
-    while code < codes - 1:
-        code += 1
-        if passes(code):
-            return code, probes
-    raise TrimError(f"every code from {start} up creeps", probes.values())
+    while code > 0 and passes(code - 1):
+        code -= 1
+    return code, probes
 
 
 def pick(read_small, read_large, start=None, codes=CODES, margin=MARGIN_CODES):

@@ -50,8 +50,8 @@ def test_no_window_when_the_edge_itself_rings():
         trim.pick(small, large)
 
 
-@pytest.mark.parametrize("start", [2, 6, 10])
-def test_a_start_code_walks_to_the_same_edge(start):
+@pytest.mark.parametrize("start", [0, 2, 6, 10])
+def test_a_start_code_finds_the_same_edge(start):
     small, large, calls = part(6)
     result = trim.pick(small, large, start=start)
     assert result.edge == 6
@@ -62,6 +62,20 @@ def test_a_start_next_to_the_edge_needs_two_probes():
     small, large, calls = part(6)
     trim.pick(small, large, start=7)
     assert [call for call in calls if not isinstance(call, tuple)] == [7, 6, 5]
+
+
+def test_a_creeping_start_bisects_the_codes_above_it():
+    small, large, calls = part(9)
+    trim.pick(small, large, start=2)
+    assert [call for call in calls if not isinstance(call, tuple)] == [2, 9, 5, 7, 8]
+
+
+def test_every_code_from_a_start_creeping_takes_five_probes():
+    small, large, calls = part(16)
+    with pytest.raises(trim.TrimError, match="every code creeps") as caught:
+        trim.pick(small, large, start=0)
+    assert [call for call in calls if not isinstance(call, tuple)] == [0, 8, 12, 14, 15]
+    assert caught.value.best() == 15
 
 
 def test_a_probe_of_another_code_is_refused():
