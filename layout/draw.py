@@ -104,9 +104,235 @@ def draw_ringamp():
 
 # ---------------------------------------------------------------- ringamp_cm
 
+RINGAMP_CM_GAP = 0.35      # Activ to Activ between device columns
+RINGAMP_CM_CHANNEL = 1.0   # half height of the gate channel between the rows
+RINGAMP_CM_DUMMY_PITCH = 0.81 + 0.21   # Act.b: 0.21 between a device and its dummy
+
+# Cell variants (an ng=2 cell holds both p1 short devices of its row)
+RINGAMP_CM_DEVICES = {
+    "first_n": ("nmos", {"w": "1.5u", "l": "0.35u", "ng": "1"}),
+    "first_p": ("pmos", {"w": "2u", "l": "0.35u", "ng": "1"}),
+    "short_n": ("nmos", {"w": "3.6u", "l": "0.13u", "ng": "2"}),   # XSPN, XSMN
+    "short_p": ("pmos", {"w": "7.2u", "l": "0.13u", "ng": "2"}),   # XSPP, XSMP
+    "n03": ("nmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}),
+    "n05": ("nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}),
+    "n10": ("nmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
+    "p03": ("pmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}),
+    "p05": ("pmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}),
+    "p10": ("pmos", {"w": "1u", "l": "0.13u", "ng": "1"}),
+    "p20": ("pmos", {"w": "2u", "l": "0.13u", "ng": "1"}),
+}
+
 
 def draw_ringamp_cm():
-    raise NotImplementedError("ringamp_cm is not drawn yet")
+    h = RINGAMP_CM_CHANNEL
+    gap = RINGAMP_CM_GAP
+
+    # columns, left to right: first stage, p1 short, pair, output, clamps, bias switches
+    xa = 0.0
+    xb = xa + 1.03 + gap
+    xc = xb + 1.32 + gap + RINGAMP_CM_DUMMY_PITCH
+    xd1 = xc + 1.83 + gap
+    xd2 = xd1 + 0.81 + gap
+    xe0 = xd2 + 0.81 + gap
+    xe1 = xe0 + 0.81 + gap
+    xe2 = xe1 + 0.81 + gap
+    x_en = xe2 + 0.81 + gap + 0.15
+    x_enb = x_en + 0.55
+    x_left, x_right = xa - 0.9, x_enb + 0.35
+
+    width = {key: float(params["w"][:-1]) / int(params["ng"]) for key, (_, params) in RINGAMP_CM_DEVICES.items()}
+
+    # horizontal levels: channel tracks, clock tracks level with the p1 short's gate contacts, rails
+    y_gbh, y_ctrlm, y_ctrlp, y_gbl = -0.66, -0.22, 0.22, 0.66
+    y_en_n = -h - width["short_n"] - 0.33
+    y_en_p = h + width["short_p"] + 0.33
+    y_enb_n, y_enb_p = y_en_n - 0.44, y_en_p + 0.44
+    vss_rail = (y_enb_n - 0.885, y_enb_n - 0.285)
+    vdd_rail = (y_enb_p + 0.285, y_enb_p + 1.285)
+
+    devices = dict(RINGAMP_CM_DEVICES)
+    devices["ptap"] = ("ptap1", {"w": f"{x_right - x_left:.2f}u", "l": "0.6u"})
+    devices["ntap"] = ("ntap1", {"w": f"{x_right - x_left - 0.48:.2f}u", "l": "1u"})  # NBL.a: 1 um
+    block = Block("ringamp_cm", devices)
+
+    def strip(x0, i, l=0.13):
+        return x0 + 0.15 + i * (l + 0.38)
+
+    def finger(x0, k, l=0.13):
+        return x0 + 0.34 + l / 2 + k * (l + 0.38)
+
+    def nmos(key, x0):
+        block.place(key, x0, -h - width[key])
+        return -h - width[key]
+
+    def pmos(key, x0):
+        block.place(key, x0, h)
+        return h + width[key]
+
+    def m1v(x, y0, y1):
+        block.rect(M1, x - 0.08, y0, x + 0.08, y1)
+
+    def m2h(y, x0, x1):
+        block.rect(M2, x0, y - 0.1, x1, y + 0.1)
+
+    def via(x, y):
+        block.via1(x, y, vertical=False)
+
+    def contact(x, y, pad=(0.16, 0.26)):
+        """A poly contact centred on (x, y) with its poly and Metal1 pads."""
+        block.rect(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        block.rect(POLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        block.rect(M1, x - pad[0] / 2, y - pad[1] / 2, x + pad[0] / 2, y + pad[1] / 2)
+
+    def bridge(y_edge, x0, x1, inward):
+        """Join strips along a row's channel edge, inside the Activ."""
+        y1 = y_edge - 0.16 if inward < 0 else y_edge + 0.16
+        block.rect(M1, x0 - 0.08, y_edge, x1 + 0.08, y1)
+
+    # FIRST STAGE
+    bottom = nmos("first_n", xa)
+    top = pmos("first_p", xa)
+    m1v(strip(xa, 0, 0.35), vss_rail[1], bottom)
+    m1v(strip(xa, 0, 0.35), top, vdd_rail[0])
+    block.rect(POLY, xa + 0.34, -h + 0.18, xa + 0.69, h - 0.18)
+    block.rect(POLY, xa - 0.4, -0.065, xa + 0.4, 0.065)
+    contact(xa - 0.4, 0.0, pad=(0.40, 0.26))
+    via(xa - 0.4, 0.0)
+    block.rect(M2, x_left, -0.12, xa - 0.3, 0.12)  # M2.d: 0.144 um2
+    block.label("in", M2, x_left + 0.1, 0.0)
+    bridge(-h, strip(xa, 1, 0.35), strip(xb, 0), -1)
+    m1v(strip(xa, 1, 0.35), y_ctrlp - 0.1, h)
+    via(strip(xa, 1, 0.35), y_ctrlp)
+
+    # P1 SHORT
+    bottom = nmos("short_n", xb)
+    top = pmos("short_p", xb)
+    for i in range(3):
+        m1v(strip(xb, i), -h, h)
+    via(strip(xb, 0), y_ctrlm)
+    via(strip(xb, 1), y_gbh)
+    via(strip(xb, 2), y_ctrlp)
+    m2h(y_gbh, x_left, strip(xb, 1))
+    block.label("trip", M2, x_left + 0.1, y_gbh)
+    for y_end, sign, y_track in ((bottom, -1, y_enb_n), (top, 1, y_en_p)):
+        y = y_end + sign * 0.33
+        block.rect(POLY, xb + 0.34, y_end + sign * 0.18, xb + 0.98, y + sign * 0.15)
+        contact(strip(xb, 1), y, pad=(0.40, 0.26))
+        m1v(strip(xb, 1), y, y_track)
+        via(strip(xb, 1), y_track)
+
+    # PAIR: XMNB below XMPB, mirrored about y = 0, each between two dummies.
+    # The dummies have their own Activ and sit wholly on the rail, because LVS drops
+    # only a device whose four terminals share one net.
+    nmos("n05", xc)
+    pmos("p10", xc)
+    for x0 in (xc - RINGAMP_CM_DUMMY_PITCH, xc + RINGAMP_CM_DUMMY_PITCH):
+        bottom = nmos("n05", x0)
+        top = pmos("p10", x0)
+        contact(finger(x0, 0), bottom - 0.33)
+        contact(finger(x0, 0), top + 0.33)
+        block.rect(M1, x0 + 0.07, vss_rail[1], x0 + 0.74, -h)
+        block.rect(M1, x0 + 0.07, h, x0 + 0.74, vdd_rail[0])
+    for i in range(2):
+        m1v(strip(xc, i), -h, h)
+    via(strip(xc, 0), y_ctrlp)
+    via(strip(xc, 1), y_ctrlm)
+    for sign, y_track in ((-1, y_gbh), (1, y_gbl)):
+        y = sign * 0.435
+        block.rect(POLY, xc + 0.34, sign * (h - 0.18), xc + 0.47, y)
+        block.rect(POLY, xc - 0.5, y - 0.065, xc + 0.47, y + 0.065)
+        contact(xc - 0.35, y)
+        m1v(xc - 0.35, y, y_track)
+        via(xc - 0.35, y_track)
+    m2h(y_gbh, xc - 0.35, strip(xe1, 0))
+    m2h(y_gbl, xc - 0.35, strip(xe2, 0))
+
+    # OUTPUT
+    # The output gates are contacted over the footer and header, clear of the out strip.
+    bottom_foot = nmos("n10", xd1)
+    top_head = pmos("p20", xd1)
+    nmos("n05", xd2)
+    pmos("p10", xd2)
+    m1v(strip(xd1, 0), vss_rail[1], bottom_foot)
+    m1v(strip(xd1, 0), top_head, vdd_rail[0])
+    for y_edge, sign, y_ctrl in ((-h, -1, y_ctrlm), (h, 1, y_ctrlp)):
+        bridge(y_edge, strip(xd1, 1), strip(xd2, 0), sign)
+        y = sign * 0.45
+        block.rect(POLY, xd2 + 0.34, y_edge - sign * 0.18, xd2 + 0.47, y)
+        block.rect(POLY, xd2 - 0.35, y - 0.15, xd2 + 0.47, y + 0.15)
+        contact(xd2 - 0.2, y)
+        m1v(xd2 - 0.2, y, y_ctrl)
+        via(xd2 - 0.2, y_ctrl)
+    m2h(y_ctrlm, strip(xb, 0), xd2 - 0.2)
+    m2h(y_ctrlp, strip(xa, 1, 0.35), xd2 - 0.2)
+    m1v(strip(xd2, 1), -h, h)
+    via(strip(xd2, 1), 0.0)
+    m2h(0.0, strip(xd2, 1), x_right)
+    block.label("out", M2, x_right - 0.1, 0.0)
+
+    # GATE CLAMPS
+    bottom = nmos("n03", xe0)
+    top = pmos("p03", xe0)
+    m1v(strip(xe0, 0), vss_rail[1], bottom)
+    m1v(strip(xe0, 0), top, vdd_rail[0])
+    m1v(strip(xe0, 1), y_gbh, -h)
+    via(strip(xe0, 1), y_gbh)
+    m1v(strip(xe0, 1), h, y_gbl)
+    via(strip(xe0, 1), y_gbl)
+
+    # BIAS SWITCHES
+    for x0, y_gate, net in ((xe1, y_gbh, "vbh"), (xe2, y_gbl, "vbl")):
+        nmos("n05", x0)
+        pmos("p05", x0)
+        for i in range(2):
+            m1v(strip(x0, i), -h, h)
+            via(strip(x0, i), y_gate)
+        m2h(y_gate, strip(x0, 1), x_right)
+        block.label(net, M2, x_right - 0.1, y_gate)
+
+    # EN AND ENB
+    # Clock gates are contacted on the rail side, away from the channel. A contact beside
+    # a rail strap is moved 0.16 along its gate to keep Metal1 space from the strap.
+    gates = [  # column, far end of the Activ, contact offset, track
+        (xe0, -h - width["n03"], 0.16, y_enb_n), (xe0, h + width["p03"], 0.16, y_en_p),
+        (xe1, -h - width["n05"], 0.0, y_en_n), (xe1, h + width["p05"], 0.0, y_enb_p),
+        (xe2, -h - width["n05"], 0.0, y_en_n), (xe2, h + width["p05"], 0.0, y_enb_p),
+        (xd1, bottom_foot, 0.16, y_en_n), (xd1, top_head, 0.16, y_enb_p),
+    ]
+    for x0, y_far, offset, y_track in gates:
+        sign = 1 if y_far > 0 else -1
+        x = finger(x0, 0) + offset
+        y = y_far + sign * 0.33
+        block.rect(POLY, x0 + 0.34, y_far, x0 + 0.47, y)
+        contact(x, y)
+        m1v(x, y, y_track)
+        via(x, y_track)
+    m2h(y_en_n, finger(xd1, 0) + 0.16, x_right)
+    m2h(y_enb_n, strip(xb, 1), x_right)
+    m2h(y_en_p, strip(xb, 1), x_en)
+    m2h(y_enb_p, finger(xd1, 0) + 0.16, x_enb)
+    for x, y0, y1 in ((x_en, y_en_n, y_en_p), (x_enb, y_enb_n, y_enb_p)):
+        m1v(x, y0, y1)
+        via(x, y0)
+        via(x, y1)
+    block.label("en", M2, x_right - 0.1, y_en_n)
+    block.label("enb", M2, x_right - 0.1, y_enb_n)
+
+    # RAILS AND WELL
+    block.place("ptap", x_left, vss_rail[0])
+    block.place("ntap", x_left + 0.24, vdd_rail[0])
+    for net, (y0, y1) in (("vss", vss_rail), ("vdd", vdd_rail)):
+        block.rect(M1, x_left, y0, x_right, y1)
+        block.rect(M2, x_left, y0 + 0.1, x_right, y1 - 0.1)  # M2.e: 0.24 beside a long track
+        x = x_left + 0.4
+        while x < x_right - 0.3:
+            via(x, (y0 + y1) / 2)
+            x += 1.0
+        block.label(net, M2, x_left + 0.1, (y0 + y1) / 2)
+    block.rect(NWELL, x_left, 0.0, x_right, vdd_rail[1] + 0.24)
+    block.rect(PSD, xa - 0.18, h - 0.3, xe2 + 0.99, h + width["short_p"] + 0.3)  # pSD.b: 0.31 space
+    return block
 
 
 # ---------------------------------------------------------------- dzladder
