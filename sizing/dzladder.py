@@ -13,7 +13,7 @@ SHEET_OHM = 260.0  # typical sheet resistance
 WIDTH_EXTRA_UM = 0.012  # the model's weff and xw together
 END_OHM_UM = 35.0  # contact resistance of each end times the width
 UNIT_WIDTH_UM = 2.0
-DUMMIES = 2  # one at each end of the array
+DUMMIES = 2  # one at each end of each row
 
 NETLIST = ROOT / "circuits" / "dzladder.sp"
 PORTS = ["mid", "h0", "h1", "h2", "h3", "h4", "l0", "l1", "l2", "l3", "l4", "midcm", "ch", "cl", "ra", "vss"]
@@ -49,8 +49,8 @@ def segments():
     run("CMFB STRING", "cf", "midcm", "ch", counts["cm_high"], f"vbhcm fixed part, {cm_mv:.0f} mV a unit")
     run("CMFB STRING", "cg", "midcm", "cl", counts["cm_low"], f"vblcm fixed part, {cm_mv:.0f} mV a unit", "nmos")
     run("CORE RESISTOR", "k", "ra", "vss", dzbias.core_units(), "zero-TC Vgs across it sets the core current")
-    found += [("END DUMMIES", f"XRD{index}", "vss", "vss", "dummy unit, both ends on vss", "pmos")
-              for index in range(1, DUMMIES + 1)]
+    found += [("END DUMMIES", f"XRD{row * DUMMIES + index}", "vss", "vss", "dummy at a row end, both ends on vss", kind)
+              for row, kind in enumerate(("pmos", "nmos")) for index in range(1, DUMMIES + 1)]
     return found
 
 
