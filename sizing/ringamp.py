@@ -11,8 +11,8 @@ L_MIN = 0.13
 P_TO_N = 2.0                 # trip point near VDD/2 at tt
 PEAK_CURRENT = 1.0e-3        # 0.8 V double slew on 1 pF in under 1 ns
 FIRST_STAGE_CURRENT = 175e-6  # always on, with the load's share below
-FIRST_STAGE_FINGERS = 8      # the replica is one finger of each device
-LOAD_FINGERS = 4             # half the first stage, in its finger width
+FIRST_STAGE_FINGERS = 4      # the replica is one finger of each device; few fingers keep the extracted netlist short
+LOAD_FINGERS = 2             # half the first stage, in its finger width
 
 
 def vdd(corner=CORNER):
@@ -71,11 +71,11 @@ def devices():
         Device("XMNL", "nmos", finger * LOAD_FINGERS, L_MIN, load_reason, ng=LOAD_FINGERS),
         Device("XMPL", "pmos", P_TO_N * finger * LOAD_FINGERS, L_MIN, load_reason, ng=LOAD_FINGERS),
         Device("XMN2", "nmos", n3, L_MIN, "second stage, equal to the output device it drives"),
-        Device("XMP2", "pmos", p3, L_MIN, "second stage, equal to the output device it drives", ng=2),
+        Device("XMP2", "pmos", p3, L_MIN, "second stage, equal to the output device it drives"),
         Device("XMNB", "nmos", n3 / 2, L_MIN, "pair, half the second stage"),
         Device("XMPB", "pmos", p3 / 2, L_MIN, "pair, half the second stage"),
         Device("XMN3", "nmos", n3, L_MIN, f"output, {PEAK_CURRENT * 1e3:.0f} mA at full drive"),
-        Device("XMP3", "pmos", p3, L_MIN, f"output, {PEAK_CURRENT * 1e3:.0f} mA at full drive", ng=2),
+        Device("XMP3", "pmos", p3, L_MIN, f"output, {PEAK_CURRENT * 1e3:.0f} mA at full drive"),
         Device("XSWHP", "pmos", 0.5, L_MIN, "bias switch, one gate of the pair"),
         Device("XSWHN", "nmos", 0.5, L_MIN, "bias switch, one gate of the pair"),
         Device("XSWLN", "nmos", 0.5, L_MIN, "bias switch, one gate of the pair"),
