@@ -98,6 +98,7 @@ class Block:
 # ---------------------------------------------------------------- ringamp
 
 RINGAMP_PITCH = 0.51  # finger pitch of the kit's MOS PCells at l = 0.13u
+RINGAMP_END_POLY = 0.135  # Gat.d: 0.07 from Activ, so the end poly sits 0.03 wider than the pitch
 
 
 def ringamp_strip(x, k):
@@ -148,10 +149,10 @@ def draw_ringamp():
     strip, finger = ringamp_strip, ringamp_finger
 
     # ROWS
-    vss_top, vdd_bottom, vdd_top = 0.8, 10.8, 12.0
-    vss_port, vdd_port = 0.4, 11.4
+    vss_top, vdd_bottom, vdd_top = 0.8, 13.8, 15.0
+    vss_port, vdd_port = 0.4, 14.4
     ntop, pbottom = 4.25, 7.25          # nmos Activ tops and pmos Activ bottoms
-    ptop = pbottom + 3.0
+    ptop, pair_top = pbottom + 6.0, pbottom + 3.0
     first_ntop, first_pbottom = ntop + 0.9, pbottom - 0.9   # the first stage closes up, for a short v1
 
     # tracks between the rows
@@ -165,8 +166,9 @@ def draw_ringamp():
 
     # COLUMNS
     x_first = 0.8
-    x_second = x_first + 14 * RINGAMP_PITCH + 0.3 + 0.6
-    x_pair = x_second + 1.32 + 0.5
+    first_end = x_first + 6 * RINGAMP_PITCH + 0.3   # right Activ edge of the first-stage rows
+    x_second = first_end + 0.8
+    x_pair = x_second + 0.81 + 0.5
     x_gclamp = x_pair + 3 * 1.02 + 0.4
     x_swh = x_gclamp + 1.1
     x_swl = x_swh + 1.1
@@ -175,8 +177,8 @@ def draw_ringamp():
     width = x_out + 2.0
 
     b = Block("ringamp", {
-        "first_n": nmos(14, 14), "first_p": pmos(28, 14),
-        "n3": nmos(3, 1), "p6": pmos(6, 2),
+        "first_n": nmos(12, 6), "first_p": pmos(24, 6),
+        "n3": nmos(3, 1), "p6": pmos(6, 1),
         "pair_n": nmos(1.5, 1), "pair_p": pmos(3, 1),
         "n1": nmos(1, 1), "p1": pmos(1, 1),
         "n05": nmos(0.5, 1), "p05": pmos(0.5, 1),
@@ -200,7 +202,7 @@ def draw_ringamp():
     b.place("ntap", 0.3, vdd_bottom + 0.1)
     b.rect(M1, 0, vdd_bottom, width, vdd_top)
     b.rect(NWELL, 0, pbottom - 0.5, width, vdd_top + 0.2)
-    b.rect(NWELL, 0, first_pbottom - 0.31, x_first + 7.8, pbottom)
+    b.rect(NWELL, 0, first_pbottom - 0.31, first_end + 0.36, pbottom)
     b.rect(PSD, x_first - 0.18, pbottom - 0.3, x_out + 1.5, ptop + 0.3)  # pSD.b: one implant for the row
     for net, y in (("vss", vss_port), ("vdd", vdd_port)):
         b.via1(0.4, y, vertical=False)
@@ -208,39 +210,44 @@ def draw_ringamp():
         b.label(net, M2, 0.4, y)
 
     # FIRST STAGE AND LOAD
-    # Common-centroid rows of 1u (nmos) and 2u (pmos) fingers, A = XMN1/XMP1, B = XMNL/XMPL,
-    # with a dummy at each end. Every gate runs straight from the nmos row to the pmos row.
+    # Common-centroid rows of 2u (nmos) and 4u (pmos) fingers, A = XMN1/XMP1, B = XMNL/XMPL.
+    # Every gate runs straight from the nmos row to the pmos row.
     x = x_first
-    b.place("first_n", x, first_ntop - 1)
+    b.place("first_n", x, first_ntop - 2)
     b.place("first_p", x, first_pbottom)
-    for k in range(15):
+    for k in range(7):
         s = strip(x, k)
-        if k % 2 == 0 and 0 < k < 14:
+        if k % 2:
             b.via1(s, first_ntop - 0.2)
             b.via1(s, v1_y)
             b.rect(M2, s - 0.105, first_ntop - 0.345, s + 0.105, v1_y + 0.145)
             vertical(s, v1_y, first_pbottom)
         else:
-            to_vss(s, first_ntop - 1)
-            to_vdd(s, first_pbottom + 2)
-    for k, kind in enumerate("DAABAABBAABAAD"):
+            to_vss(s, first_ntop - 2)
+            to_vdd(s, first_pbottom + 4)
+    for k, kind in enumerate("ABAABA"):
         f = finger(x, k)
-        if kind == "D":
-            left, right = strip(x, k) - 0.08, strip(x, k + 1) + 0.08
-            b.rect(POLY, f - 0.065, first_ntop - 1.35, f + 0.065, first_ntop - 1)
-            ringamp_contact(b, f, first_ntop - 1.35)
-            b.rect(M1, left, vss_top, right, first_ntop - 1.22)
-            b.rect(POLY, f - 0.065, first_pbottom + 2, f + 0.065, first_pbottom + 2.35)
-            ringamp_contact(b, f, first_pbottom + 2.35)
-            b.rect(M1, left, first_pbottom + 2.22, right, vdd_bottom)
-        else:
-            b.rect(POLY, f - 0.065, first_ntop, f + 0.065, first_pbottom)
-            ringamp_contact(b, f, in_y if kind == "A" else v1_y)
-    b.rect(M1, 0.15, in_y - 0.13, finger(x, 12) + 0.13, in_y + 0.13)
+        b.rect(POLY, f - 0.065, first_ntop, f + 0.065, first_pbottom)
+        ringamp_contact(b, f, in_y if kind == "A" else v1_y)
+
+    # Field poly at the row ends keeps the end fingers' poly surroundings without a dummy device.
+    # Each line is tied to its row's rail, merged with the end strip's Metal1.
+    for f, s in ((x - RINGAMP_END_POLY, strip(x, 0)), (first_end + RINGAMP_END_POLY, strip(x, 6))):
+        left, right = min(f - 0.13, s - 0.08), max(f + 0.13, s + 0.08)
+        y = first_ntop - 2.35
+        b.rect(POLY, f - 0.065, y, f + 0.065, first_ntop + 0.18)
+        ringamp_contact(b, f, y)
+        b.rect(M1, left, vss_top, right, y + 0.13)
+        y = first_pbottom + 4.35
+        b.rect(POLY, f - 0.065, first_pbottom - 0.18, f + 0.065, y)
+        ringamp_contact(b, f, y)
+        b.rect(M1, left, y - 0.13, right, vdd_bottom)
+
+    b.rect(M1, 0.15, in_y - 0.13, finger(x, 5) + 0.13, in_y + 0.13)
     b.via1(0.35, in_y, vertical=False)
     b.rect(M2, 0.1, in_y - 0.2, 0.6, in_y + 0.2)
     b.label("in", M2, 0.35, in_y)
-    b.rect(M1, strip(x, 2) - 0.145, v1_y - 0.13, x_second - 0.07, v1_y + 0.13)
+    b.rect(M1, strip(x, 1) - 0.145, v1_y - 0.13, x_second - 0.07, v1_y + 0.13)
 
     # SECOND STAGE
     x = x_second
@@ -248,12 +255,9 @@ def draw_ringamp():
     b.place("p6", x, pbottom)
     to_vss(strip(x, 0), ntop - 3)
     to_vdd(strip(x, 0), ptop)
-    to_vdd(strip(x, 2), ptop)
     b.rect(POLY, finger(x, 0) - 0.065, ntop, finger(x, 0) + 0.065, pbottom)
     b.rect(POLY, x - 0.35, v1_y - 0.15, finger(x, 0) + 0.065, v1_y + 0.15)
     ringamp_contact(b, x - 0.2, v1_y)
-    b.rect(POLY, finger(x, 1) - 0.065, pgate_y - 0.15, finger(x, 1) + 0.065, pbottom)
-    b.rect(POLY, finger(x, 0) - 0.065, pgate_y - 0.15, finger(x, 1) + 0.065, pgate_y)
     s = strip(x, 1)
     vertical(s, ntop, ctrlm_y)
     b.via1(s, ctrlm_y)
@@ -276,11 +280,11 @@ def draw_ringamp():
         b.rect(M1, left, vss_top, right, ntop - 1.72)
         to_vss(strip(dummy, 0), ntop - 1.5)
         to_vss(strip(dummy, 1), ntop - 1.5)
-        b.rect(POLY, f - 0.065, ptop, f + 0.065, ptop + 0.35)
-        ringamp_contact(b, f, ptop + 0.35)
-        b.rect(M1, left, ptop + 0.22, right, vdd_bottom)
-        to_vdd(strip(dummy, 0), ptop)
-        to_vdd(strip(dummy, 1), ptop)
+        b.rect(POLY, f - 0.065, pair_top, f + 0.065, pair_top + 0.35)
+        ringamp_contact(b, f, pair_top + 0.35)
+        b.rect(M1, left, pair_top + 0.22, right, vdd_bottom)
+        to_vdd(strip(dummy, 0), pair_top)
+        to_vdd(strip(dummy, 1), pair_top)
     x += 1.02
     b.place("pair_n", x, ntop - 1.5)
     b.place("pair_p", x, pbottom)
@@ -355,31 +359,31 @@ def draw_ringamp():
         ringamp_port(b, xm, high, vss_port, net, metal1=False)
 
     # OUTPUT STAGE
-    # 0.5 um Metal1 on the sources and the nmos drain, and a 0.5 um Metal2 strap for out.
+    # 0.5 um Metal1 on the sources and drains, and a 0.5 um Metal2 strap for out.
     x = x_out
     b.place("n3", x, ntop - 3)
     b.place("p6", x, pbottom)
     b.rect(M1, x - 0.27, vss_top, x + 0.23, ntop)
     b.rect(M1, x - 0.27, pbottom, x + 0.23, vdd_bottom)
-    b.rect(M1, x + 1.09, pbottom, x + 1.59, vdd_bottom)
     b.rect(M1, x + 0.555, ntop - 3, x + 1.08, ntop)
+    b.rect(M1, x + 0.555, pbottom, x + 1.08, ptop)
     f = finger(x, 0)
     b.rect(POLY, f - 0.065, ntop, f + 0.065, ngate_y + 0.15)
     b.rect(POLY, x - 0.35, ngate_y - 0.15, f + 0.065, ngate_y + 0.15)
     ringamp_contact(b, x - 0.2, ngate_y)
     b.rect(M1, x - 0.33, ngate_y, x - 0.07, ctrlm_y)
     b.via1(x - 0.2, ctrlm_y)
-    for k in (0, 1):
-        b.rect(POLY, finger(x, k) - 0.065, pgate_y - 0.15, finger(x, k) + 0.065, pbottom)
-    b.rect(POLY, x - 0.35, pgate_y - 0.15, finger(x, 1) + 0.065, pgate_y + 0.15)
+    b.rect(POLY, f - 0.065, pgate_y - 0.15, f + 0.065, pbottom)
+    b.rect(POLY, x - 0.35, pgate_y - 0.15, f + 0.065, pgate_y + 0.15)
     ringamp_contact(b, x - 0.2, pgate_y)
     b.rect(M1, x - 0.33, ctrlp_y, x - 0.07, pgate_y)
     b.via1(x - 0.2, ctrlp_y)
     s = strip(x, 1)
-    b.rect(M2, s - 0.25, ntop - 1.5, s + 0.25, pbottom + 1.5)
-    b.rect(M1, s - 0.105, pbottom + 0.255, s + 0.105, pbottom + 1.445)
-    for y in (ntop - 1.3, ntop - 0.85, ntop - 0.4, pbottom + 0.4, pbottom + 0.85, pbottom + 1.3):
-        b.via1(s, y)
+    b.rect(M2, s - 0.25, ntop - 1.5, s + 0.25, ptop - 0.15)
+    for k in range(3):
+        b.via1(s, ntop - 0.4 - 0.45 * k)
+    for k in range(13):
+        b.via1(s, pbottom + 0.4 + 0.45 * k)
     b.rect(M2, s, out_y - 0.25, width, out_y + 0.25)
     b.label("out", M2, width - 0.15, out_y)
     return b
