@@ -10,7 +10,7 @@ Vclk clk_source 0 pulse(0 {vdd} {tlead} 100p 100p {thigh - 100p} {thigh + tlow})
 
 * NEXT STAGE LOAD
 * The load runs on the inverted clock through its own clkgen, so it samples at clk rising + 0.1 ns.
-xloadclock clkb lp1 lp1b lp1e lp1eb lp2 lp2b lp2d vddb 0 clkgen
+xloadclock clkb lp1 lp1b lp1e lp1eb lp2 lp2b lp2d lst vddb 0 clkgen
 xloadtrackp voutp loadplatep lp1 lp1b vddb 0 bootswitch
 xloadtrackn voutn loadplaten lp1 lp1b vddb 0 bootswitch
 XLOADCP loadxp loadplatep cap_cmim w=19.95u l=19.95u

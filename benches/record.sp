@@ -9,8 +9,8 @@ stage record: 33-level ramp, over-range and shifted common mode
 .option method=gear reltol=1e-4
 
 .control
-save v(clk) v(vinp) v(vinn) v(voutp) v(voutn) v(dh) v(dl) v(xdut.p2) i(vdd)
+save v(clk) v(vinp) v(vinn) v(voutp) v(voutn) v(dh) v(dl) v(xdut.p2) i(vdd) v(vrefp) v(vrefn)
 tran 0.1n $&stop_time uic
-wrdata record.txt v(clk) v(vinp) v(vinn) v(voutp) v(voutn) v(dh) v(dl) v(xdut.p2) i(vdd)
+wrdata record.txt v(clk) v(vinp) v(vinn) v(voutp) v(voutn) v(dh) v(dl) v(xdut.p2) i(vdd) v(vrefp) v(vrefn)
 .endc
 .end

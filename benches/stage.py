@@ -165,6 +165,7 @@ def bias_presets(conditions, code, folder):
 
 # CONVERSIONS
 WAVES = ["time", "clk", "vinp", "vinn", "voutp", "voutn", "dh", "dl", "p2"]
+RECORD_WAVES = WAVES + ["current", "vrefp", "vrefn"]
 
 
 class Record:
@@ -249,13 +250,16 @@ def linearity_figures(record, conditions, table):
     vin_d = record.inputs()[ramp]
     residue = record.residues()[ramp]
     high, low = (bits[ramp] for bits in record.decisions())
-    gain, offset, peak = measure.linearity_error(vin_d, residue, high + low - 1, conditions.vref)
     ends = record.ends[ramp]
+    # The DAC's levels are those of the reference at the stage's pins: the sub-ADC divider's
+    # 20 uA drops about 0.4 mV across each bench reference source, and a back end shares it.
+    reference = record.diff("vrefp", "vrefn", ends)
+    gain, offset, peak = measure.linearity_error(vin_d, residue, high + low - 1, reference)
     outputs = np.concatenate([record.at("voutp", ends), record.at("voutn", ends)])
     least_vds = min(outputs.min(), conditions.vdd - outputs.max())
     # the fit is against the ideal residue, whose gain from the input is 2
     return {"linearity_error_mv": peak * 1e3, "stage_gain": 2 * gain, "stage_offset_mv": offset * 1e3,
-            "least_vds_mv": least_vds * 1e3}
+            "least_vds_mv": least_vds * 1e3, "reference_drop_mv": (conditions.vref - np.mean(reference)) * 1e3}
 
 
 def power_figures(record, conditions, table):
@@ -362,10 +366,10 @@ def run_deck(name, conditions, code):
     folder = conditions.folder / name
     vdd = conditions.vdd
     if name == "function":
-        record = transient("record", conditions, code, folder, SHORT_FUNCTION, False, WAVES + ["current"])
+        record = transient("record", conditions, code, folder, SHORT_FUNCTION, False, RECORD_WAVES)
         return function_figures(record, conditions, SHORT_FUNCTION)
     if name == "record":
-        record = transient("record", conditions, code, folder, RECORD, False, WAVES + ["current"])
+        record = transient("record", conditions, code, folder, RECORD, False, RECORD_WAVES)
         return {**function_figures(record, conditions, RECORD), **linearity_figures(record, conditions, RECORD),
                 **power_figures(record, conditions, RECORD)}
     if name == "steps":

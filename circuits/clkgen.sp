@@ -1,14 +1,16 @@
-.subckt clkgen clk p1 p1b p1e p1eb p2 p2b p2d vdd vss
+.subckt clkgen clk p1 p1b p1e p1eb p2 p2b p2d st vdd vss
 
 * TRACK PHASE
 * p1eb rises one gate after clk falls: it strobes the comparators and opens the x switch, so
 * it is the sampling instant. It falls only once p2b is up, so p1e never overlaps p2.
-XNGEa p1eb clk strobemid vss sg13_lv_nmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; strobe gate, drives 62 fF (assumed) within 50 ps
-XNGEb strobemid p2b vss vss sg13_lv_nmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; strobe gate, drives 62 fF (assumed) within 50 ps
-XPGEa p1eb clk vdd vdd sg13_lv_pmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; strobe gate, drives 62 fF (assumed) within 50 ps
-XPGEb p1eb p2b vdd vdd sg13_lv_pmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; strobe gate, drives 62 fF (assumed) within 50 ps
-XNDP1E p1e p1eb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; drives 52 fF (assumed) within 50 ps
-XPDP1E p1e p1eb vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; drives 52 fF (assumed) within 50 ps
+XNGEa p1eb clk strobemid vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; strobe gate, drives 30 fF (assumed) within 50 ps
+XNGEb strobemid p2b vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; strobe gate, drives 30 fF (assumed) within 50 ps
+XPGEa p1eb clk vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; strobe gate, drives 30 fF (assumed) within 50 ps
+XPGEb p1eb p2b vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; strobe gate, drives 30 fF (assumed) within 50 ps
+XNDP1E p1e p1eb vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; drives 68 fF (assumed) within 50 ps
+XPDP1E p1e p1eb vdd vdd sg13_lv_pmos w=5.0u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; drives 68 fF (assumed) within 50 ps
+XNDST st p1e vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; comparator strobe, one gate after x opens, drives 60 fF (assumed) within 50 ps
+XPDST st p1e vdd vdd sg13_lv_pmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; comparator strobe, one gate after x opens, drives 60 fF (assumed) within 50 ps
 XNDP1B p1b p1e vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; drives 72 fF (assumed) within 60 ps
 XPDP1B p1b p1e vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; drives 72 fF (assumed) within 60 ps
 XNDP1 p1 p1b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; drives 64 fF (assumed) within 60 ps
@@ -19,7 +21,7 @@ XPDP1 p1 p1b vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u
 * when clk rises, which holds p2 past the next stage's sample, and rises at once when clk falls.
 XNO p1late p1 vss vss sg13_lv_nmos w=0.3u l=0.2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; non-overlap, p2 rises three gates after p1 falls
 XPO p1late p1 vdd vdd sg13_lv_pmos w=0.6u l=0.2u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; non-overlap, p2 rises three gates after p1 falls
-XNH clkdel clk vss vss sg13_lv_nmos w=0.3u l=2.0u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; hold, slow fall keeps p2 up after clk rises
+XNH clkdel clk vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; hold, slow fall keeps p2 up after clk rises
 XPH clkdel clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; hold, fast rise frees p2 when clk falls
 XNG2a p2pre p1late p2mid vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; amplify phase gate, its fall sets the non-overlap
 XNG2b p2mid clkdel vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; amplify phase gate, its fall sets the non-overlap

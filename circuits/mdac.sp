@@ -1,10 +1,10 @@
 .subckt mdac vinp vinn voutp voutn dh dl clk dz0 dz1 dz2 dz3 vrefp vrefn vcm vdd vss
 
 * PHASES
-xclock clk p1 p1b p1e p1eb p2 p2b p2d vdd vss clkgen
+xclock clk p1 p1b p1e p1eb p2 p2b p2d st vdd vss clkgen
 
 * DECISION
-xsub vinp vinn p1eb vrefp vrefn qh vh ql vl vdd vss subadc
+xsub vinp vinn st vrefp vrefn qh vh ql vl vdd vss subadc
 xdac qh vh ql vl p2 p2d vrefp vrefn pa pb na nb dh dl vdd vss dac
 
 * SIGNAL PATH

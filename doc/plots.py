@@ -17,11 +17,11 @@ RUN = ROOT / "build" / "signoff" / "mdac" / "spec" / "stage" / "tt"
 
 
 def transfer(run, out):
-    record = stage.Record(run / "record" / "record.txt", 1.2, stage.WAVES + ["current"])
+    record = stage.Record(run / "record" / "record.txt", 1.2, stage.RECORD_WAVES)
     ramp = stage.roles(record, stage.RECORD) == "ramp"
     vin, residue = record.inputs()[ramp], record.residues()[ramp]
     high, low = (bits[ramp] for bits in record.decisions())
-    ideal = 2 * vin - (high + low - 1) * 0.8
+    ideal = 2 * vin - (high + low - 1) * record.diff("vrefp", "vrefn", record.ends[ramp])
     gain, offset = np.polyfit(ideal, residue, 1)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 5), sharex=True)
     top.plot(vin, residue, "o-", markersize=3)

@@ -1,7 +1,7 @@
 from sizing.device import Device
 from sizing.tables import inverter_delay
 
-LOAD_FF = {"p1": 60, "p1b": 60, "p1e": 40, "p1eb": 50, "p2": 100, "p2b": 100, "p2d": 20}  # assumed loads
+LOAD_FF = {"p1": 60, "p1b": 60, "p1e": 40, "p1eb": 10, "p2": 100, "p2b": 100, "p2d": 20, "st": 60}  # assumed loads
 EDGE_S = 60e-12  # output edge on the assumed load at tt
 STROBE_EDGE_S = 50e-12  # p1eb and p1e, whose edge is the sampling instant
 UNIT_INPUT_FF = 4  # input of a driver per unit of scale
@@ -40,12 +40,14 @@ def devices():
     # each driver also drives the next one in its chain
     p1, p1_reason = driver("p1", UNIT_INPUT_FF)
     p1b, p1b_reason = driver("p1b", UNIT_INPUT_FF * p1)
-    p1e, p1e_reason = driver("p1e", UNIT_INPUT_FF * p1b, STROBE_EDGE_S)
+    strobe_out, strobe_out_reason = driver("st", 0.0, STROBE_EDGE_S)
+    p1e, p1e_reason = driver("p1e", UNIT_INPUT_FF * (p1b + strobe_out), STROBE_EDGE_S)
     p2b, p2b_reason = driver("p2b", 2 * UNIT_INPUT_FF)
     p2, p2_reason = driver("p2", UNIT_INPUT_FF * p2b)
     strobe, strobe_reason = driver("p1eb", UNIT_INPUT_FF * p1e, STROBE_EDGE_S)
     return (nand2("GE", strobe, f"strobe gate, {strobe_reason}")
             + inverter("DP1E", p1e, p1e_reason)
+            + inverter("DST", strobe_out, f"comparator strobe, one gate after x opens, {strobe_out_reason}")
             + inverter("DP1B", p1b, p1b_reason)
             + inverter("DP1", p1, p1_reason)
             + inverter("O", 0.6, "non-overlap, p2 rises three gates after p1 falls", OVERLAP_L_UM)

@@ -24,8 +24,9 @@ def ideal_bits(vin_d):
     return int(vin_d > 0.2), int(vin_d > -0.2)
 
 
-def write_record(path, levels, residue=None, bits=None, cm=VCM, long_phase=()):
-    """A stage record sampled every 50 ps: clock, inputs, outputs, decisions and p2."""
+def write_record(path, levels, residue=None, bits=None, cm=VCM, long_phase=(), reference=None):
+    """A stage record sampled every 50 ps: clock, inputs, outputs, decisions and p2, and with a
+    reference also the supply current and the reference pins, as the record deck writes them."""
     residue = residue or (lambda k, vin, high, low: 2 * vin - (high + low - 1) * 0.8)
     bits = bits or (lambda k, vin: ideal_bits(vin))
     rows, start, previous = [], 0.0, 0.0
@@ -40,7 +41,8 @@ def write_record(path, levels, residue=None, bits=None, cm=VCM, long_phase=()):
             # the last residue is held until p2 ends, 0.3 ns into the next conversion
             out = value if t >= PERIOD / 2 + 2e-9 else (previous if t < 0.5e-9 else vin)
             rows.append([start + t, clk, VCM + vin / 2, VCM - vin / 2, cm + out / 2, cm - out / 2,
-                         VDD * high if in_p2 else 0.0, VDD * low if in_p2 else VDD, p2])
+                         VDD * high if in_p2 else 0.0, VDD * low if in_p2 else VDD, p2]
+                        + ([-1e-3, VCM + reference / 2, VCM - reference / 2] if reference else []))
         start += PERIOD / 2 + low_time
         previous = value
     rows.append([start + 0.1e-9] + rows[-1][1:])
@@ -50,7 +52,7 @@ def write_record(path, levels, residue=None, bits=None, cm=VCM, long_phase=()):
     for index in range(1, data.shape[1]):
         columns += [data[:, 0], data[:, index]]
     np.savetxt(path, np.column_stack(columns))
-    return stage.Record(path, VDD)
+    return stage.Record(path, VDD, stage.RECORD_WAVES if reference else stage.WAVES)
 
 
 def test_record_cuts_conversions_at_clock_edges(tmp_path):
@@ -170,7 +172,7 @@ def test_missing_record_fails(tmp_path):
 def test_linearity_reports_the_stage_gain_from_the_input(tmp_path):
     levels = [0, 0] + [round(-0.8 + 1.6 * k / 8, 4) for k in range(9)]
     compressed = lambda k, vin, high, low: 0.99 * (2 * vin - (high + low - 1) * 0.8)
-    record = write_record(tmp_path / "r.txt", levels, residue=compressed)
+    record = write_record(tmp_path / "r.txt", levels, residue=compressed, reference=0.8)
     figures = stage.linearity_figures(record, Conditions(), table(levels, role="ramp"))
     assert figures["stage_gain"] == pytest.approx(1.98, rel=1e-4)
     assert figures["linearity_error_mv"] == pytest.approx(0, abs=1e-6)
@@ -180,10 +182,31 @@ def test_linearity_reports_the_stage_gain_from_the_input(tmp_path):
 def test_linearity_reads_only_the_ramp(tmp_path):
     levels = [0, 0, -0.5, 0.0, 0.5, 0.3]
     bent = lambda k, vin, high, low: 2 * vin - (high + low - 1) * 0.8 + (0.01 if k == 5 else 0)
-    record = write_record(tmp_path / "r.txt", levels, residue=bent)
+    record = write_record(tmp_path / "r.txt", levels, residue=bent, reference=0.8)
     rows = table(levels, role="ramp")
     rows[5] = (0.3, 0.05, "shift")
     assert stage.linearity_figures(record, Conditions(), rows)["linearity_error_mv"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("pins", [0.7992, 0.8008])
+def test_linearity_takes_the_dac_levels_from_the_reference_pins(tmp_path, pins):
+    levels = [0, 0] + [round(-0.8 + 1.6 * k / 16, 4) for k in range(17)]
+    exact = lambda k, vin, high, low: 0.995 * (2 * vin - (high + low - 1) * pins)
+    record = write_record(tmp_path / "r.txt", levels, residue=exact, reference=pins)
+    figures = stage.linearity_figures(record, Conditions(), table(levels, role="ramp"))
+    assert figures["linearity_error_mv"] == pytest.approx(0, abs=1e-6)
+    assert figures["reference_drop_mv"] == pytest.approx((0.8 - pins) * 1e3, abs=1e-6)
+    # the same residues against the nominal reference leave the D-dependent steps
+    nominal = write_record(tmp_path / "n.txt", levels, residue=exact, reference=0.8)
+    error = stage.linearity_figures(nominal, Conditions(), table(levels, role="ramp"))["linearity_error_mv"]
+    assert 0.75 < error < 1.4
+
+
+def test_linearity_fails_without_the_reference_pins(tmp_path):
+    levels = [0, 0, -0.5, 0.0, 0.5]
+    record = write_record(tmp_path / "r.txt", levels)
+    with pytest.raises(KeyError):
+        stage.linearity_figures(record, Conditions(), table(levels, role="ramp"))
 
 
 def test_noise_adds_sampled_and_amplified_parts(tmp_path):

@@ -36,7 +36,7 @@ vpre pre 0 pwl(0 {vdd} {tfall-0.2n} {vdd} {tfall-0.1n} 0)
 * largest distance of a plate from the reference that dh and dl select, read in p2 only.
 .subckt level clks rp0 rn0 pre vddclk vddcmp vdddac vd=0
 rclk clks clk 50
-xgen clk p1 p1b p1e p1eb p2 p2b p2d vddclk 0 clkgen
+xgen clk p1 p1b p1e p1eb p2 p2b p2d st vddclk 0 clkgen
 cp1 p1 0 60f
 cp1b p1b 0 60f
 cp1e p1e 0 20f
@@ -49,7 +49,7 @@ vinn in0 0 {vcm-vd/2}
 rinn in0 in 50
 rrp rp0 rp 50
 rrn rn0 rn 50
-xsub ip in p1eb rp rn qh vh ql vl vddcmp 0 subadc
+xsub ip in st rp rn qh vh ql vl vddcmp 0 subadc
 xdac qh vh ql vl p2 p2d rp rn pa pb na nb dh dl vdddac 0 dac
 cdh dh 0 20f
 cdl dl 0 20f
@@ -75,7 +75,7 @@ xzero clks rp0 rn0 pre vddclk vddcmp vdddac level vd={vd_zero}
 .tran 10p {tend+1.5n} 0 50p uic
 
 * PHASES (NS)
-.meas tran t_strobe when v(xplus.p1eb)={half} rise=1 td={tfall-0.5n}
+.meas tran t_strobe when v(xplus.st)={half} rise=1 td={tfall-0.5n}
 .meas tran t_p2 when v(xplus.p2)={half} rise=1 td={tfall-0.5n}
 .meas tran t_p2d when v(xplus.p2d)={half} rise=1 td={tfall-0.5n}
 .meas tran t_clk_rise when v(xplus.clk)={half} rise=1 td={tend-0.5n}
