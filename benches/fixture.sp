@@ -9,14 +9,14 @@ xdut vinp vinn voutp voutn dh dl clk dz0 dz1 dz2 dz3 vrefp vrefn vcm vdd 0 mdac
 Vclk clk_source 0 pulse(0 {vdd} {tlead} 100p 100p {thigh - 100p} {thigh + tlow})
 
 * NEXT STAGE LOAD
-* The load runs on the inverted clock through its own clkgen, so it samples at clk rising + 0.1 ns.
-xloadclock clkb lp1 lp1b lp1e lp1eb lp2 lp2b lp2d lst vddb 0 clkgen
-xloadtrackp voutp loadplatep lp1 lp1b vddb 0 bootswitch
-xloadtrackn voutn loadplaten lp1 lp1b vddb 0 bootswitch
+* The next stage's sampling network tracks while clk is low and samples when clkb falls, just
+* after clk rises. Its switches run on the bench clock driver, not on a clkgen of their own.
+xloadtrackp voutp loadplatep clkb clk vddb 0 bootswitch
+xloadtrackn voutn loadplaten clkb clk vddb 0 bootswitch
 XLOADCP loadxp loadplatep cap_cmim w=19.95u l=19.95u
 XLOADCN loadxn loadplaten cap_cmim w=19.95u l=19.95u
-xloadresetp loadcm loadxp lp1e lp1eb vddb 0 bootswitch
-xloadresetn loadcm loadxn lp1e lp1eb vddb 0 bootswitch
+xloadresetp loadcm loadxp clkb clk vddb 0 bootswitch
+xloadresetn loadcm loadxn clkb clk vddb 0 bootswitch
 XLOADQP voutp 0 cap_cmim w=2.53u l=2.53u
 XLOADQN voutn 0 cap_cmim w=2.53u l=2.53u
 Vloadcm loadcm 0 {vcm}
