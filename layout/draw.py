@@ -168,8 +168,8 @@ def draw_ringamp():
     x_first = 0.8
     first_end = x_first + 6 * RINGAMP_PITCH + 0.3   # right Activ edge of the first-stage rows
     x_second = first_end + 0.8
-    x_pair = x_second + 0.81 + 0.5
-    x_gclamp = x_pair + 3 * 1.02 + 0.4
+    x_pair = x_second + 2.33
+    x_gclamp = x_pair + 2.44
     x_swh = x_gclamp + 1.1
     x_swl = x_swh + 1.1
     x_cclamp = x_swl + 1.1
@@ -267,25 +267,19 @@ def draw_ringamp():
         b.rect(M2, s - 0.105, y - 0.105, x_out - 0.095, y + 0.105)
 
     # ANTI-PARALLEL PAIR
-    # XMNB and XMPB at the same x, each between two dummies of its own size, so the pmos half
-    # mirrors the nmos half about the centre line. The dummies have their own Activ and every
-    # terminal on the rail, because netgen keeps a dummy that shares a ctrlp or ctrlm strip.
+    # XMNB and XMPB at the same x, so the pmos half mirrors the nmos half about the centre line.
+    # Field poly on both sides of each device gives its gate the surroundings of a finger in a
+    # row; each line is tied to the rail beside it, the nmos lines to vss and the pmos lines to vdd.
     x = x_pair
-    for dummy in (x, x + 2.04):
-        b.place("pair_n", dummy, ntop - 1.5)
-        b.place("pair_p", dummy, pbottom)
-        f, left, right = finger(dummy, 0), strip(dummy, 0) - 0.08, strip(dummy, 1) + 0.08
-        b.rect(POLY, f - 0.065, ntop - 1.85, f + 0.065, ntop - 1.5)
-        ringamp_contact(b, f, ntop - 1.85)
-        b.rect(M1, left, vss_top, right, ntop - 1.72)
-        to_vss(strip(dummy, 0), ntop - 1.5)
-        to_vss(strip(dummy, 1), ntop - 1.5)
-        b.rect(POLY, f - 0.065, pair_top, f + 0.065, pair_top + 0.35)
-        ringamp_contact(b, f, pair_top + 0.35)
-        b.rect(M1, left, pair_top + 0.22, right, vdd_bottom)
-        to_vdd(strip(dummy, 0), pair_top)
-        to_vdd(strip(dummy, 1), pair_top)
-    x += 1.02
+    for f in (x - RINGAMP_END_POLY, x + 0.81 + RINGAMP_END_POLY):
+        y = ntop - 1.85
+        b.rect(POLY, f - 0.065, y, f + 0.065, ntop + 0.18)
+        ringamp_contact(b, f, y)
+        to_vss(f, y)
+        y = pair_top + 0.35
+        b.rect(POLY, f - 0.065, pbottom - 0.18, f + 0.065, y)
+        ringamp_contact(b, f, y)
+        to_vdd(f, y)
     b.place("pair_n", x, ntop - 1.5)
     b.place("pair_p", x, pbottom)
     vertical(strip(x, 0), ntop, pbottom)
@@ -393,7 +387,8 @@ def draw_ringamp():
 
 RINGAMP_CM_GAP = 0.35      # Activ to Activ between device columns
 RINGAMP_CM_CHANNEL = 1.0   # half height of the gate channel between the rows
-RINGAMP_CM_DUMMY_PITCH = 0.81 + 0.21   # Act.b: 0.21 between a device and its dummy
+RINGAMP_CM_PAIR_MARGIN = 1.02   # clear width on both sides of the pair column
+RINGAMP_CM_END_POLY = 0.135    # Gat.d: 0.07 from Activ, so the field poly sits 0.54 from the gate
 
 # Cell variants (an ng=2 cell holds both p1 short devices of its row)
 RINGAMP_CM_DEVICES = {
@@ -418,8 +413,8 @@ def draw_ringamp_cm():
     # columns, left to right: first stage, p1 short, pair, output, clamps, bias switches
     xa = 0.0
     xb = xa + 1.03 + gap
-    xc = xb + 1.32 + gap + RINGAMP_CM_DUMMY_PITCH
-    xd1 = xc + 1.83 + gap
+    xc = xb + 1.32 + gap + RINGAMP_CM_PAIR_MARGIN
+    xd1 = xc + 0.81 + RINGAMP_CM_PAIR_MARGIN + gap
     xd2 = xd1 + 0.81 + gap
     xe0 = xd2 + 0.81 + gap
     xe1 = xe0 + 0.81 + gap
@@ -509,18 +504,18 @@ def draw_ringamp_cm():
         m1v(strip(xb, 1), y, y_track)
         via(strip(xb, 1), y_track)
 
-    # PAIR: XMNB below XMPB, mirrored about y = 0, each between two dummies.
-    # The dummies have their own Activ and sit wholly on the rail, because LVS drops
-    # only a device whose four terminals share one net.
-    nmos("n05", xc)
-    pmos("p10", xc)
-    for x0 in (xc - RINGAMP_CM_DUMMY_PITCH, xc + RINGAMP_CM_DUMMY_PITCH):
-        bottom = nmos("n05", x0)
-        top = pmos("p10", x0)
-        contact(finger(x0, 0), bottom - 0.33)
-        contact(finger(x0, 0), top + 0.33)
-        block.rect(M1, x0 + 0.07, vss_rail[1], x0 + 0.74, -h)
-        block.rect(M1, x0 + 0.07, h, x0 + 0.74, vdd_rail[0])
+    # PAIR: XMNB below XMPB, mirrored about y = 0.
+    # Field poly on both sides of each device gives its gate the surroundings of a finger
+    # in a row; each line is tied to the rail beside it through a contact past the row.
+    bottom = nmos("n05", xc)
+    top = pmos("p10", xc)
+    for x in (xc - RINGAMP_CM_END_POLY, xc + 0.81 + RINGAMP_CM_END_POLY):
+        block.rect(POLY, x - 0.065, bottom - 0.33, x + 0.065, -h + 0.18)
+        contact(x, bottom - 0.33)
+        m1v(x, vss_rail[1], bottom - 0.33)
+        block.rect(POLY, x - 0.065, h - 0.18, x + 0.065, top + 0.33)
+        contact(x, top + 0.33)
+        m1v(x, top + 0.33, vdd_rail[0])
     for i in range(2):
         m1v(strip(xc, i), -h, h)
     via(strip(xc, 0), y_ctrlp)
