@@ -3,18 +3,18 @@
 * TRACK PHASE
 * p1eb rises one gate after clk falls: it strobes the comparators and opens the x switch, so
 * it is the sampling instant. It falls only once p2b is up, so p1e never overlaps p2.
-XNGEa p1eb clk strobemid vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; strobe gate, drives 30 fF (assumed) within 50 ps
-XNGEb strobemid p2b vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; strobe gate, drives 30 fF (assumed) within 50 ps
-XPGEa p1eb clk vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; strobe gate, drives 30 fF (assumed) within 50 ps
-XPGEb p1eb p2b vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; strobe gate, drives 30 fF (assumed) within 50 ps
-XNDP1E p1e p1eb vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; drives 68 fF (assumed) within 50 ps
-XPDP1E p1e p1eb vdd vdd sg13_lv_pmos w=5.0u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; drives 68 fF (assumed) within 50 ps
-XNDST st p1e vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; comparator strobe, one gate after x opens, drives 60 fF (assumed) within 50 ps
-XPDST st p1e vdd vdd sg13_lv_pmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; comparator strobe, one gate after x opens, drives 60 fF (assumed) within 50 ps
-XNDP1B p1b p1e vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; drives 72 fF (assumed) within 60 ps
-XPDP1B p1b p1e vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; drives 72 fF (assumed) within 60 ps
-XNDP1 p1 p1b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; drives 64 fF (assumed) within 60 ps
-XPDP1 p1 p1b vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; drives 64 fF (assumed) within 60 ps
+XNGEa p1eb clk strobemid vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; strobe gate, drives 26 fF (assumed) within 50 ps
+XNGEb strobemid p2b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; strobe gate, drives 26 fF (assumed) within 50 ps
+XPGEa p1eb clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; strobe gate, drives 26 fF (assumed) within 50 ps
+XPGEb p1eb p2b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; strobe gate, drives 26 fF (assumed) within 50 ps
+XNDP1E p1e p1eb vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drives 56 fF (assumed) within 50 ps
+XPDP1E p1e p1eb vdd vdd sg13_lv_pmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; drives 56 fF (assumed) within 50 ps
+XNDST st p1 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; comparator strobe, one gate after the inputs open, drives 60 fF (assumed) within 50 ps
+XPDST st p1 vdd vdd sg13_lv_pmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; comparator strobe, one gate after the inputs open, drives 60 fF (assumed) within 50 ps
+XNDP1B p1b p1e vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drives 76 fF (assumed) within 60 ps
+XPDP1B p1b p1e vdd vdd sg13_lv_pmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; drives 76 fF (assumed) within 60 ps
+XNDP1 p1 p1b vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drives 80 fF (assumed) within 60 ps
+XPDP1 p1 p1b vdd vdd sg13_lv_pmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; drives 80 fF (assumed) within 60 ps
 
 * AMPLIFY PHASE
 * p2 is high while p1late and clkdel both are. clkdel falls slowly through the 2 um device

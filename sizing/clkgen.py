@@ -38,16 +38,16 @@ def driver(output, extra_ff=0.0, edge=EDGE_S):
 
 def devices():
     # each driver also drives the next one in its chain
-    p1, p1_reason = driver("p1", UNIT_INPUT_FF)
-    p1b, p1b_reason = driver("p1b", UNIT_INPUT_FF * p1)
     strobe_out, strobe_out_reason = driver("st", 0.0, STROBE_EDGE_S)
-    p1e, p1e_reason = driver("p1e", UNIT_INPUT_FF * (p1b + strobe_out), STROBE_EDGE_S)
+    p1, p1_reason = driver("p1", UNIT_INPUT_FF * (1 + strobe_out))
+    p1b, p1b_reason = driver("p1b", UNIT_INPUT_FF * p1)
+    p1e, p1e_reason = driver("p1e", UNIT_INPUT_FF * p1b, STROBE_EDGE_S)
     p2b, p2b_reason = driver("p2b", 2 * UNIT_INPUT_FF)
     p2, p2_reason = driver("p2", UNIT_INPUT_FF * p2b)
     strobe, strobe_reason = driver("p1eb", UNIT_INPUT_FF * p1e, STROBE_EDGE_S)
     return (nand2("GE", strobe, f"strobe gate, {strobe_reason}")
             + inverter("DP1E", p1e, p1e_reason)
-            + inverter("DST", strobe_out, f"comparator strobe, one gate after x opens, {strobe_out_reason}")
+            + inverter("DST", strobe_out, f"comparator strobe, one gate after the inputs open, {strobe_out_reason}")
             + inverter("DP1B", p1b, p1b_reason)
             + inverter("DP1", p1, p1_reason)
             + inverter("O", 0.6, "non-overlap, p2 rises three gates after p1 falls", OVERLAP_L_UM)

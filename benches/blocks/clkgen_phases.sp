@@ -41,7 +41,7 @@ cst st 0 60f
 
 * PHASE TABLE, NS
 .meas tran p1e_after_clk param='(t_p1e_fall-t_clk_fall)*1e9'
-.meas tran strobe_skew param='(t_st_rise-t_p1e_fall)*1e9'
+.meas tran strobe_skew param='(t_st_rise-t_p1_fall)*1e9'
 .meas tran p1_after_p1e param='(t_p1_fall-t_p1e_fall)*1e9'
 .meas tran gap_p1_p2 param='(t_p2_rise-t_p1_fall)*1e9'
 .meas tran p2d_after_p2 param='(t_p2d_rise-t_p2_rise)*1e9'
