@@ -20,7 +20,7 @@ sizes: tables
 	$(PYTHON) -m sizing.size --check
 
 # A missed row is a result and leaves make's status at 0; a bench run that failed is an error.
-stage: sizes
+stage: sizes layout
 	@mkdir -p build
 	@$(SIGNOFF) sim signoff/mdac.toml stage --corner tt --samples 0 > build/stage_tt.log 2>&1; \
 	cat build/stage_tt.log; cat $(STAGE_SIM)/table.md; \

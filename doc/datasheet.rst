@@ -6,7 +6,7 @@ The stage is a pseudo-differential 1.5-bit flip-around MDAC for 10-bit, 50 MS/s 
 Operation
 ---------
 
-While clk is high (p1) each half tracks its input on the feedback capacitor, whose plate is the ringamp output, and on both halves of its sampling capacitor. The ringamps are off with their outputs at high impedance, and the summing nodes are held at vt, the trip point of a replica of the loaded first stage. p1e opens the summing-node switches first, which sets the sampling instant, and strobes both comparators at the same edge.
+While clk is high (p1) each half tracks its input on the feedback capacitor, whose plate is the ringamp output, and on both halves of its sampling capacitor. The ringamps are off with their outputs at high impedance, and the summing nodes are held at vt, the trip point of a replica of the loaded first stage. p1e opens the summing-node switches first, which sets the sampling instant. p1 then opens the input switches, and one gate later the comparators are strobed, so neither their kickback nor the switches' turn-off reaches the sampled charge or the decisions.
 
 While clk is low (p2) the ringamps drive their summing nodes back to their trip points. The DAC takes each comparator's decision when it is valid, or 0.6 ns after p2 at the latest, with an undecided comparator on the D = 0 side. The output is then vout = 2 vin - D vref, with vref = vrefp - vrefn = vfs/2. p2 is held until 0.3 ns after clk rises, so a next stage clocked on the inverted clock samples a driven output.
 
@@ -20,10 +20,10 @@ The pair's gates take vbh = vt + Vx (NMOS) and vbl = vt - Vx (PMOS). A larger Vx
 A part is trimmed once, at 27 C and 1.2 V, and keeps its code over temperature and supply. The procedure (``mdac/trim.py``) reads the residue through the analog test access, the differential output sampled by the tester's digitizer, at p2 + 9 ns and at the end of a 40 ns amplify phase of the same step:
 
 - A small step (5 mV at each half's input, D = 0, the next stage precharged to the final value by the conversion before) is converted at a probed code. A code whose two readings differ by more than 0.2 mV creeps. The lowest code that does not creep is the creep edge. The search starts at code 0, the typical part's edge. If code 0 creeps, the procedure bisects the codes above it (five probes at most); given no start code it bisects all codes (four or five probes).
-- The code five steps above the edge is taken, because at ff the edge at 27 C lies below code 0 while ff_hot needs a Vx27 of about 0.42 V. The largest DAC step (from -0.8 to +0.8 V differential) is then converted at that code, and while it misses 0.4 mV the code is stepped back toward the edge.
+- The code two steps above the edge is taken. A larger code widens the margin against creep at the cold corners but raises the amplify-phase noise at ss_hot (196 uV at code 2, 237 uV at code 5), and at ff_hot the settling error does not depend on it (1.107 mV at codes 2 and 5). The largest DAC step (from -0.8 to +0.8 V differential) is then converted at that code, and while it misses 0.4 mV the code is stepped back toward the edge.
 - A part with no such code is rejected.
 
-Each probe takes two conversions with 40 ns amplify phases.
+Each probe takes two conversions with 40 ns amplify phases. The stage bench and the ringamp's loop bench run this procedure on their own part and print the code (dead_zone_code).
 
 Pins
 ----
@@ -293,6 +293,43 @@ The shortest bench of each block was run once at the crossings of the specificat
      - 0.225
      - 0.133
 
+Layout
+------
+
+ringamp, ringamp_cm and dzladder are drawn (``layout/draw.py``, from the kit's PCells) and are clean in the kit's DRC deck and in LVS. The stage and the block benches simulate their extracted netlists (Magic, wire capacitance only) at every corner; the other blocks are schematics with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Extracted devices
+     - Wiring capacitance (fF)
+     - Matching
+   * - ringamp
+     - 16.6 x 15.2
+     - 26 MOS
+     - 27.8
+     - first stage and load in one common-centroid row a type (A B A A B A); pair and row ends between dummy poly lines tied to the rails
+   * - ringamp_cm
+     - 14.1 x 11.3
+     - 18 MOS
+     - 27.0
+     - pair and first stage mirrored about a gate channel; pair between dummy poly lines
+   * - dzladder
+     - 201 x 96
+     - 107 rppd
+     - 1226
+     - unit bars of 36.87 and 46.16 um in two rows, each row between dummy bars; the vbh string interleaved with the core resistor
+
+Most of dzladder's wiring capacitance is the bars' own capacitance to the substrate, and only about 128 fF lies on the ladder's nets. The PNGs below are made by ``python3 doc/plots.py --layout`` from ``build/gds``.
+
+.. image:: layout_ringamp.png
+
+.. image:: layout_ringamp_cm.png
+
+.. image:: layout_dzladder.png
+
 Plots
 -----
 
@@ -308,5 +345,5 @@ Limitations
 - At ss_cold (1.08 V, -40 C) the main ringamps and the common-mode loop cycle with their lines clipped at the rails, so the stage does not meet its accuracy rows there. The design notes record the attempts.
 - At ff_hot the trimmed code leaves 1.1 mV of settling error, and linearity misses at tt (0.84 mV) and at both ff corners.
 - The dead-zone lines settle with time constants of 20 to 60 ns after a code change, against 10 ns.
-- Nothing is drawn yet, so every figure comes from schematics with estimated wire loads.
+- Only ringamp, ringamp_cm and dzladder are drawn. The other blocks are simulated as schematics with estimated wire loads.
 - The model, the gain-search engine and the calibration rows are not built.

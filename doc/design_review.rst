@@ -97,7 +97,7 @@ Second review
      - No planned run gave the stage and model benches the extracted ringamps and ladder.
      - figures could pass on schematics only
      - once a block is drawn, the stage and model benches include its extracted netlist at every corner and fail if it is missing
-     - still to come with the layout; the rule is written in signoff/pending
+     - the layout keys in signoff/mdac.toml: the stage bench simulates the extracted ringamp, ringamp_cm and dzladder at every corner, and signoff fails the bench where a layout or its extraction is missing
 
 Third review, after the first build
 -----------------------------------
@@ -117,7 +117,7 @@ The first build was read as a designer reads a landing, and three trial runs of 
      - The ringamp limit-cycles at ss_cold at every dead-zone voltage, 226 and 246 mV p-p, because its first stage starves there and the control nodes sit at the rails.
      - breaks settling, stability and linearity at ss_cold
      - a diode-connected load inverter on the first stage, and the same load in the tripref replica
-     - ringamp_settle block deck at every corner; settling and stability rows at ss_cold, which stay unmet (17.8 mV in the block deck after seven recorded attempts)
+     - the ringamp configuration's loop row on the extracted ringamp at every corner (13.2 mV at ss_cold, unmet); settling and stability rows at ss_cold, which stay unmet (17.8 mV in the ringamp_settle block deck after seven recorded attempts)
    * - DR-11
      - One rail-referenced dead zone cannot serve a part over temperature and supply; the tt code rings by 228 mV at ss_hot.
      - breaks every row at ss_hot or ss_cold once one code is applied
@@ -161,7 +161,7 @@ The first build was read as a designer reads a landing, and three trial runs of 
    * - DR-19
      - The trim cannot see a 0.4 mV error through a 3.1 mV back-end LSB, and a full-against-shortened difference cancels a static error.
      - a wrong code passes
-     - the trim reads the residue through the analog test access at the settling instant and at the end of a 40 ns phase of the same small step, bisects for the creep edge and checks the large step at the chosen code
+     - the trim reads the residue through the analog test access at the settling instant and at the end of a 40 ns phase of the same small step, bisects for the creep edge above a creeping start code and checks the large step at the chosen code
      - trim unit tests (known edge, every code failing, a ringing large step, garbled input); the stage prints its code at every corner
    * - DR-20
      - The budget did not count the trims or the slow corners.

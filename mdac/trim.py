@@ -12,7 +12,7 @@ from dataclasses import dataclass, field
 CODES = 16
 CREEP_LIMIT = 0.2e-3  # small-step error that marks the creep edge, half the settling limit
 SETTLE_LIMIT = 0.4e-3  # large-step error allowed at the chosen code
-MARGIN_CODES = 5  # above the creep edge: at ff the edge at 27 C lies below code 0, and ff_hot needs Vx27 of about 0.42 V
+MARGIN_CODES = 2  # above the creep edge: a larger code adds noise at ss_hot and does not help ff_hot
 
 
 class TrimError(RuntimeError):

@@ -69,14 +69,14 @@ At ss_cold (1.08 V, -40 C) the main ringamps and the common-mode loop still cycl
 
 ## Set-up
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (ngspice models and OSDI files), ngspice 45, Python 3.11 and `signoff`, the project's sign-off tool, which is installed on the design machines and is not part of this repository. The last line that `signoff` prints is its verdict, and only `SIGNOFF PASS` is signed off.
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (ngspice models and OSDI files, KLayout technology and PCells), ngspice 45, KLayout, Magic and netgen, Python 3.11 and `signoff`, the project's sign-off tool, which is installed on the design machines and is not part of this repository. The last line that `signoff` prints is its verdict, and only `SIGNOFF PASS` is signed off.
 
 ```
 make
 make test
 ```
 
-`make` installs the Python packages in `requirements.txt`, builds the gm/ID and delay tables, checks every netlist against the sizing scripts, runs the stage bench at the typical corner (and at 80 MS/s there) and prints signoff's results table. A missed row leaves its status at 0, and a bench run that failed makes it fail. `make test` runs the Python tests and `signoff run` on each configuration in `signoff/`. This is the command that CI runs. `make crossed` runs the shortest bench of each block at the crossed conditions and writes build/crossed/results.md.
+`make` installs the Python packages in `requirements.txt`, builds the gm/ID and delay tables, checks every netlist against the sizing scripts, draws the core, runs the stage bench at the typical corner (and at 80 MS/s there) and prints signoff's results table. A missed row leaves its status at 0, and a bench run that failed makes it fail. `make test` runs the Python tests, draws the core (`make layout`, into build/gds) and runs `signoff run` on each configuration in `signoff/`. This is the command that CI runs. `make crossed` runs the shortest bench of each block at the crossed conditions and writes build/crossed/results.md.
 
 ## Layout of the repository
 
@@ -85,6 +85,7 @@ make test
 | circuits/ | one ngspice subcircuit a file, leaf blocks and the parents bias, subadc, cmfb, core and mdac |
 | sizing/ | gm/ID and delay tables from ngspice sweeps (into build/tables) and the sizing of each block |
 | benches/ | the stage decks, their common fixture, the command bench `stage`, and block decks under blocks/ |
+| layout/ | the gdstk script that draws ringamp, ringamp_cm and dzladder from the kit's PCells |
 | mdac/ | measurement code and the trim procedure |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest of the Python code; cases/, fixtures/ and faults/ |
