@@ -73,8 +73,8 @@ Trim
 
 - **The large-step probe read a step from a wrong first conversion.** A run that starts from uic with the clock high sampled its first input before the bootstrap capacitors had charged, so the first conversion of a -0.8 V input read +0.78 V and the judged +0.8 V conversion was no large step at all. Every transient deck now opens with a 3 ns amplify phase (tlead in the fixture), which charges them, and the first conversion read -0.79 V at tt.
 - **No code passed while the CM loop oscillated.** In the joined stage with the first-build ringamp_cm, every code's large step rang by about 40 mV, so the trim ended at the creep edge and rejected the part (tt, code 2 to 5). The mended CM loop (Common-mode loop above) removed it.
-- **A margin of two codes above the creep edge left ff_hot unsettled.** At 27 C the creep edge of every process lies at or below code 0, so the edge says nothing about the ff part at 125 C, where Vx falls to about 0.25 V at code 0 (dzbias block deck). The stage steps deck at ff_hot, code 4, left 1.13 mV. The trim now takes the code five steps above the edge (code 5 for the typical part), which still leaves 1.12 mV at ff_hot (stage, run of 6b8c261), so the settling row stays pending there.
-- **Noise at ss_hot grew with the code (unmet with the margin of five codes).** In the held amplify phase the ringamp sits in its dead zone, where the pair's conduction lowers the second stage's gain and the output devices' noise reaches the input with little loop gain. The stage noise deck at ss_hot (extracted core, commit 475d424) gave 172, 196, 209, 237, 254 and 264 uV at codes 0, 2, 3, 5, 7 and 9. The steps deck at ff_hot gave 1.107 mV at both codes 2 and 5, because the bias lines' recovery limits it there, and at codes 2 the steps deck gave 0.097 mV at tt and 0.110 mV at ss_hot. The trim now takes the code two steps above the creep edge (code 2 for the typical part).
+- **A margin of two codes above the creep edge left ff_hot unsettled.** At 27 C the creep edge of every process lies at or below code 0, so the edge says nothing about the ff part at 125 C, where Vx falls to about 0.25 V at code 0 (dzbias block deck). The stage steps deck at ff_hot, code 4, left 1.13 mV. Five steps above the edge (code 5 for the typical part) still left 1.12 mV at ff_hot (stage, run of 6b8c261), so the margin went back to two codes (next note).
+- **Noise at ss_hot grew with the code (unmet with the margin of five codes).** In the held amplify phase the ringamp sits in its dead zone, where the pair's conduction lowers the second stage's gain and the output devices' noise reaches the input with little loop gain. The stage noise deck at ss_hot (extracted core, commit 475d424) gave 172, 196, 209, 237, 254 and 264 uV at codes 0, 2, 3, 5, 7 and 9. The steps deck at ff_hot gave 1.107 mV at both codes 2 and 5, because the bias lines' recovery limits it there, and at code 2 the steps deck gave 0.097 mV at tt and 0.110 mV at ss_hot. The trim now takes the code two steps above the creep edge (code 2 for the typical part).
 - **No code at 80 MS/s for the ss part.** At 80 MS/s the ss part's creep edge at 27 C and 1.2 V is code 1, and its large step misses 0.4 mV at every code from 6 down to 1 (1.35 mV at code 1), so the trim rejects it and the ss_cold and ss_hot runs at 80 MS/s take code 1. settling_80 is a stretch row.
 
 Stage benches
