@@ -406,20 +406,11 @@ def measure_part(conditions):
     figures = {}
     if conditions.fixed_code is not None:
         code = conditions.fixed_code
+        figures["dead_zone_code"] = code
     else:
-        try:
-            result = trim_part(conditions)
-            code = result.code
-            figures.update({"trim_edge_code": result.edge, "trim_probes": len(result.probes)})
-        except trim.TrimError as error:
-            # the part would be rejected; its figures are still taken at its least-bad code
-            code = error.best()
-            if code is None:
-                raise
-            print(f"stage bench: trim found no code ({error}); running at code {code}", file=sys.stderr)
-            figures["trim_failed"] = 1
+        code, found = trim.code_for_part(lambda: trim_part(conditions), "stage bench")
+        figures.update(found)
         figures["cpu_trim_s"] = CPU.pop("steps", 0.0) + CPU.pop("bias", 0.0)
-    figures["dead_zone_code"] = code
 
     decks = conditions.decks()
     with ThreadPoolExecutor(max_workers=conditions.jobs) as pool:

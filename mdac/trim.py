@@ -106,6 +106,24 @@ def pick(read_small, read_large, start=None, codes=CODES, margin=MARGIN_CODES):
         code -= 1
 
 
+def code_for_part(search, bench):
+    """(code, figures) of a part from search() -> Result; a rejected part runs at its least-bad code."""
+    figures = {}
+    try:
+        result = search()
+        code = result.code
+        figures.update({"trim_edge_code": result.edge, "trim_probes": len(result.probes)})
+    except TrimError as error:
+        # the part would be rejected; its figures are still taken at its least-bad code
+        code = error.best()
+        if code is None:
+            raise
+        print(f"{bench}: trim found no code ({error}); running at code {code}", file=sys.stderr)
+        figures["trim_failed"] = 1
+    figures["dead_zone_code"] = code
+    return code, figures
+
+
 # COMMAND
 def main(argv=None):
     parser = argparse.ArgumentParser(description="pick the dead-zone code of one part")

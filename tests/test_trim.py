@@ -108,3 +108,26 @@ def test_the_command_names_a_code_it_still_needs(tmp_path, capsys):
     path.write_text(json.dumps([{"code": 7, "small_error": 1e-4}]))
     assert trim.main([str(path)]) == 1
     assert "no reading for code" in capsys.readouterr().err
+
+
+def test_a_trimmed_part_prints_its_code_and_edge():
+    small, large, _ = part(3)
+    code, figures = trim.code_for_part(lambda: trim.pick(small, large, start=0), "bench")
+    assert code == 3 + trim.MARGIN_CODES
+    assert figures["dead_zone_code"] == code and figures["trim_edge_code"] == 3
+    assert "trim_failed" not in figures
+
+
+def test_a_rejected_part_runs_at_its_least_bad_code(capsys):
+    small, large, _ = part(16)
+    code, figures = trim.code_for_part(lambda: trim.pick(small, large, start=0), "bench")
+    assert (code, figures["trim_failed"], figures["dead_zone_code"]) == (15, 1, 15)
+    assert "trim found no code" in capsys.readouterr().err
+
+
+def test_a_part_with_no_reading_is_an_error():
+    def search():
+        raise trim.TrimError("no reading")
+
+    with pytest.raises(trim.TrimError):
+        trim.code_for_part(search, "bench")

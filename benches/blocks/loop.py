@@ -104,19 +104,7 @@ class Bench:
 
 def main():
     bench = Bench(os.environ)
-    figures = {}
-    try:
-        result = bench.trim()
-        code = result.code
-        figures.update({"trim_edge_code": result.edge, "trim_probes": len(result.probes)})
-    except trim.TrimError as error:
-        # the part would be rejected; its figure is still taken at its least-bad code
-        code = error.best()
-        if code is None:
-            raise
-        print(f"loop bench: trim found no code ({error}); running at code {code}", file=sys.stderr)
-        figures["trim_failed"] = 1
-    figures["dead_zone_code"] = code
+    code, figures = trim.code_for_part(bench.trim, "loop bench")
 
     errors = bench.run("steps", list(STEPS), code)
     figures["settle_error_mv"] = max(errors.values()) * 1e3
