@@ -343,7 +343,7 @@ Limitations
 -----------
 
 - At ss_cold (1.08 V, -40 C) the main ringamps and the common-mode loop cycle with their lines clipped at the rails, so the stage does not meet its accuracy rows there. The design notes record the attempts.
-- At ff_hot the trimmed code leaves 1.1 mV of settling error, and linearity misses at tt (0.84 mV) and at both ff corners.
+- At ff_hot the large step is still 1.1 mV from its final value at p2 + 9 ns while the bias lines recover, and linearity misses there with 1.5 mV.
 - The dead-zone lines settle with time constants of 20 to 60 ns after a code change, against 10 ns.
 - Only ringamp, ringamp_cm and dzladder are drawn. The other blocks are simulated as schematics with estimated wire loads.
 - The model, the gain-search engine and the calibration rows are not built.

@@ -2,7 +2,8 @@ ringamp half-circuit closed-loop settling over the pipeline step set
 .include circuits/ringamp.sp
 .include circuits/tripref.sp
 
-.param vx27=0.48
+* Vx27 of the typical part's trimmed code 2
+.param vx27=0.45
 .param slope=0.9e-3
 .param tp2=2n
 .param tr=100p

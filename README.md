@@ -17,22 +17,22 @@ elbow-ring is a residue stage for 10-bit, 50 MS/s pipelined ADCs on IHP SG13G2. 
 
 ## Results
 
-The table gives every row of the specification and the project's own rows from one `.ci/run` on a clean clone of commit 6b8c261 (`signoff run` on each configuration in `signoff/`), and a second clean-clone run of 21c3dd8 gave the same figures. Every figure comes from schematic netlists with estimated wire loads in ngspice, because no block is drawn yet. Each corner's part is trimmed first, at 27 C and 1.2 V on the corner's process, and the decks then run at the corner's own temperature and supply with that code. The worst figure of a row is taken over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, over the ten fixed-seed mismatch samples at tt for the mismatch rows, and at 80 MS/s for settling_80. Noise is an estimate from two .noise runs, the amplify phase held in p2 and the track phase held in p1 integrated on the sampling plates, because ngspice has no periodic noise analysis. Rows that are not met or not built are listed with their reasons in `signoff/pending`, which CI prints.
+The table gives every row of the specification and the project's own rows from one `.ci/run` on a clean clone of commit RUNCOMMIT (`signoff run` on each configuration in `signoff/`). ringamp, ringamp_cm and dzladder are drawn, and every stage figure comes from the stage with their extracted netlists (Magic, wire capacitance) and the other blocks as schematics with estimated wire loads. The block rows run on their own extracted block. Each corner's part is trimmed first, at 27 C and 1.2 V on the corner's process, and the decks then run at the corner's own temperature and supply with that code. The worst figure of a row is taken over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, over the ten fixed-seed mismatch samples at tt for the mismatch rows, and at 80 MS/s for settling_80. Noise is an estimate from two .noise runs, the amplify phase held in p2 and the track phase held in p1 integrated on the sampling plates, because ngspice has no periodic noise analysis. Rows that are not met or not built are listed with their reasons in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | Worst measured (where) | Status |
 |---|---|---|---|---|
-| function_tt | at most 5 % of full scale | 0.371 | 0.371 (tt) | met |
-| function | at most 5 % of full scale | 0.371 | 1.80 (ss_cold) | met |
-| function_mismatch | at most 5 % of full scale | | 1.65 (tt sample 8) | met |
-| linearity | at most 0.8 mV peak | 0.836 | 30.2 (ss_cold) | not met, pending |
-| settling | at most 0.4 mV | 0.0104 | 31.6 (ss_cold) | not met, pending |
-| settling_80 | at most 0.4 mV | 0.074 | 55.3 (ss_cold) | stretch, not met |
-| psrr | at most 1.5 mV peak | 0.000043 | 19.1 (ss_cold) | not met, pending |
-| psrr_mismatch | at most 1.5 mV peak | | 0.623 (tt sample 7) | met |
-| noise | at most 200 uV rms | 99.6 | 238 (ss_hot) | not met, pending |
-| power | at most 2.0 mW | 1.01 | 1.01 (tt) | met |
-| stability | at most 0.1 mV p-p | 0.00099 | 0.407 (ss_cold) | not met, pending |
-| stability_cm | at most 1.0 mV p-p | 0.0478 | 121 (ss_cold) | not met, pending |
+| function_tt | at most 5 % of full scale | 0.277 | 0.277 (tt) | met |
+| function | at most 5 % of full scale | 0.277 | 0.950 (ff_hot) | met |
+| function_mismatch | at most 5 % of full scale | | 1.37 (tt sample 9) | met |
+| linearity | at most 0.8 mV peak | 0.325 | 15.3 (ss_cold), 1.54 (ff_hot) | not met, pending |
+| settling | at most 0.4 mV | 0.097 | 8.08 (ss_cold), 1.11 (ff_hot) | not met, pending |
+| settling_80 | at most 0.4 mV | 0.040 | 15.3 (ss_cold) | stretch, not met |
+| psrr | at most 1.5 mV peak | 0.00012 | 11.9 (ss_cold) | not met, pending |
+| psrr_mismatch | at most 1.5 mV peak | | 0.590 (tt sample 9) | met |
+| noise | at most 200 uV rms | 99.9 | 196 (ss_hot) | met |
+| power | at most 2.0 mW | 1.10 | 1.10 (tt) | met |
+| stability | at most 0.1 mV p-p | 0.0023 | 0.639 (ss_cold) | not met, pending |
+| stability_cm | at most 1.0 mV p-p | 0.049 | 79.7 (ss_cold) | not met, pending |
 | startup | at most 10 cycles | 4 | 10 (ss_cold) | met |
 | model_gain | at most 0.1 % | | | not built |
 | pipeline_sndr | at least 56 dB | | | not built |
@@ -42,30 +42,36 @@ The table gives every row of the specification and the project's own rows from o
 | cal_route | at most 0 violations | | | not built |
 | cal_slack_slow | at least 0 ns | | | not built |
 | cal_slack_fast | at least 0 ns | | | not built |
-| output_cm | at most 15 mV | 3.29 | 58.8 (ss_cold) | not met, pending |
-| dac_plates | at most 2 mV | 0.00017 | 0.00019 (ff_hot) | met |
+| output_cm | at most 15 mV | 3.55 | 61.0 (ss_cold) | not met, pending |
+| dac_plates | at most 2 mV | 0.00017 | 0.00019 (ss_cold) | met |
+| loop_settling (ringamp, extracted) | at most 0.4 mV | LOOPTT | LOOPWORST (ss_cold) | not met, pending |
+| cm_loop_stability (ringamp_cm, extracted) | at most 1.0 mV p-p | CMTT | CMWORST (ss_cold) | not met, pending |
+| ladder_monotonic (dzladder, extracted) | 0 steps | 0 | 0 | met |
 
-output_cm and dac_plates are the project's own rows. dac_plates runs the decision chain deck (benches/blocks/dac_chain.sp) at five input levels and guards the DAC's plate steering, which the planted fault breaks. The stage figures at each corner of the same run follow.
+output_cm and dac_plates are the project's own rows. dac_plates runs the decision chain deck (benches/blocks/dac_chain.sp) at five input levels and guards the DAC's plate steering, which the planted circuit fault breaks. The three drawn blocks are clean in DRC and LVS, and the planted layout fault (a Metal1 strap across a ladder segment, tests/faults/dzladder_segment_shorted.patch) is caught by LVS. The stage figures at each corner of the same run follow.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| trimmed code | 5 | 5 | 5 | 5 | 5 |
-| function (% of full scale) | 0.371 | 1.80 | 0.350 | 0.439 | 0.887 |
-| linearity (mV) | 0.836 | 30.2 | 0.228 | 1.97 | 1.84 |
-| settling (mV) | 0.0104 | 31.6 | 0.162 | 0.0887 | 1.12 |
-| psrr (mV) | 0.000043 | 19.1 | 0.00248 | 0.000072 | 0.000057 |
-| noise (uV rms) | 99.6 | 81.7 | 238 | 94.8 | 130 |
-| power (mW, judged at tt) | 1.01 | 0.221 | 0.487 | 2.33 | 3.31 |
-| stability (mV p-p) | 0.00099 | 0.407 | 0.00139 | 0.0043 | 0.0494 |
-| stability_cm (mV p-p) | 0.0478 | 121 | 0.227 | 0.00147 | 0.00833 |
-| startup (cycles) | 4 | 10 | 9 | 3 | 3 |
-| output_cm (mV) | 3.29 | 58.8 | 7.49 | 6.75 | 18.7 |
-| least output Vds (mV) | 202 | 117 | 138 | 258 | 254 |
-| stage gain | 1.99 | 1.98 | 1.99 | 1.98 | 1.97 |
-| settling at 80 MS/s (mV) | 0.074 | 55.3 | 2.95 | 0.137 | 1.39 |
-| trimmed code at 80 MS/s | 5 | none found, run at 1 | none found, run at 1 | 5 | 5 |
+| trimmed code | 2 | 2 | 2 | 2 | 2 |
+| function (% of full scale) | 0.277 | 0.940 | 0.323 | 0.285 | 0.950 |
+| linearity (mV) | 0.325 | 15.3 | 0.224 | 0.605 | 1.54 |
+| settling (mV) | 0.097 | 8.08 | 0.110 | 0.080 | 1.11 |
+| psrr (mV) | 0.00012 | 11.9 | 0.033 | 0.00025 | 0.0017 |
+| noise (uV rms) | 99.9 | 82.2 | 196 | 95.1 | 130 |
+| power (mW, judged at tt) | 1.10 | 0.236 | 0.529 | 2.55 | 3.59 |
+| stability (mV p-p) | 0.0023 | 0.639 | 0.0029 | 0.0041 | 0.061 |
+| stability_cm (mV p-p) | 0.049 | 79.7 | 0.264 | 0.0039 | 0.037 |
+| startup (cycles) | 4 | 10 | 8 | 3 | 3 |
+| output_cm (mV) | 3.55 | 61.0 | 13.2 | 5.23 | 14.8 |
+| least output Vds (mV) | 199 | 133 | 130 | 258 | 254 |
+| stage gain | 1.987 | 2.001 | 1.986 | 1.987 | 1.963 |
+| reference drop at the pins (mV) | 0.81 | 0.79 | 0.72 | 0.89 | 0.83 |
+| settling at 80 MS/s (mV) | 0.040 | 15.3 | 0.766 | 0.191 | 1.33 |
+| trimmed code at 80 MS/s | 2 | none found, run at 15 | none found, run at 15 | 2 | 2 |
+| loop_settling, ringamp (mV) | LOOPROW |
+| cm_loop_stability, ringamp_cm (mV p-p) | CMROW |
 
-At ss_cold (1.08 V, -40 C) the main ringamps and the common-mode loop still cycle, so every accuracy row misses there. The half-circuit deck of the ringamp found no chain that settles there after seven recorded attempts (design notes, "Ring amplifier"). At ff_hot the trimmed code leaves the large step 1.1 mV from its final value at p2 + 9 ns.
+At ss_cold (1.08 V, -40 C) the main ringamps and the common-mode loop still cycle, so every accuracy row misses there. The half-circuit deck of the ringamp found no chain that settles there after seven recorded attempts (design notes, "Ring amplifier"). At ff_hot the large step is still 1.1 mV from its final value at p2 + 9 ns while the bias lines recover, and the gain's bow over each segment leaves 1.54 mV of linearity error.
 
 ## Set-up
 
