@@ -17,7 +17,7 @@ elbow-ring is a residue stage for 10-bit, 50 MS/s pipelined ADCs on IHP SG13G2. 
 
 ## Results
 
-The table gives every row of the specification and the project's own rows from one `.ci/run` on a clean clone of commit RUNCOMMIT (`signoff run` on each configuration in `signoff/`). ringamp, ringamp_cm and dzladder are drawn, and every stage figure comes from the stage with their extracted netlists (Magic, wire capacitance) and the other blocks as schematics with estimated wire loads. The block rows run on their own extracted block. Each corner's part is trimmed first, at 27 C and 1.2 V on the corner's process, and the decks then run at the corner's own temperature and supply with that code. The worst figure of a row is taken over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, over the ten fixed-seed mismatch samples at tt for the mismatch rows, and at 80 MS/s for settling_80. Noise is an estimate from two .noise runs, the amplify phase held in p2 and the track phase held in p1 integrated on the sampling plates, because ngspice has no periodic noise analysis. Rows that are not met or not built are listed with their reasons in `signoff/pending`, which CI prints.
+The table gives every row of the specification and the project's own rows from one `.ci/run` on a clean clone of commit 65e2336 (`signoff run` on each configuration in `signoff/`). ringamp, ringamp_cm and dzladder are drawn, and every stage figure comes from the stage with their extracted netlists (Magic, wire capacitance) and the other blocks as schematics with estimated wire loads. The block rows run on their own extracted block. Each corner's part is trimmed first, at 27 C and 1.2 V on the corner's process, and the decks then run at the corner's own temperature and supply with that code. The worst figure of a row is taken over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, over the ten fixed-seed mismatch samples at tt for the mismatch rows, and at 80 MS/s for settling_80. Noise is an estimate from two .noise runs, the amplify phase held in p2 and the track phase held in p1 integrated on the sampling plates, because ngspice has no periodic noise analysis. Rows that are not met or not built are listed with their reasons in `signoff/pending`, which CI prints.
 
 | Row | Limit | tt | Worst measured (where) | Status |
 |---|---|---|---|---|
@@ -44,8 +44,8 @@ The table gives every row of the specification and the project's own rows from o
 | cal_slack_fast | at least 0 ns | | | not built |
 | output_cm | at most 15 mV | 3.55 | 61.0 (ss_cold) | not met, pending |
 | dac_plates | at most 2 mV | 0.00017 | 0.00019 (ss_cold) | met |
-| loop_settling (ringamp, extracted) | at most 0.4 mV | LOOPTT | LOOPWORST (ss_cold) | not met, pending |
-| cm_loop_stability (ringamp_cm, extracted) | at most 1.0 mV p-p | CMTT | CMWORST (ss_cold) | not met, pending |
+| loop_settling (ringamp, extracted) | at most 0.4 mV | 0.006 | 12.5 (ss_cold) | not met, pending |
+| cm_loop_stability (ringamp_cm, extracted) | at most 1.0 mV p-p | 0.062 | 31.5 (ss_cold) | not met, pending |
 | ladder_monotonic (dzladder, extracted) | 0 steps | 0 | 0 | met |
 
 output_cm and dac_plates are the project's own rows. dac_plates runs the decision chain deck (benches/blocks/dac_chain.sp) at five input levels and guards the DAC's plate steering, which the planted circuit fault breaks. The three drawn blocks are clean in DRC and LVS, and the planted layout fault (a Metal1 strap across a ladder segment, tests/faults/dzladder_segment_shorted.patch) is caught by LVS. The stage figures at each corner of the same run follow.
@@ -68,8 +68,8 @@ output_cm and dac_plates are the project's own rows. dac_plates runs the decisio
 | reference drop at the pins (mV) | 0.81 | 0.79 | 0.72 | 0.89 | 0.83 |
 | settling at 80 MS/s (mV) | 0.040 | 15.3 | 0.766 | 0.191 | 1.33 |
 | trimmed code at 80 MS/s | 2 | none found, run at 15 | none found, run at 15 | 2 | 2 |
-| loop_settling, ringamp (mV) | LOOPROW |
-| cm_loop_stability, ringamp_cm (mV p-p) | CMROW |
+| loop_settling, extracted ringamp (mV) | 0.006 | 12.5 | 0.242 | 0.025 | 0.265 |
+| cm_loop_stability, extracted ringamp_cm (mV p-p) | 0.062 | 31.5 | 0.181 | 0.00025 | 0.00069 |
 
 At ss_cold (1.08 V, -40 C) the main ringamps and the common-mode loop still cycle, so every accuracy row misses there. The half-circuit deck of the ringamp found no chain that settles there after seven recorded attempts (design notes, "Ring amplifier"). At ff_hot the large step is still 1.1 mV from its final value at p2 + 9 ns while the bias lines recover, and the gain's bow over each segment leaves 1.54 mV of linearity error.
 
@@ -99,24 +99,24 @@ make test
 
 ## Running time
 
-Every stage deck runs with `reltol=1e-4` and Gear integration, the tolerance that the 0.1 mV stability row needs, and starts from uic with the bias network preset from its own operating point. A stage run trims its part in two or three probes (up to eight at 80 MS/s), each two conversions with 40 ns amplify phases, and then runs its decks: the 38-conversion record (function, linearity, power, output common mode), the step set in 40 ns phases (settling, ring-down), the ripple record, start-up and the two .noise runs. A mismatch sample runs the trim, a 12-conversion function record and the ripple record, and an 80 MS/s run the trim and the step set.
+Every stage deck runs with `reltol=1e-4` and Gear integration, the tolerance that the 0.1 mV stability row needs, and starts from uic with the bias network preset from its own operating point. A stage run trims its part in two or three probes (five at 80 MS/s for the ss part, which creeps at every code and whose codes above 0 are bisected), each two conversions with 40 ns amplify phases, and then runs its decks: the 38-conversion record (function, linearity, power, output common mode), the step set in 40 ns phases (settling, ring-down), the ripple record, start-up and the two .noise runs. A mismatch sample runs the trim, a 12-conversion function record and the ripple record, and an 80 MS/s run the trim and the step set.
 
-The last run of `.ci/run` on a clean clone, of commit 21c3dd8 with an empty HOME and nothing else running, took 179.4 CPU minutes (10725 s user and 38 s system, from `/usr/bin/time -v`) and 27 minutes of wall time on 8 cores. It ended with status 0, and every configuration ended SIGNOFF OPEN. The stage bench's own ngspice runs took 170 of those minutes. The planted fault reran the decision chain deck at five corners in 34 s of wall time, and the Python tests took 65 s. A 2-core machine needs at least 90 minutes of wall time for the same work, within the 120-minute limit. An earlier clean-clone run of 6b8c261, the same benches with a `make` running beside it, took 147.5 CPU minutes and gave the same figures, so the CPU of equal work varies by about 20% on this machine and the margin to the 200-minute budget is small. The table gives each stage run's ngspice CPU in seconds in the run of 21c3dd8, as the bench printed it (cpu_*_s).
+The last run of `.ci/run` on a clean clone, of commit 65e2336 with an empty HOME, took 144.3 CPU minutes (8623 s user and 32 s system, from `/usr/bin/time -v`) and 22.5 minutes of wall time on 8 cores. It ended with status 0: dzladder ended SIGNOFF PASS and mdac, ringamp and ringamp_cm SIGNOFF OPEN. The stage bench's own ngspice runs took 120 of those minutes, the ringamp loop bench 9.5 minutes (111 to 120 s a corner), the ringamp_cm loop deck 5.5 minutes (59 to 77 s a corner), and DRC, LVS and extraction of the three drawn blocks about 40 s. The planted circuit fault reran the decision chain deck at five corners in 35 s of wall time, the planted layout fault one DRC and LVS run in 9 s, and the Python tests took 65 s. A 2-core machine needs at least 72 minutes of wall time for the same work, within the 120-minute limit. A clean-clone run of b078fb9 with the same benches, ended by its first failing configuration and with other simulations beside it, had used 159 CPU minutes by then, so the CPU of equal work varies by 10 to 20% on this machine. The table gives each stage run's ngspice CPU in seconds in the run of 65e2336, as the bench printed it (cpu_*_s, with the bias operating points in the total).
 
 | Stage run | trim | record | steps | ripple | startup | noise | total |
 |---|---|---|---|---|---|---|---|
-| tt | 86 | 480 | 114 | 133 | 166 | 4 | 985 |
-| ss_cold | 85 | 500 | 127 | 136 | 158 | 3 | 1012 |
-| ss_hot | 88 | 464 | 113 | 124 | 160 | 5 | 956 |
-| ff_cold | 84 | 497 | 124 | 136 | 165 | 5 | 1013 |
-| ff_hot | 85 | 455 | 112 | 122 | 157 | 5 | 939 |
-| tt at 80 MS/s | 73 | | 124 | | | | 199 |
-| ss_cold at 80 MS/s | 319 | | 101 | | | | 420 |
-| ss_hot at 80 MS/s | 314 | | 89 | | | | 403 |
-| ff_cold at 80 MS/s | 85 | | 125 | | | | 211 |
-| ff_hot at 80 MS/s | 84 | | 90 | | | | 174 |
-| ten tt samples (each) | 77 to 140 | 153 to 170 | | 114 to 138 | | | 357 to 426 |
+| tt | 59 | 341 | 91 | 94 | 109 | 35 | 732 |
+| ss_cold | 55 | 362 | 98 | 102 | 111 | 40 | 771 |
+| ss_hot | 56 | 326 | 88 | 92 | 104 | 8 | 675 |
+| ff_cold | 56 | 360 | 96 | 101 | 114 | 12 | 746 |
+| ff_hot | 58 | 324 | 90 | 88 | 105 | 12 | 683 |
+| tt at 80 MS/s | 58 | | 85 | | | | 144 |
+| ss_cold at 80 MS/s | 147 | | 85 | | | | 234 |
+| ss_hot at 80 MS/s | 153 | | 73 | | | | 226 |
+| ff_cold at 80 MS/s | 63 | | 84 | | | | 149 |
+| ff_hot at 80 MS/s | 61 | | 74 | | | | 138 |
+| ten tt samples (each) | 57 to 73 | 106 to 116 | | 84 to 92 | | | 253 to 279 |
 
-A stage conversion costs about 12 s of CPU at every corner, ss_cold included (the 38-conversion record takes 455 to 500 s). The first build's blocks took 389 s for a 13-conversion function record at tt in the same deck, about 30 s a conversion.
+A stage conversion costs about 9 to 10 s of CPU at every corner (the 38-conversion record takes 324 to 362 s). The extracted blocks added devices (26 against 18 MOS in each main ringamp), and the next stage's sampling switches now run on the bench's clock driver instead of a second clock generator, which more than made up for them.
 
 `make` on a clean clone with an empty HOME took 15.9 minutes of wall time and 18.3 CPU minutes, and ended with status 0.
