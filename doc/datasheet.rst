@@ -62,7 +62,7 @@ Pins
 Performance
 -----------
 
-The figures come from the signoff run of commit 6b8c261 on a clean clone (``.ci/run``), on schematic netlists with estimated wire loads, each corner's part trimmed at 27 C and 1.2 V and run at the corner's own temperature and supply. Worst figures are taken over the five corners, over ten fixed-seed mismatch samples at tt for the mismatch rows, and at 80 MS/s for settling_80. Both parts of the noise figure are estimates from .noise (the amplify phase held in p2, the track phase held in p1 and integrated on the sampling plates), because ngspice has no periodic noise analysis.
+The figures come from the signoff run of commit 65e2336 on a clean clone (``.ci/run``). The stage ran with ringamp, ringamp_cm and dzladder extracted from their layout and the other blocks as schematics with estimated wire loads, each corner's part trimmed at 27 C and 1.2 V and run at the corner's own temperature and supply. The block rows ran on their own extracted block. Worst figures are taken over the five corners, over ten fixed-seed mismatch samples at tt for the mismatch rows, and at 80 MS/s for settling_80. Both parts of the noise figure are estimates from .noise (the amplify phase held in p2, the track phase held in p1 and integrated on the sampling plates), because ngspice has no periodic noise analysis. The linearity fit takes the DAC levels from the reference measured at the stage's pins, 0.72 to 0.89 mV below vfs/2, because the sub-ADC divider's 20 uA drops across the bench's 20 ohm reference sources.
 
 .. list-table::
    :header-rows: 1
@@ -74,84 +74,135 @@ The figures come from the signoff run of commit 6b8c261 on a clean clone (``.ci/
      - Status
    * - function_tt
      - at most 5 % of full scale
-     - 0.371
-     - 0.371 (tt)
+     - 0.277
+     - 0.277 (tt)
      - met
    * - function
      - at most 5 % of full scale
-     - 0.371
-     - 1.80 (ss_cold)
+     - 0.277
+     - 0.950 (ff_hot)
      - met
    * - function_mismatch
      - at most 5 % of full scale
      -  
-     - 1.65 (tt sample 8)
+     - 1.37 (tt sample 9)
      - met
    * - linearity
      - at most 0.8 mV peak
-     - 0.836
-     - 30.2 (ss_cold)
+     - 0.325
+     - 15.3 (ss_cold), 1.54 (ff_hot)
      - not met
    * - settling
      - at most 0.4 mV
-     - 0.0104
-     - 31.6 (ss_cold)
+     - 0.097
+     - 8.08 (ss_cold), 1.11 (ff_hot)
      - not met
    * - settling_80
      - at most 0.4 mV
-     - 0.074
-     - 55.3 (ss_cold)
+     - 0.040
+     - 15.3 (ss_cold)
      - stretch, not met
    * - psrr
      - at most 1.5 mV peak
-     - 0.000043
-     - 19.1 (ss_cold)
+     - 0.00012
+     - 11.9 (ss_cold)
      - not met
    * - psrr_mismatch
      - at most 1.5 mV peak
      -  
-     - 0.623 (tt sample 7)
+     - 0.590 (tt sample 9)
      - met
    * - noise
      - at most 200 uV rms
-     - 99.6
-     - 238 (ss_hot)
-     - not met
+     - 99.9
+     - 196 (ss_hot)
+     - met
    * - power
      - at most 2.0 mW
-     - 1.01
-     - 1.01 (tt)
+     - 1.10
+     - 1.10 (tt)
      - met
    * - stability
      - at most 0.1 mV p-p
-     - 0.00099
-     - 0.407 (ss_cold)
+     - 0.0023
+     - 0.639 (ss_cold)
      - not met
    * - stability_cm
      - at most 1.0 mV p-p
-     - 0.0478
-     - 121 (ss_cold)
+     - 0.049
+     - 79.7 (ss_cold)
      - not met
    * - startup
      - at most 10 cycles
      - 4
      - 10 (ss_cold)
      - met
+   * - model_gain
+     - at most 0.1 %
+     -  
+     -  
+     - not built
+   * - pipeline_sndr
+     - at least 56 dB
+     -  
+     -  
+     - not built
+   * - pipeline_sfdr
+     - at least 70 dBc
+     -  
+     -  
+     - stretch, not built
+   * - cal_bench
+     - at most 0 checks
+     -  
+     -  
+     - not built
+   * - cal_reset
+     - at most 0 outputs
+     -  
+     -  
+     - not built
+   * - cal_route
+     - at most 0 violations
+     -  
+     -  
+     - not built
+   * - cal_slack_slow
+     - at least 0 ns
+     -  
+     -  
+     - not built
+   * - cal_slack_fast
+     - at least 0 ns
+     -  
+     -  
+     - not built
    * - output_cm
      - at most 15 mV
-     - 3.29
-     - 58.8 (ss_cold)
+     - 3.55
+     - 61.0 (ss_cold)
      - not met
-   * - model_gain, pipeline_sndr, pipeline_sfdr
-     -  
-     -  
-     -  
-     - not built
-   * - cal_bench, cal_reset, cal_route, cal_slack_slow, cal_slack_fast
-     -  
-     -  
-     -  
-     - not built
+   * - dac_plates
+     - at most 2 mV
+     - 0.00017
+     - 0.00019 (ss_cold)
+     - met
+   * - loop_settling (ringamp, extracted)
+     - at most 0.4 mV
+     - 0.006
+     - 12.5 (ss_cold)
+     - not met
+   * - cm_loop_stability (ringamp_cm, extracted)
+     - at most 1.0 mV p-p
+     - 0.062
+     - 31.5 (ss_cold)
+     - not met
+   * - ladder_monotonic (dzladder, extracted)
+     - 0 steps
+     - 0
+     - 0
+     - met
+
 
 The same run at each corner, with the code that each corner's part was trimmed to:
 
@@ -165,47 +216,114 @@ The same run at each corner, with the code that each corner's part was trimmed t
      - ff_cold
      - ff_hot
    * - trimmed code
-     - 5
-     - 5
-     - 5
-     - 5
-     - 5
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+   * - function (% of full scale)
+     - 0.277
+     - 0.940
+     - 0.323
+     - 0.285
+     - 0.950
    * - linearity (mV)
-     - 0.836
-     - 30.2
-     - 0.228
-     - 1.97
-     - 1.84
+     - 0.325
+     - 15.3
+     - 0.224
+     - 0.605
+     - 1.54
    * - settling (mV)
-     - 0.0104
-     - 31.6
-     - 0.162
-     - 0.0887
-     - 1.12
+     - 0.097
+     - 8.08
+     - 0.110
+     - 0.080
+     - 1.11
+   * - psrr (mV)
+     - 0.00012
+     - 11.9
+     - 0.033
+     - 0.00025
+     - 0.0017
    * - noise (uV rms)
-     - 99.6
-     - 81.7
-     - 238
-     - 94.8
+     - 99.9
+     - 82.2
+     - 196
+     - 95.1
      - 130
-   * - power (mW)
-     - 1.01
-     - 0.221
-     - 0.487
-     - 2.33
-     - 3.31
-   * - output common mode (mV)
-     - 3.29
-     - 58.8
-     - 7.49
-     - 6.75
-     - 18.7
+   * - power (mW, judged at tt)
+     - 1.10
+     - 0.236
+     - 0.529
+     - 2.55
+     - 3.59
+   * - stability (mV p-p)
+     - 0.0023
+     - 0.639
+     - 0.0029
+     - 0.0041
+     - 0.061
+   * - stability_cm (mV p-p)
+     - 0.049
+     - 79.7
+     - 0.264
+     - 0.0039
+     - 0.037
+   * - startup (cycles)
+     - 4
+     - 10
+     - 8
+     - 3
+     - 3
+   * - output_cm (mV)
+     - 3.55
+     - 61.0
+     - 13.2
+     - 5.23
+     - 14.8
+   * - least output Vds (mV)
+     - 199
+     - 133
+     - 130
+     - 258
+     - 254
    * - stage gain
-     - 1.99
-     - 1.98
-     - 1.99
-     - 1.98
-     - 1.97
+     - 1.987
+     - 2.001
+     - 1.986
+     - 1.987
+     - 1.963
+   * - reference drop at the pins (mV)
+     - 0.81
+     - 0.79
+     - 0.72
+     - 0.89
+     - 0.83
+   * - settling at 80 MS/s (mV)
+     - 0.040
+     - 15.3
+     - 0.766
+     - 0.191
+     - 1.33
+   * - trimmed code at 80 MS/s
+     - 2
+     - none found, run at 15
+     - none found, run at 15
+     - 2
+     - 2
+   * - loop_settling, extracted ringamp (mV)
+     - 0.006
+     - 12.5
+     - 0.242
+     - 0.025
+     - 0.265
+   * - cm_loop_stability, extracted ringamp_cm (mV p-p)
+     - 0.062
+     - 31.5
+     - 0.181
+     - 0.00025
+     - 0.00069
+
 
 Crossed conditions
 ------------------
@@ -333,7 +451,7 @@ Most of dzladder's wiring capacitance is the bars' own capacitance to the substr
 Plots
 -----
 
-Both plots are made by ``python3 doc/plots.py`` from the stage bench's typical-corner run folder of the signoff run named above (schematic, trimmed code 5).
+Both plots are made by ``python3 doc/plots.py`` from the stage bench's typical-corner run folder of the signoff run named above (the core extracted, trimmed code 2).
 
 .. image:: residue_transfer.png
 

@@ -31,7 +31,7 @@ def transfer(run, out):
     bottom.set_ylabel("error after gain fit (mV)")
     bottom.set_xlabel("differential input (V)")
     bottom.grid(True)
-    figure.suptitle("Residue transfer, tt, schematic")
+    figure.suptitle("Residue transfer, tt, core extracted")
     figure.tight_layout()
     figure.savefig(out / "residue_transfer.png", dpi=80)
 
@@ -51,7 +51,7 @@ def settling(run, out):
     axis.axhline(0.4, color="grey", linestyle=":")
     axis.set_xlabel("time after p2 rises (ns)")
     axis.set_ylabel("|residue - final| (mV)")
-    axis.set_title("Settling, tt, schematic")
+    axis.set_title("Settling, tt, core extracted")
     axis.grid(True, which="both")
     axis.legend(fontsize=7)
     figure.tight_layout()
