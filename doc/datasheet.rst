@@ -328,7 +328,7 @@ The same run at each corner, with the code that each corner's part was trimmed t
 Crossed conditions
 ------------------
 
-The shortest bench of each block was run once at the crossings of the specification's ranges by ``make crossed`` (``benches/blocks/crossed.py``, schematic), on the block netlists of commit 5a08e85. The ringamp half circuit keeps Vx27 = 0.48 V, the typical part's value, so the two supply crossings at 27 C stand for a trimmed code applied at 1.08 and 1.32 V. Nothing failed there. The ringamp_cm_loop deck ran later by the same script on the netlists of commit d8323f8.
+The shortest bench of each block was run once at the crossings of the specification's ranges by ``make crossed`` (``benches/blocks/crossed.py``, schematic), on the block netlists of commit 562ca1a, after the comparator strobe, the ringamp's finger counts and the trim margin of two codes. The ringamp half circuit takes the Vx27 of its process's trimmed code 2 (0.51 V ss, 0.45 V tt, 0.39 V ff), so the two supply crossings at 27 C stand for a trimmed code applied at 1.08 and 1.32 V. Nothing failed there. A first pass used the typical part's 0.45 V at the ss crossing and left 0.52 mV of settling there. An ss part's code 2 gives about 0.51 V, and with that the crossing settles within 0.016 mV.
 
 .. list-table::
    :header-rows: 1
@@ -341,40 +341,40 @@ The shortest bench of each block was run once at the crossings of the specificat
      - tt, 1.08 V
      - tt, 1.32 V
    * - ringamp_settle: settle_error_mv
-     - 0.049
-     - 0.042
-     - 0.0055
-     - 0.0096
-     - 0.165
-     - 0.014
+     - 0.016
+     - 0.072
+     - 0.0073
+     - 0.0067
+     - 0.069
+     - 0.015
    * - ringamp_settle: idle_ua
-     - 1.02
-     - 14.1
-     - 4.82
-     - 4.82
-     - 3.84
-     - 5.93
+     - 2.17
+     - 5.41
+     - 2.98
+     - 2.97
+     - 2.36
+     - 3.71
    * - ringamp_cm_loop: ring_cm_mv
-     - 0.088
-     - 0.0010
-     - 0.110
-     - 0.075
-     - 0.225
-     - 0.019
+     - 0.096
+     - 0.0011
+     - 0.1
+     - 0.063
+     - 0.23
+     - 0.014
    * - ringamp_cm_loop: cm_error_mv
-     - 7.9
-     - 12.5
-     - 6.6
-     - 6.8
-     - 8.9
-     - 5.2
+     - 8.7
+     - 13
+     - 6.5
+     - 6.7
+     - 8.5
+     - 5.1
    * - dzbias: Vx at code 0 and 15, high line (V)
-     - 0.522, 0.646
-     - 0.245, 0.492
-     - 0.401, 0.581
-     - 0.417, 0.581
-     - 0.407, 0.521
-     - 0.410, 0.641
+     - 0.522, 0.652
+     - 0.246, 0.497
+     - 0.401, 0.588
+     - 0.418, 0.588
+     - 0.408, 0.528
+     - 0.410, 0.648
    * - dzbias: nonmonotonic_steps
      - 0
      - 0
@@ -383,12 +383,12 @@ The shortest bench of each block was run once at the crossings of the specificat
      - 0
      - 0
    * - clkgen_phases: gap p1 to p2, p2 hold (ns)
-     - 0.257, 0.473
-     - 0.293, 0.655
-     - 0.279, 0.543
-     - 0.279, 0.543
-     - 0.352, 0.645
-     - 0.233, 0.472
+     - 0.251, 0.472
+     - 0.288, 0.655
+     - 0.273, 0.542
+     - 0.273, 0.542
+     - 0.344, 0.645
+     - 0.228, 0.471
    * - dac_chain: err_end_mv
      - 0.0002
      - 0.0007

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sizing.spice import run_deck  # noqa: E402
+from benches.blocks.sweep import with_param  # noqa: E402
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.M)
 
@@ -24,8 +25,9 @@ CROSSINGS = {
 }
 
 # DECKS AND THEIR FIGURES
-# The ringamp deck keeps its Vx27 of tt, which the trim picks at 27 C and 1.2 V, so the two
-# supply crossings at 27 C are the trimmed code at 1.08 V and 1.32 V.
+# The ringamp deck takes the Vx27 of its process's trimmed code 2 (dzbias block deck at 27 C and
+# 1.2 V), so the two supply crossings at 27 C are the trimmed code at 1.08 V and 1.32 V.
+VX27 = {"ss": 0.51, "tt": 0.45, "ff": 0.39}
 DECKS = {
     "ringamp_settle": ["settle_error_mv", "ring_mv", "idle_ua"],
     "ringamp_cm_loop": ["ring_cm_mv", "cm_error_mv"],
@@ -45,8 +47,14 @@ def corner(name):
 
 def run(deck, crossing):
     folder = ROOT / "build" / "crossed" / f"{deck}_{crossing}"
+    path = ROOT / "benches" / "blocks" / f"{deck}.sp"
+    if deck == "ringamp_settle":
+        folder.mkdir(parents=True, exist_ok=True)
+        copy = folder / path.name
+        copy.write_text(with_param(path.read_text(), "vx27", VX27[CROSSINGS[crossing][0]]))
+        path = copy
     try:
-        stdout = run_deck(ROOT / "benches" / "blocks" / f"{deck}.sp", corner(crossing), folder=folder)
+        stdout = run_deck(path, corner(crossing), folder=folder)
     except RuntimeError as error:
         return deck, crossing, {"failed": str(error)}
     return deck, crossing, {key: float(value) for key, value in FIGURE.findall(stdout)}

@@ -119,4 +119,4 @@ The last run of `.ci/run` on a clean clone, of commit 65e2336 with an empty HOME
 
 A stage conversion costs about 9 to 10 s of CPU at every corner (the 38-conversion record takes 324 to 362 s). The extracted blocks added devices (26 against 18 MOS in each main ringamp), and the next stage's sampling switches now run on the bench's clock driver instead of a second clock generator, which more than made up for them.
 
-`make` on a clean clone with an empty HOME took 15.9 minutes of wall time and 18.3 CPU minutes, and ended with status 0.
+`make` on a clean clone of e7304e7 with an empty HOME took 8.5 minutes of wall time and 17.0 CPU minutes, and ended with status 0.
