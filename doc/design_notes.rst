@@ -93,11 +93,11 @@ Stage benches
 Layout
 ------
 
-- **Pair dummies that shared diffusion were kept by LVS.** The anti-parallel pair was first drawn as one three-finger PCell with the outer fingers as dummies, their gates on the rail and their outer strips shorted to ctrlp or ctrlm. netgen drops only a device whose four pins share one net, so LVS found 11 devices of each type against 9 and could not match ctrlp and ctrlm (ringamp and ringamp_cm). Each pair device now has a dummy on its own Activ at both sides, at the gate pitch, with every terminal on vss or vdd.
+- **Pair dummies that shared diffusion were kept by LVS.** The anti-parallel pair was first drawn as one three-finger PCell with the outer fingers as dummies, their gates on the rail and their outer strips shorted to ctrlp or ctrlm. netgen drops only a device whose four pins share one net, so LVS found 11 devices of each type against 9 and could not match ctrlp and ctrlm (ringamp and ringamp_cm). Each pair device then got a dummy on its own Activ at both sides, with every terminal on vss or vdd. Because such a dummy shares no diffusion with the pair, it gave the pair only its poly neighbourhood and cost a device in the extracted netlist, so both sides are now dummy poly lines on field oxide, tied to the rail, 0.54 um from the pair's gate (Gat.d keeps them 0.07 um from Activ).
 - **pSD of neighbouring PMOS too close.** The PCells' own pSD shapes left 0.09 to 0.24 um gaps against the 0.31 um rule (pSD.b). One pSD rectangle now covers each PMOS row.
 - **Metal notches and small areas.** Contact-pad stubs narrower than their pads, via pads at a 0.45 um pitch along a 0.16 um strip and small label stubs broke M1.b, M1.d and M2.d. Stubs are drawn at full pad width, via columns sit on a continuous strip, and label pads are at least 0.144 um2.
 - **Metal2 beside a wide line.** A rail of more than 0.195 um came 0.235 um from a clock track over a long run (M2.e, 0.24 um). The rails are inset by 0.1 um.
 - **Ladder tracks coupled the bias lines.** With the port tracks between the ladder rows at a 0.6 um pitch, cl coupled 12 fF to l0 and to mid. The tracks now alternate long and short runs at a 0.8 um pitch, and no two ports couple by more than 3.0 fF.
 - **The 46.16 um ladder row had no end dummies.** The schematic had dummies only for the 36.87 um row, so that row's end bars would have seen a different neighbourhood. Two 46.16 um dummies were added (103 units and four dummies).
-- **The extracted ringamp doubled the loop bench's CPU.** The first drawing kept the schematic's eight and four fingers and put dummy transistors at the ends of the first-stage rows, so the extracted netlist held 48 devices against 18 in the schematic (every finger and dummy is a device there). The loop bench at tt took 210 s of CPU against 131 s on the schematic, and the stage would have grown by about a fifth. The first stage and its load now have four and two fingers of 2/4 um, the second and output PMOS one finger, the tripref replica follows the new finger, and the first-stage rows end in dummy poly on field instead of dummy transistors.
+- **The extracted ringamp doubled the loop bench's CPU.** The first drawing kept the schematic's eight and four fingers and put dummy transistors at the ends of the first-stage rows, so the extracted netlist held 48 devices against 18 in the schematic (every finger and dummy is a device there). The loop bench at tt took 210 s of CPU against 131 s on the schematic, and the stage would have grown by about a fifth. The first stage and its load now have four and two fingers of 2/4 um, the second and output PMOS one finger, the tripref replica follows the new finger, and the first-stage rows and the pair end in dummy poly on field instead of dummy transistors. The extracted ringamp holds 26 devices and ringamp_cm 18, and the loop bench took 111 to 120 s a corner in the clean-clone run of 65e2336.
 
