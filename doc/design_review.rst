@@ -172,7 +172,7 @@ The first build was read as a designer reads a landing, and three trial runs of 
      - At ss_hot full scale the low output keeps 125 mV against the 137 mV its NMOS needs.
      - costs linearity margin at ss_hot
      - common-mode budget of 5 mV at ss_hot, least Vds printed
-     - stage record: least_vds_mv and cm_error_mv at every corner (0.129 V in the ringamp block deck at ss_hot, unmet)
+     - stage record: least_vds_mv and cm_error_mv at every corner (at ss_hot 130 mV of least Vds and 13.2 mV of output common mode in the clean-clone run of 65e2336, both unmet)
    * - DR-22
      - At ss the line ends sit within 50 mV of the rails, where no current source has room.
      - breaks the ss trim and ss_cold settling
