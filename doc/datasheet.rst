@@ -461,7 +461,7 @@ Limitations
 -----------
 
 - At ss_cold (1.08 V, -40 C) the main ringamps and the common-mode loop cycle with their lines clipped at the rails, so the stage does not meet its accuracy rows there. The design notes record the attempts.
-- At ff_hot the large step is still 1.1 mV from its final value at p2 + 9 ns while the bias lines recover, and linearity misses there with 1.5 mV.
+- At ff_hot the bench's first large step is still 1.1 mV from its final value at p2 + 9 ns while the dead-zone lines recover from the simulation's start, and linearity misses there with 1.5 mV, a bow of the closed-loop gain over each segment.
 - The dead-zone lines settle with time constants of 20 to 60 ns after a code change, against 10 ns.
 - Only ringamp, ringamp_cm and dzladder are drawn. The other blocks are simulated as schematics with estimated wire loads.
 - The model, the gain-search engine and the calibration rows are not built.

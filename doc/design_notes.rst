@@ -62,6 +62,7 @@ Dead-zone bias
 - **Low line steps and slope (NMOS follower body effect).** A follower gain of about 0.8 made vbl steps 15 to 16 mV and its slope -0.69 mV/K. The low-string units are 1.25 times longer, and the NMOS law device is sized for -1.125 mV/K at Vsb = 0.
 - **Line settling and start-up too slow (unmet).** The lines settle after a code change with time constants of 20 to 60 ns against 10 ns, and take 7 to 14 cycles to start from 0 V (dzbias block deck). The weak pulls and the reference-string nodes, which carry the law devices' gates and the code switches behind about 100 kohm, are the likely cause. The stage decks and the trim start from the bias network's operating point, so they do not wait for it, but the start-up row does.
 - **ff_hot settling limited by the bias lines' recovery (unmet).** At ff_hot the large down step creeps with a tail of some 20 ns (-1.34 mV at p2 + 5 ns, -1.11 mV at 9 ns, -0.27 mV at 30 ns), while the lines droop by 40 mV when the pair gates are switched on at p2 and recover with dzbias's 20 to 60 ns time constants (stage steps deck, run of 6b8c261). Three times the line decoupling in a copy of dzbias cut the droop to 21 mV and the settling error to 0.50 mV at ff_hot, code 5, with tt unchanged at 0.012 mV. It is not adopted in this build, because the start-up row, which already reads 10 cycles at ss_cold, was not run with the larger capacitors. A faster line servo is the fix that the plan asks for.
+- **ff_hot settling is the deck's own start (unmet, three attempts on dzbias).** Only the first judged step of the steps deck misses at ff_hot (1.111 mV, the later steps 0.004 to 0.549 mV). .ic cannot reach the internal nodes of the OSDI devices (ngspice ignores it on the PSP gate nodes and the rppd body nodes), so the preset bias network is knocked at t = 0. Run alone at ff_hot from its own presets, vbh jumped from 0.967 to 1.168 V at once, and vbl was still 36 mV short of its operating point after 200 ns and 5 mV after 300 ns. The dead-zone lines then drift through the first judged steps, which also accounts for most of the 38 mV bias_droop_mv at ff_hot (the droop at p2 itself is 16 to 17 mV on vbh and 8 to 11 mV on vbl). Three changes to dzbias were tried on the steps deck at ff_hot (code 2 from the trim each time): four times the main followers' current, whose wider law devices loaded the string ends and gave 2.26 mV; bleed mirrors on the main lines, 1.16 mV, with vbl still following the slow low string end; the bleeds with the vbl follower halved, 0.85 mV and 1.21 mV of linearity. None was adopted. A 400 ns opening amplify phase before the first conversion gave 0.142 mV at ff_hot with the drawn core (steps deck on the netlists of 562ca1a), but it added about 58 s to each trim probe and 36 s to each deck there, about 60 CPU minutes over CI, which the 200-minute budget does not hold. The row stays pending until the lines start faster or the decks start from a settled network at less cost. The same lead-in left ff_hot's linearity at 1.24 mV (stage record, gain 1.961), so the bow over each segment there is the loop's output-dependent gain rather than the lines' start.
 - **vbl moves with VDD (unmet).** The NMOS mirror copies of the narrow core device give about 4.3 uA against a 4.9 uA source. The difference flows into vt (7.8 mV at ss_cold), and vbl moves 30 mV between 1.08 and 1.32 V at tt, code 0.
 - **Slow tail on the bias lines.** Minimum-size select inverters drove 0.4 to 1.4 pF of switch gates, and each line step coupled onto the slow select lines. The select inverters are sized from the delay table for 0.3 ns.
 - **Switches 2.7 times too wide.** The table sizing used saturation 1/gm with no body effect. Separate body-shift constants for NMOS and PMOS now give 401 and 355 ohm at ss_cold against the 350 ohm target.

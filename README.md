@@ -3,7 +3,7 @@
 elbow-ring is a residue stage for 10-bit, 50 MS/s pipelined ADCs on IHP SG13G2. It is a pseudo-differential 1.5-bit flip-around MDAC built around ring amplifiers, and it runs from 1.08 to 1.32 V between -40 and 125 C. Each half has its own speed-optimized three-inverter ringamp whose dead zone comes from an anti-parallel CMOS pair between the second stage's drains, biased class-AB. The first stage carries a diode-connected load, which holds its gain near 2 at every corner. A third, two-stage ringamp biased class-B closes the common-mode loop. The pair's gate lines sit at vt + Vx and vt - Vx around the trip point vt of a replica of the loaded first stage, and Vx falls 0.9 mV/K. A 4-bit code (dz3..dz0) sets Vx through an rppd ladder and is the only trim. A Python procedure picks it once per part at 27 C and 1.2 V.
 
 ```
-            clk ──► clkgen ──► p1, p1e, p2, p2d
+            clk ──► clkgen ──► p1, p1e, p2, p2d, st (comparator strobe)
                                                    ┌── Cf 600 fF ──────────┐
  vinp ─┬─ bootswitch ─► Cf plate = voutp           │                       │
        ├─ bootswitch ─► Cs_a 300 fF ─┐  dac        │     ┌─────────┐       │
@@ -71,7 +71,7 @@ output_cm and dac_plates are the project's own rows. dac_plates runs the decisio
 | loop_settling, extracted ringamp (mV) | 0.006 | 12.5 | 0.242 | 0.025 | 0.265 |
 | cm_loop_stability, extracted ringamp_cm (mV p-p) | 0.062 | 31.5 | 0.181 | 0.00025 | 0.00069 |
 
-At ss_cold (1.08 V, -40 C) the main ringamps and the common-mode loop still cycle, so every accuracy row misses there. The half-circuit deck of the ringamp found no chain that settles there after seven recorded attempts (design notes, "Ring amplifier"). At ff_hot the large step is still 1.1 mV from its final value at p2 + 9 ns while the bias lines recover, and the gain's bow over each segment leaves 1.54 mV of linearity error.
+At ss_cold (1.08 V, -40 C) the main ringamps and the common-mode loop still cycle, so every accuracy row misses there. The half-circuit deck of the ringamp found no chain that settles there after seven recorded attempts (design notes, "Ring amplifier"). At ff_hot the first judged step is still 1.1 mV from its final value at p2 + 9 ns, because the dead-zone lines are still recovering from the deck's start (.ic cannot preset the OSDI devices' internal nodes, and a 400 ns lead-in that cures it costs about 60 CPU minutes in CI), and the gain's bow over each segment leaves 1.54 mV of linearity error.
 
 ## Set-up
 
