@@ -47,7 +47,7 @@ Switches, sub-ADC, clocks and DAC
 - **Completion detector and long-channel valid gates too slow.** An AOI22 detector kept the order but took 1.21 to 1.24 ns for 5 mV at ss_cold, and an L = 1 um valid gate 1.04 ns, both against 1 ns. Neither is used.
 - **Set-only SR latch.** A transient pulse on sl could latch a wrong q. One NMOS now resets q from sr.
 - **p2 hold and deadline at the corners.** An L = 1 um hold inverter gave 0.23 ns of hold at ff_cold against 0.3 ns, so it is L = 2 um (0.35 ns). Deadline inverters of L = 0.5 and 0.25 um put p2d at p2 + 0.92 and 0.62 ns at ss_hot, because long devices are slowest at ss_hot, so it is L = 0.18 um (0.56 ns). A 0.13 um non-overlap inverter left 0.16 ns between p1 and p2 at ff_cold, so it is L = 0.2 um (0.19 ns).
-- **Comparator kickback sampled with the input (linearity at tt).** The comparators were strobed by p1eb, one gate before p1e opened x, so their kickback on vinp and vinn reached the plates while x was still connected. The DAC levels and the input then had gains that differed by 0.077% (0.83 mV of linearity error against the nominal reference, stage record at tt, run of 46c4fbb's blocks) and by 0.18% once the fit took the reference at the pins. A strobe from p1b, one gate after x opens, cured the gain (0.081 mV) but fired just before p1 fell, so the input switches' turn-off kick reached the comparators while they decided. The thresholds moved out by about 50 mV (D = 0 at +-0.25 V and at -0.35 V with the input common mode 50 mV low, function row 100%). A dedicated strobe inverter from p1e changed nothing, which ruled out p1b's slow edge. The comparators are now strobed by their own inverter from p1, one gate after the inputs open (function 0.29%, linearity 0.33 mV, stage record at tt). Their decisions now come 0.07 to 0.2 ns after p2 at tt and up to 0.46 ns at ss_cold for 5 mV, still ahead of the deadline (dac_chain deck).
+- **Comparator kickback sampled with the input (linearity at tt).** The comparators were strobed by p1eb, one gate before p1e opened x, so their kickback on vinp and vinn reached the plates while x was still connected. The DAC levels and the input then had gains that differed by 0.077% (0.83 mV of linearity error against the nominal reference, stage record at tt on the schematics of 50fd7ef) and by 0.18% once the fit took the reference at the pins. A strobe from p1b, one gate after x opens, cured the gain (0.081 mV) but fired just before p1 fell, so the input switches' turn-off kick reached the comparators while they decided. The thresholds moved out by about 50 mV (D = 0 at +-0.25 V and at -0.35 V with the input common mode 50 mV low, function row 100%). A dedicated strobe inverter from p1e changed nothing, which ruled out p1b's slow edge. The comparators are now strobed by their own inverter from p1, one gate after the inputs open (function 0.29%, linearity 0.33 mV, stage record at tt with the core extracted). Their decisions now come 0.07 to 0.2 ns after p2 at tt and up to 0.46 ns at ss_cold for 5 mV, still ahead of the deadline (dac_chain deck).
 - **Linearity charged with the bench's reference drop.** The sub-ADC divider draws 20 uA from vrefp and vrefn, which drops about 0.4 mV across each 20 ohm bench reference source. Against the nominal 0.8 V the fit read that drop as a DAC gain error of 0.1%. The linearity figure now takes the DAC levels from the reference measured at the stage's pins, which is what a back end that shares the reference sees.
 - **Late plate after the deadline (1 % at 1.51 ns, unmet by 10 ps).** In the dac_settle deck a plate latched at the deadline settles to 1 % at p2 + 1.51 ns at ss_cold against 1.5 ns. The first-build DAC gave 1.507 ns on the same deck.
 - **Figures lost to long names.** ngspice prints a name of 20 characters or more without a space before '=', so a pattern that expects the space misses it. Block deck figure names are now 19 characters or fewer.
