@@ -132,7 +132,7 @@ The first build was read as a designer reads a landing, and three trial runs of 
      - CI cost 289 CPU minutes, which a 2-core machine cannot finish in 120 minutes.
      - blocks every landing
      - a budget kept in conversions, dzbias in place of the mux, one record for several rows
-     - the CPU of .ci/run and of each stage run in the README (144.3 CPU minutes in the clean-clone run of 65e2336, with the drawn blocks extracted and the block rows added)
+     - the CPU of .ci/run and of each stage run in the README (144.3 and 189.1 CPU minutes in the clean-clone runs of 65e2336 and 531dbf5, the same work, with the drawn blocks extracted and the block rows added)
    * - DR-14
      - make stopped with status 1 on a fresh clone, and the set-up needed a separate pip step.
      - the main job fails for new users
