@@ -1,7 +1,6 @@
 import copy
 import os
 import re
-import subprocess
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -13,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from mdac import measure, trim  # noqa: E402
+from sizing.spice import ngspice  # noqa: E402
 
 NOMINAL_FCLK = 50e6
 SETTLE_SHARE = 0.45  # settling instant as a share of the period, 9 ns at 50 MS/s
@@ -20,8 +20,6 @@ SETTLE_TOLERANCE = 0.4e-3
 LONG_PHASE = 40e-9
 INPUT_STEP = 0.4e-9  # inputs move this long after clk rises, once the next stage has sampled
 LEAD = 3e-9  # the opening amplify phase, tlead in the fixture
-TRIM_CONDITIONS = {"temp": 27.0, "vdd": 1.2, "vcm": 0.6}
-START_CODE = 0  # the typical part's creep edge at 27 C; a part that creeps there bisects the codes above
 INCLUDE = re.compile(r"^\.include\s+((circuits|benches)/\S+)", re.I | re.M)
 NODE = re.compile(r"^([a-z][\w.]*)\s+=\s+([-+0-9.eE]+)\s*$", re.I | re.M)
 STAGE_GAIN = 2.0  # refers the amplify-phase output noise to the input
@@ -72,8 +70,8 @@ class Conditions:
     def at_trim_point(self):
         """The same part at 27 C and 1.2 V, where the trim runs."""
         other = copy.copy(self)
-        other.temp, other.vdd, other.vcm = (TRIM_CONDITIONS[key] for key in ("temp", "vdd", "vcm"))
-        other.overrides = dict(TRIM_CONDITIONS)
+        other.temp, other.vdd, other.vcm = (trim.CONDITIONS[key] for key in ("temp", "vdd", "vcm"))
+        other.overrides = dict(trim.CONDITIONS)
         return other
 
     def decks(self):
@@ -134,18 +132,12 @@ def simulate(name, conditions, code, folder, stimulus_text=None):
     if stimulus_text is not None:
         (folder / "stimulus.sp").write_text(stimulus_text)
     (folder / "run.sp").write_text(compose(name, conditions, code))
-    with open(folder / "run.log", "w+") as log_file:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log_file,
-                                   stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-        log_file.seek(0)
-        log = log_file.read()
+    try:
+        log, seconds = ngspice(folder)
+    except RuntimeError as error:
+        raise RuntimeError(f"deck {name} failed: {error}") from None
     with CPU_LOCK:
-        CPU[name] = CPU.get(name, 0.0) + usage.ru_utime + usage.ru_stime
-    failed = process.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|aborted", log)
-    if failed:
-        raise RuntimeError(f"deck {name} failed, see {folder / 'run.log'}")
+        CPU[name] = CPU.get(name, 0.0) + seconds
     return folder, log
 
 
@@ -358,7 +350,7 @@ def trim_part(conditions):
     def read_large(code):
         return trim.Probe(code, float("nan"), probe(code, TRIM_LARGE, "large"))
 
-    return trim.pick(read_small, read_large, start=START_CODE)
+    return trim.pick(read_small, read_large, start=trim.START_CODE)
 
 
 # MAIN

@@ -13,6 +13,8 @@ CODES = 16
 CREEP_LIMIT = 0.2e-3  # small-step error that marks the creep edge, half the settling limit
 SETTLE_LIMIT = 0.4e-3  # large-step error allowed at the chosen code
 MARGIN_CODES = 2  # above the creep edge: a larger code adds noise at ss_hot and does not help ff_hot
+CONDITIONS = {"temp": 27.0, "vdd": 1.2, "vcm": 0.6}  # where a part is trimmed, on its own process
+START_CODE = 0  # the typical part's creep edge at 27 C; a part that creeps there bisects the codes above
 
 
 class TrimError(RuntimeError):

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import tempfile
 import tomllib
@@ -58,6 +59,18 @@ def run(deck, outputs=(), timeout=600):
                 raise RuntimeError(f"ngspice wrote no {name}:\n{result.stdout[-2000:]}")
             files[name] = path.read_text()
         return result.stdout, files
+
+
+def ngspice(folder, deck="run.sp"):
+    """Run a deck in batch mode in its folder; (log, CPU seconds). A failed run is an error."""
+    with open(Path(folder) / "run.log", "w+") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        log_file.seek(0)
+        log = log_file.read()
+    if os.waitstatus_to_exitcode(status) != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|aborted", log):
+        raise RuntimeError(f"ngspice failed, see {Path(folder) / 'run.log'}")
+    return log, usage.ru_utime + usage.ru_stime
 
 
 def run_deck(deck_path, corner_name, folder=None, extra_params=None, timeout=1800):

@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -8,13 +7,12 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from mdac import trim  # noqa: E402
+from sizing.spice import ngspice  # noqa: E402
 
 DECK = ROOT / "benches" / "blocks" / "loop.sp"
 TP2 = 2e-9
 SETTLE_AT = TP2 + 9e-9
 END_AT = TP2 + 40e-9 - 10e-12
-TRIM_CONDITIONS = {"temp": 27.0, "vdd": 1.2, "vcm": 0.6}
-START_CODE = 0
 INCLUDE = re.compile(r"^\.include\s+(circuits/\S+)", re.I | re.M)
 FIGURE = re.compile(r"^([a-z]\w*)\s*=\s*([-+0-9.eE]+)", re.I | re.M)
 
@@ -66,21 +64,14 @@ class Bench:
         body = INCLUDE.sub(lambda match: f".include {ROOT / match.group(1)}", body)
         override = []
         if trim_point:
-            override = [f".temp {TRIM_CONDITIONS['temp']:g}",
-                        f".param vdd={TRIM_CONDITIONS['vdd']:g} vcm={TRIM_CONDITIONS['vcm']:g}"]
+            override = [f".temp {trim.CONDITIONS['temp']:g}",
+                        f".param vdd={trim.CONDITIONS['vdd']:g} vcm={trim.CONDITIONS['vcm']:g}"]
         bits = " ".join(f"dzb{bit}={(code >> bit) & 1}" for bit in range(4))
         (folder / "pairs.sp").write_text(pairs(steps))
         (folder / "run.sp").write_text("\n".join([title, f".include {self.header}", *override,
                                                   f".include {self.netlist}", f".param {bits}", body]))
-        with open(folder / "run.log", "w+") as log_file:
-            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log_file,
-                                       stderr=subprocess.STDOUT)
-            _, status, usage = os.wait4(process.pid, 0)
-            log_file.seek(0)
-            log = log_file.read()
-        self.cpu += usage.ru_utime + usage.ru_stime
-        if os.waitstatus_to_exitcode(status) != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small", log):
-            raise RuntimeError(f"loop deck failed, see {folder / 'run.log'}")
+        log, seconds = ngspice(folder)
+        self.cpu += seconds
         values = {name.lower(): float(value) for name, value in FIGURE.findall(log)}
         errors = {}
         for name in steps:
@@ -99,7 +90,7 @@ class Bench:
         def read_large(code):
             return trim.Probe(code, float("nan"), max(self.run(f"trim/large{code}", ["large"], code, True).values()))
 
-        return trim.pick(read_small, read_large, start=START_CODE)
+        return trim.pick(read_small, read_large, start=trim.START_CODE)
 
 
 def main():
