@@ -20,7 +20,7 @@ The pair's gates take vbh = vt + Vx (NMOS) and vbl = vt - Vx (PMOS). A larger Vx
 A part is trimmed once, at 27 C and 1.2 V, and keeps its code over temperature and supply. The procedure (``mdac/trim.py``) reads the residue through the analog test access, the differential output sampled by the tester's digitizer, at p2 + 9 ns and at the end of a 40 ns amplify phase of the same step:
 
 - A small step (5 mV at each half's input, D = 0, the next stage precharged to the final value by the conversion before) is converted at a probed code. A code whose two readings differ by more than 0.2 mV creeps. The lowest code that does not creep is the creep edge. The search starts at code 0, the typical part's edge. If code 0 creeps, the procedure bisects the codes above it (five probes at most); given no start code it bisects all codes (four or five probes).
-- The code two steps above the edge is taken. A larger code widens the margin against creep at the cold corners but raises the amplify-phase noise at ss_hot (196 uV at code 2, 237 uV at code 5), and at ff_hot the settling error does not depend on it (1.107 mV at codes 2 and 5). The largest DAC step (from -0.8 to +0.8 V differential) is then converted at that code, and while it misses 0.4 mV the code is stepped back toward the edge.
+- The code two steps above the edge is taken. A larger code widens the margin against creep at the cold corners but raises the amplify-phase noise at ss_hot (196 uV at code 2, 237 uV at code 5, stage noise deck with the core extracted, netlists of 475d424), and at ff_hot the settling error does not depend on it (1.107 mV at codes 2 and 5, stage steps deck, same netlists). The largest DAC step (from -0.8 to +0.8 V differential) is then converted at that code, and while it misses 0.4 mV the code is stepped back toward the edge.
 - A part with no such code is rejected.
 
 Each probe takes two conversions with 40 ns amplify phases. The stage bench and the ringamp's loop bench run this procedure on their own part and print the code (dead_zone_code).
@@ -414,7 +414,7 @@ The shortest bench of each block was run once at the crossings of the specificat
 Layout
 ------
 
-ringamp, ringamp_cm and dzladder are drawn (``layout/draw.py``, from the kit's PCells) and are clean in the kit's DRC deck and in LVS. The stage and the block benches simulate their extracted netlists (Magic, wire capacitance only) at every corner; the other blocks are schematics with estimated wire loads.
+ringamp, ringamp_cm and dzladder are drawn (``layout/draw.py``, from the kit's PCells) and are clean in the kit's DRC deck and in LVS in the signoff run of 65e2336, which also gave the sizes, device counts and wiring capacitances below (extracted). The stage and the block benches simulate their extracted netlists (Magic, wire capacitance only) at every corner; the other blocks are schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1

@@ -101,7 +101,7 @@ make test
 
 Every stage deck runs with `reltol=1e-4` and Gear integration, the tolerance that the 0.1 mV stability row needs, and starts from uic with the bias network preset from its own operating point. A stage run trims its part in two or three probes (five at 80 MS/s for the ss part, which creeps at every code and whose codes above 0 are bisected), each two conversions with 40 ns amplify phases, and then runs its decks: the 38-conversion record (function, linearity, power, output common mode), the step set in 40 ns phases (settling, ring-down), the ripple record, start-up and the two .noise runs. A mismatch sample runs the trim, a 12-conversion function record and the ripple record, and an 80 MS/s run the trim and the step set.
 
-The last run of `.ci/run` on a clean clone, of commit 65e2336 with an empty HOME, took 144.3 CPU minutes (8623 s user and 32 s system, from `/usr/bin/time -v`) and 22.5 minutes of wall time on 8 cores. It ended with status 0: dzladder ended SIGNOFF PASS and mdac, ringamp and ringamp_cm SIGNOFF OPEN. The stage bench's own ngspice runs took 120 of those minutes, the ringamp loop bench 9.5 minutes (111 to 120 s a corner), the ringamp_cm loop deck 5.5 minutes (59 to 77 s a corner), and DRC, LVS and extraction of the three drawn blocks about 40 s. The planted circuit fault reran the decision chain deck at five corners in 35 s of wall time, the planted layout fault one DRC and LVS run in 9 s, and the Python tests took 65 s. A 2-core machine needs at least 72 minutes of wall time for the same work (95 minutes at the slower run's CPU), within the 120-minute limit. A second clean-clone run, of 531dbf5, which changed only documents, gave the same figures and ended with status 0, but took 189.1 CPU minutes (11304 s user and 45 s system) and 29.2 minutes of wall time, with each deck 30 to 45% slower than in the run of 65e2336. The CPU of equal work therefore varies by about a third on this machine, and the margin to the 200-minute budget is small. The table gives each stage run's ngspice CPU in seconds in the run of 65e2336, as the bench printed it (cpu_*_s, with the bias operating points in the total).
+The last run of `.ci/run` on a clean clone, of commit 65e2336 with an empty HOME, took 144.3 CPU minutes (8623 s user and 32 s system, from `/usr/bin/time -v`) and 22.5 minutes of wall time on 8 cores. It ended with status 0: dzladder ended SIGNOFF PASS and mdac, ringamp and ringamp_cm SIGNOFF OPEN. The stage bench's own ngspice runs took 120 of those minutes, the ringamp loop bench 9.5 minutes (111 to 120 s a corner), the ringamp_cm loop deck 5.5 minutes (59 to 77 s a corner), the ladder DC deck 15 s of wall time for its five corners (signoff's spec check of dzladder), and DRC, LVS and extraction of the three drawn blocks about 40 s. The decision chain deck's own time is not printed apart from the mdac spec check; its fault rerun took 35 s of wall time for five corners. The planted circuit fault reran the decision chain deck at five corners in 35 s of wall time, the planted layout fault one DRC and LVS run in 9 s, and the Python tests took 65 s. A 2-core machine needs at least 72 minutes of wall time for the same work (95 minutes at the slower run's CPU), within the 120-minute limit. A second clean-clone run, of 531dbf5, which changed only documents, gave the same figures and ended with status 0, but took 189.1 CPU minutes (11304 s user and 45 s system) and 29.2 minutes of wall time, with each deck 30 to 45% slower than in the run of 65e2336. The CPU of equal work therefore varies by about a third on this machine, and the margin to the 200-minute budget is small. The table gives each stage run's ngspice CPU in seconds in the run of 65e2336, as the bench printed it (cpu_*_s, with the bias operating points in the total).
 
 | Stage run | trim | record | steps | ripple | startup | noise | total |
 |---|---|---|---|---|---|---|---|
