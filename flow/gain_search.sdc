@@ -1,0 +1,25 @@
+source /opt/signoff/sdc.tcl
+
+# CLOCK
+create_clock -name clk -period 20.0 [get_ports clk]
+set_clock_uncertainty -setup 0.2 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+
+# DERATE
+set_timing_derate -early 0.95 -cell_delay
+set_timing_derate -late 1.05 -cell_delay
+set_timing_derate -early 0.95 -net_delay
+set_timing_derate -late 1.05 -net_delay
+
+# PORT LOADS
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.01 [all_outputs]
+
+# PORT DELAYS
+# They count from the registers' mean clock arrival once the tree is built, and from the clock port before.
+set outside [at_mean_arrival clk]
+set inputs [all_inputs -no_clocks]
+set_input_delay {*}$outside -max 4.0 $inputs
+set_input_delay {*}$outside -min 0.2 $inputs
+set_output_delay {*}$outside -max 4.0 [all_outputs]
+set_output_delay {*}$outside -min 0.0 [all_outputs]
