@@ -3,10 +3,11 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 STAGE_SIM := build/signoff/mdac.sim.stage/spec
+MODEL_SIM := build/signoff/mdac.sim.model/spec
 
-.PHONY: all packages tables sizes layout stage crossed test pytest signoff clean
+.PHONY: all packages tables sizes layout stage model calbench calflow spectra crossed test pytest signoff clean
 
-all: packages tables sizes stage
+all: packages tables sizes stage model calbench calflow
 
 packages:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -27,6 +28,27 @@ stage: sizes layout
 	for run in $(STAGE_SIM)/stage/*/; do \
 	  if [ -f $$run/failed ] || [ ! -f $$run/finished ]; then echo "stage bench failed in $$run"; exit 1; fi; \
 	done
+
+model: sizes layout
+	@mkdir -p build
+	@$(SIGNOFF) sim signoff/mdac.toml model --corner tt > build/model_tt.log 2>&1; \
+	cat build/model_tt.log; cat $(MODEL_SIM)/table.md; \
+	for run in $(MODEL_SIM)/model/*/; do \
+	  if [ -f $$run/failed ] || [ ! -f $$run/finished ]; then echo "model bench failed in $$run"; exit 1; fi; \
+	done
+
+calbench:
+	@mkdir -p build/runs/calbench
+	SIGNOFF_DIR=$(CURDIR)/build/runs/calbench $(PYTHON) tb/calbench.py
+
+calflow:
+	@mkdir -p build/runs/calflow
+	SIGNOFF_DIR=$(CURDIR)/build/runs/calflow $(PYTHON) flow/calflow.py
+
+# Outside CI: 16384-sample spectra of the model pipeline on each corner's parameters from the
+# last signoff run, into build/spectra/results.md. A corner without parameters is listed as missing.
+spectra:
+	$(PYTHON) benches/spectra.py --samples 16384
 
 # Outside CI: the shortest bench of each block at the crossed conditions, into build/crossed/results.md.
 crossed: sizes

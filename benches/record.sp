@@ -10,7 +10,7 @@ stage record: 33-level ramp, over-range and shifted common mode
 
 .control
 save v(clk) v(vinp) v(vinn) v(voutp) v(voutn) v(dh) v(dl) v(xdut.p2) i(vdd) v(vrefp) v(vrefn)
-tran 0.1n $&stop_time uic
+tran 0.1n $&stop_time
 wrdata record.txt v(clk) v(vinp) v(vinn) v(voutp) v(voutn) v(dh) v(dl) v(xdut.p2) i(vdd) v(vrefp) v(vrefn)
 .endc
 .end

@@ -11,7 +11,7 @@ stage supply rejection: 30 mVpp at 7 MHz on VDD from the third conversion, mid-s
 
 .control
 save v(clk) v(vinp) v(vinn) v(voutp) v(voutn) v(dh) v(dl) v(xdut.p2)
-tran 0.1n $&stop_time uic
+tran 0.1n $&stop_time
 wrdata ripple.txt v(clk) v(vinp) v(vinn) v(voutp) v(voutn) v(dh) v(dl) v(xdut.p2)
 .endc
 .end

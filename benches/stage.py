@@ -90,6 +90,15 @@ class Conditions:
         return names
 
 
+# START
+# Decks start from their operating point with the bias network's own operating point and the
+# clock generator's amplify-phase state as guesses. The OSDI devices' internal nodes take no
+# .ic, so a uic start left the dead-zone lines recovering for hundreds of ns at ff_hot.
+CLOCK_AT_START = {"clk": 0, "clkb": 1, "clk_mid": 1, "xdut.p1": 0, "xdut.p1b": 1, "xdut.p1e": 0,
+                  "xdut.p1eb": 1, "xdut.st": 1, "xdut.p2": 1, "xdut.p2b": 0, "xdut.p2d": 1,
+                  "xdut.xclock.p1late": 1, "xdut.xclock.clkdel": 1, "xdut.xclock.p2pre": 0}
+
+
 # DECK RUNS
 CPU = {}  # seconds of ngspice CPU by deck, the trim's probes under "steps" until the trim is done
 CPU_LOCK = threading.Lock()  # decks run in parallel and each adds its bias run under "bias"
@@ -109,8 +118,12 @@ def stimulus(table, conditions, long_phase=False, presets=None):
             points += [f"{start:.4e} {value:.5f}", f"{end:.4e} {value:.5f}"]
         lines.append(f"{name} 0 pwl({' '.join(points)})")
     lines.append(f".csparam stop_time={LEAD + len(table) * period + 0.2e-9:.4e}")
-    for node, value in (presets or {}).items():
-        lines.append(f".ic v({node})={value:.6f}")
+    if presets:
+        # The run opens in the amplify phase (clk low), where the clock generator has one
+        # state. Without these guesses its operating point fails at ss_cold.
+        clock = {name: conditions.vdd * high_level for name, high_level in CLOCK_AT_START.items()}
+        for node, value in {**clock, **presets}.items():
+            lines.append(f".nodeset v({node})={value:.6f}")
     return "\n".join(lines) + "\n"
 
 

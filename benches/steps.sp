@@ -11,7 +11,7 @@ stage steps: the step set in 40 ns amplify phases
 
 .control
 save v(clk) v(vinp) v(vinn) v(voutp) v(voutn) v(dh) v(dl) v(xdut.p2) v(xdut.xcore.vbh) v(xdut.xcore.vbl)
-tran 0.1n $&stop_time uic
+tran 0.1n $&stop_time
 wrdata steps.txt v(clk) v(vinp) v(vinn) v(voutp) v(voutn) v(dh) v(dl) v(xdut.p2) v(xdut.xcore.vbh) v(xdut.xcore.vbl)
 .endc
 .end

@@ -211,6 +211,25 @@ def linearity_error(vin_d, residue, d, vref):
     return float(gain), float(offset), float(peak)
 
 
+def segment_gain(vin_d, residue, d):
+    """Slope of the residue against the differential input, with one offset for each decision.
+
+    This is the stage's interstage gain, apart from its DAC levels. Each decision present needs
+    two distinct inputs.
+    """
+    vin_d = _vector("vin_d", vin_d)
+    residue = _vector("residue", residue)
+    d = _decisions("d", d, [-1, 0, 1])
+    _same_length(vin_d=vin_d, residue=residue, d=d)
+    present = np.unique(d)
+    for decision in present:
+        if np.ptp(vin_d[d == decision]) == 0:
+            raise ValueError(f"decision {decision:+.0f} needs two distinct inputs for a slope")
+    basis = np.column_stack([vin_d] + [(d == decision).astype(float) for decision in present])
+    solution, *_ = np.linalg.lstsq(basis, residue, rcond=None)
+    return float(solution[0])
+
+
 def ripple_movement(quiet, rippled):
     """Worst residue movement between the same conversions without and with supply ripple."""
     quiet = _vector("quiet", quiet)

@@ -172,6 +172,30 @@ def test_linearity_error_rejects():
         measure.linearity_error([0.1, 0.2, 0.3], [0.2, 0.4], [0, 0, 0], 0.8)
 
 
+def test_segment_gain_ignores_dac_levels():
+    vin = np.array([-0.7, -0.3, -0.1, 0.1, 0.3, 0.7])
+    d = np.array([-1, -1, 0, 0, 1, 1])
+    # a DAC step 0.6 mV short of vref moves the outer segments, not the slope
+    residue = 1.989 * vin - d * (0.8 - 0.6e-3) * 0.994 + 0.2e-3
+    assert measure.segment_gain(vin, residue, d) == pytest.approx(1.989, abs=1e-9)
+    assert measure.segment_gain(vin, -residue, d) == pytest.approx(-1.989, abs=1e-9)
+    assert measure.segment_gain(vin[::-1], residue[::-1], d[::-1]) == pytest.approx(1.989, abs=1e-9)
+    # the first-order fit over the same levels reads the DAC error as gain
+    gain, _, _ = measure.linearity_error(vin, residue, d, 0.8)
+    assert abs(2 * gain - 1.989) > 1e-3
+
+
+def test_segment_gain_rejects():
+    with pytest.raises(ValueError):
+        measure.segment_gain([0.1, 0.1, 0.3, 0.5], [0.2, 0.2, -0.2, 0.2], [0, 0, 1, 1])
+    with pytest.raises(ValueError):
+        measure.segment_gain([0.1, 0.15], [0.2, 0.3], [0, 2])
+    with pytest.raises(ValueError):
+        measure.segment_gain([0.1, 0.15], [0.2], [0, 0])
+    with pytest.raises(ValueError):
+        measure.segment_gain([0.1, float("nan")], [0.2, 0.3], [0, 0])
+
+
 def test_ripple_movement():
     quiet = np.array([0.1, -0.2, 0.3])
     assert measure.ripple_movement(quiet, quiet + [0.001, -0.004, 0.002]) == pytest.approx(0.004)

@@ -34,7 +34,9 @@ vpdb pdb 0 pulse({vdd} 0 {tp2+1.4n} {tr} {tr} 1)
 * HALF CIRCUIT
 * Cf 600 fF, Cs as two 300 fF halves with the dac block's reference switches, 150 fF injection
 * and 50 fF sense capacitors to a quiet node, and the next stage's 600 fF + 10 fF switched in
-* at p2 from a precharge to vpre.
+* at p2 from a precharge to vpre. A bench may set the four stage capacitors from the stage's
+* own netlist through this one line.
+.param cf_w=19.95u cf_l=19.95u csa_w=14.09u csa_l=14.09u csb_w=14.09u csb_l=14.09u ci_w=9.95u ci_l=9.95u
 .subckt half gap gan gbp gbn vrefp vrefn vt vq vbh vbl p1 p1b p1e p1eb p2 p2b vdd out params: vin=0 vpre=0
 xamp x out vbh vbl p2 p2b vdd 0 ringamp
 
@@ -46,10 +48,10 @@ rrefn vrefn refn 20
 vpre pre 0 {vpre}
 
 * capacitors
-xcf x out cap_cmim w=19.95u l=19.95u
-xcsa x platea cap_cmim w=14.09u l=14.09u
-xcsb x plateb cap_cmim w=14.09u l=14.09u
-xci x vq cap_cmim w=9.94u l=9.94u
+xcf x out cap_cmim w={cf_w} l={cf_l}
+xcsa x platea cap_cmim w={csa_w} l={csa_l}
+xcsb x plateb cap_cmim w={csb_w} l={csb_l}
+xci x vq cap_cmim w={ci_w} l={ci_l}
 xcy out vq cap_cmim w=5.7u l=5.7u
 xcl load 0 cap_cmim w=19.95u l=19.95u
 ccmp load 0 10f

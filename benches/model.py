@@ -1,0 +1,186 @@
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import stage  # noqa: E402
+from mdac import capacitors, measure, model, spectrum, trim  # noqa: E402
+from sizing.spice import ngspice  # noqa: E402
+
+CORE = ROOT / "circuits" / "core.sp"
+CMFB = ROOT / "circuits" / "cmfb.sp"
+LOOP_CAPACITORS = ".param cf_w=19.95u cf_l=19.95u csa_w=14.09u csa_l=14.09u csb_w=14.09u csb_l=14.09u ci_w=9.95u ci_l=9.95u"
+LOOP = ROOT / "benches" / "blocks" / "loop.sp"
+INCLUDE = re.compile(r"^\.include\s+((circuits|benches)/\S+)", re.I | re.M)
+LOOP_P2 = 2e-9 + 50e-12  # p2 of the loop deck crosses mid-rail half way up its 100 ps edge
+PIPELINE_SAMPLES = int(os.environ.get("MODEL_SAMPLES", "1024"))
+PIPELINE_SEED = 1
+
+# STAGE RAMP
+# Two levels in each segment, each 150 mV or more from a threshold, where the stage's decision
+# must be the ideal one and the model's comparators decide alike.
+RAMP = [(0.0, 0.0, "lead")] + [(level, 0.0, "ramp") for level in (-0.75, -0.4, -0.05, 0.05, 0.4, 0.75)]
+
+# BLOCK PAIRS
+# Ideal differential residue and decision of each pair. A pair's halves take +vin_d/2 and
+# -vin_d/2 with complementary plates, so the pair at -y is the mirror of the pair at y.
+PAIRS = [(0.0, 0), (0.4, 0), (0.8, -1)]
+PLATES = {0: "pdb 0 vdd pd", -1: "vdd pd vdd pd", 1: "pdb 0 pdb 0"}
+
+
+def compose(deck, conditions, code, replace=()):
+    title, body = deck.read_text().split("\n", 1)
+    body = INCLUDE.sub(lambda match: f".include {ROOT / match.group(1)}", body)
+    for old, new in replace:
+        if old not in body:
+            raise RuntimeError(f"{deck.name} has no line {old!r}")
+        body = body.replace(old, new)
+    bits = " ".join(f"dzb{bit}={(code >> bit) & 1}" for bit in range(4))
+    return "\n".join([title, f".include {conditions.header}", f".include {conditions.netlist}",
+                      f".param {bits}", body])
+
+
+# TRANSISTOR STAGE
+def stage_ramp(conditions, code):
+    """Inputs, decisions and residues of a short stage ramp, read at the settling instant."""
+    record = stage.transient("record", conditions, code, conditions.folder / "ramp", RAMP, False,
+                             stage.RECORD_WAVES)
+    ramp = stage.roles(record, RAMP) == "ramp"
+    high, low = record.decisions()
+    instants = record.p2[ramp] + stage.SETTLE_SHARE / conditions.fclk
+    return record.inputs()[ramp], (high + low - 1)[ramp], record.residues(instants)
+
+
+# BLOCK RUNS
+def stage_capacitors():
+    """The loop deck's capacitor line with the positive half's sizes from the stage netlist."""
+    sizes = {**capacitors.sizes(CORE.read_text()), **capacitors.sizes(CMFB.read_text())}
+    names = {"cf": "XCFP", "csa": "XCAP", "csb": "XCBP", "ci": "XCIP"}
+    missing = [name for name in names.values() if name not in sizes]
+    if missing:
+        raise RuntimeError(f"the stage netlist lacks {', '.join(missing)}")
+    values = " ".join(f"{short}_w={sizes[name][0] * 1e6:.4g}u {short}_l={sizes[name][1] * 1e6:.4g}u"
+                      for short, name in names.items())
+    return f".param {values}"
+
+
+def block_pair(conditions, code, index):
+    """Differential output of one pair of ringamp half circuits in closed loop, at the settling instant.
+
+    Pairs run one a deck: five pairs in one deck cost eight times one pair.
+    """
+    residue, decision = PAIRS[index]
+    half = (residue + decision * conditions.vref) / 4
+    instant = LOOP_P2 + stage.SETTLE_SHARE / conditions.fclk
+    lines = [f"xpair {PLATES[decision]} {PLATES[-decision]} dz0 dz1 dz2 dz3 vrefp vrefn vq p1 p1b p1e p1eb "
+             f"p2 p2b vdd outa outb pair vin1={{vcm{half:+.6f}}} vpre1={{vcm}} vin2={{vcm{-half:+.6f}}} vpre2={{vcm}}",
+             f".meas tran residue_a find v(outa) at={instant:.5e}",
+             f".meas tran residue_b find v(outb) at={instant:.5e}",
+             ".save v(outa) v(outb)"]
+    stop = instant - 2e-9 + 0.2e-9
+    text = compose(LOOP, conditions, code, [(".param tlong=40n", f".param tlong={stop:.4e}"),
+                                            (LOOP_CAPACITORS, stage_capacitors())])
+    folder = conditions.folder / f"pair{index}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "pairs.sp").write_text("\n".join(lines) + "\n")
+    (folder / "run.sp").write_text(text)
+    try:
+        log, seconds = ngspice(folder)
+    except RuntimeError as error:
+        raise RuntimeError(f"block pair {index} failed: {error}") from None
+    with stage.CPU_LOCK:
+        stage.CPU["blocks"] = stage.CPU.get("blocks", 0.0) + seconds
+    values = measure.read_figures(log, ["residue_a", "residue_b"])
+    return values["residue_a"] - values["residue_b"]
+
+
+def gain_table(conditions, ratio, outputs):
+    """Gain factors against differential output voltage, and the offset, from the pairs' outputs."""
+    ideal = np.array([(1 + ratio) * (residue + decision * conditions.vref) / 2 - decision * ratio * conditions.vref
+                      for residue, decision in PAIRS])
+    outputs = np.asarray(outputs)
+    zero = np.flatnonzero(ideal == 0)
+    if zero.size != 1:
+        raise RuntimeError("the block pairs need exactly one pair at zero residue for the offset")
+    offset = float(outputs[zero[0]])
+    others = ideal != 0
+    factors = (outputs[others] - offset) / ideal[others]
+    voltages = outputs[others]
+    table = sorted(zip(np.concatenate([2 * offset - voltages, voltages]), np.concatenate([factors, factors])))
+    return [(float(voltage), float(factor)) for voltage, factor in table], offset
+
+
+# MODEL
+def model_ramp(folder, parameters, vin_d):
+    rows = model.run_ramp(folder, parameters, list(vin_d))
+    inputs, decisions, outputs = (np.array(column) for column in zip(*rows))
+    if not np.allclose(inputs, vin_d, rtol=0, atol=1e-9):
+        raise RuntimeError("the model ramp returned other inputs than it was given")
+    return decisions, outputs
+
+
+def measure_part(conditions):
+    figures = {}
+    code, found = trim.code_for_part(lambda: stage.trim_part(conditions), "model bench")
+    figures.update(found)
+    figures["cpu_trim_s"] = stage.CPU.pop("steps", 0.0) + stage.CPU.pop("bias", 0.0)
+
+    ratio = capacitors.ratio(CORE.read_text(), *capacitors.corner_density(conditions.header.read_text()))
+    with ThreadPoolExecutor(max_workers=conditions.jobs) as pool:
+        ramp_job = pool.submit(stage_ramp, conditions, code)
+        pair_jobs = [pool.submit(block_pair, conditions, code, index) for index in range(len(PAIRS))]
+        noise_job = pool.submit(stage.run_deck, "noise", conditions, code)
+        vin_d, decisions, residues = ramp_job.result()
+        outputs = [job.result() for job in pair_jobs]
+        noise = noise_job.result()
+    table, offset = gain_table(conditions, ratio, outputs)
+
+    # The corners carry no mismatch, so the comparators take the ideal thresholds.
+    parameters = conditions.folder / "stage.params"
+    model.write_params(parameters, {
+        "ratio": ratio, "vref": conditions.vref, "threshold": conditions.vfs / 8,
+        "offset_high": 0.0, "offset_low": 0.0, "offset": offset,
+        "noise": noise["noise_uv"] * 1e-6 * stage.STAGE_GAIN, "seed": PIPELINE_SEED, "gain": table})
+
+    model_decisions, model_residues = model_ramp(conditions.folder / "model_ramp", parameters, vin_d)
+    gain = measure.segment_gain(vin_d, residues, decisions)
+    gain_model = measure.segment_gain(vin_d, model_residues, model_decisions)
+    figures.update({"gain_error_pct": abs(gain_model / gain - 1) * 100, "stage_gain_model": gain_model,
+                    "stage_gain_transistors": gain, "capacitor_ratio": ratio,
+                    "gain_factor_min": min(factor for _, factor in table),
+                    "gain_factor_max": max(factor for _, factor in table),
+                    "noise_output_uv": noise["noise_uv"] * stage.STAGE_GAIN,
+                    "decisions_unlike_model": int(np.count_nonzero(model_decisions != decisions))})
+
+    codes, words = model.run_pipeline(conditions.folder / "pipeline", parameters, PIPELINE_SAMPLES,
+                                      seed=PIPELINE_SEED)
+    sndr, sfdr = spectrum.figures(codes)
+    figures.update({"sndr_db": sndr, "sfdr_db": sfdr, "stage1_weight_lsb": words[0]})
+    figures.update({f"cpu_{name}_s": seconds for name, seconds in stage.CPU.items()})
+    return figures
+
+
+def main():
+    conditions = stage.Conditions(os.environ)
+    for marker in ("finished", "failed"):
+        (conditions.folder / marker).unlink(missing_ok=True)
+    try:
+        figures = measure_part(conditions)
+    except Exception as error:
+        (conditions.folder / "failed").write_text(f"{type(error).__name__}: {error}\n")
+        raise
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    (conditions.folder / "finished").write_text("")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,3 @@
+.LIB cap_typ
+.include capacitors_mod.lib
+.ENDL cap_typ

@@ -1,0 +1,10 @@
+* two corner sections in the kit's form
+.LIB cap_typ
+.param cap_carea = 1.5E-15
+.include capacitors_mod.lib
+.ENDL cap_typ
+
+.LIB cap_wcs
+.param cap_carea = 1.1*1.5E-15
+.include capacitors_mod.lib
+.ENDL cap_wcs
