@@ -61,6 +61,7 @@ class Conditions:
         self.fixed_code = int(environ["MDAC_CODE"]) if environ.get("MDAC_CODE") else None
         self.jobs = int(environ.get("MDAC_JOBS", "2"))
         self.chosen = [name for name in environ.get("MDAC_DECKS", "").split(",") if name]
+        self.sweep = environ.get("MDAC_TRIM_SWEEP", "") == "1"
         self.overrides = {}
 
     @property
@@ -334,23 +335,79 @@ STEP_WAVES = WAVES + ["vbh", "vbl"]
 
 
 # TRIM
+def trim_probe(point, folder, code, table):
+    """Error of the table's one judged step at the settling instant, at the trim point."""
+    record = transient("steps", point, code, folder, table, True, STEP_WAVES)
+    _, errors = step_errors(record, point, table)
+    return float(errors[0])
+
+
 def trim_part(conditions):
     """The part's code, picked at 27 C and 1.2 V on its own process and mismatch."""
     point = conditions.at_trim_point()
     base = conditions.folder / "trim"
 
-    def probe(code, table, label):
-        record = transient("steps", point, code, base / f"{label}{code}", table, True, STEP_WAVES)
-        _, errors = step_errors(record, point, table)
-        return float(errors[0])
-
     def read_small(code):
-        return trim.Probe(code, probe(code, TRIM_SMALL, "small"))
+        return trim.Probe(code, trim_probe(point, base / f"small{code}", code, TRIM_SMALL))
 
     def read_large(code):
-        return trim.Probe(code, float("nan"), probe(code, TRIM_LARGE, "large"))
+        return trim.Probe(code, float("nan"), trim_probe(point, base / f"large{code}", code, TRIM_LARGE))
 
     return trim.pick(read_small, read_large, start=trim.START_CODE)
+
+
+# TRIM SWEEP
+SWEEP_FILE = "trim_sweep.csv"
+SWEEP_HEADER = "code,small_error_mv,large_error_mv"
+
+
+def sweep_part(conditions):
+    """Both trim probes at every code, as figures and a CSV table in the run folder."""
+    point = conditions.at_trim_point()
+    base = conditions.folder / "trim"
+    probes = [(code, label, table) for code in range(trim.CODES)
+              for label, table in (("small", TRIM_SMALL), ("large", TRIM_LARGE))]
+    with ThreadPoolExecutor(max_workers=conditions.jobs) as pool:
+        errors = list(pool.map(lambda job: trim_probe(point, base / f"{job[1]}{job[0]}", job[0], job[2]), probes))
+    rows = [(code, errors[2 * code] * 1e3, errors[2 * code + 1] * 1e3) for code in range(trim.CODES)]
+    write_sweep(conditions.folder / SWEEP_FILE, rows)
+    figures = {}
+    for code, small, large in rows:
+        figures[f"small_error_mv_code{code}"] = small
+        figures[f"large_error_mv_code{code}"] = large
+    figures["cpu_trim_s"] = CPU.pop("steps", 0.0) + CPU.pop("bias", 0.0)
+    return figures
+
+
+def write_sweep(path, rows):
+    lines = [SWEEP_HEADER] + [f"{code},{small:.6g},{large:.6g}" for code, small, large in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_sweep(path, codes=trim.CODES):
+    """(code, small error, large error) rows in mV, one for every code from 0 up, from a sweep table."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no trim sweep table {path}")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != SWEEP_HEADER:
+        raise ValueError(f"{path}: the first line must be {SWEEP_HEADER!r}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        try:
+            if len(fields) != 3:
+                raise ValueError
+            code, small, large = int(fields[0]), float(fields[1]), float(fields[2])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: expected a code and two errors in mV, got {line!r}") from None
+        if not (np.isfinite(small) and np.isfinite(large)) or small < 0 or large < 0:
+            raise ValueError(f"{path}:{number}: an error must be finite and not negative, got {line!r}")
+        rows.append((code, small, large))
+    found = [row[0] for row in rows]
+    if found != list(range(codes)):
+        raise ValueError(f"{path}: expected codes 0 to {codes - 1} in order, got {found}")
+    return rows
 
 
 # MAIN
@@ -395,6 +452,8 @@ def main():
 
 
 def measure_part(conditions):
+    if conditions.sweep:
+        return sweep_part(conditions)
     figures = {}
     if conditions.fixed_code is not None:
         code = conditions.fixed_code

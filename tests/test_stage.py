@@ -241,3 +241,57 @@ def test_stimulus_holds_each_level_for_one_period(tmp_path):
     assert "0.45000" in text.splitlines()[1]
     assert ".ic v(xdut.xcore.vt)=0.610000" in text
     assert ".csparam stop_time=4.3200e-08" in text
+
+
+# TRIM SWEEP
+def test_sweep_table_round_trip(tmp_path):
+    rows = [(code, 0.5 / (code + 1), 0.01 * code) for code in range(16)]
+    stage.write_sweep(tmp_path / "sweep.csv", rows)
+    back = stage.read_sweep(tmp_path / "sweep.csv")
+    assert [code for code, _, _ in back] == list(range(16))
+    assert np.allclose([small for _, small, _ in back], [small for _, small, _ in rows], rtol=1e-5)
+    assert np.allclose([large for _, _, large in back], [large for _, _, large in rows], rtol=1e-5)
+
+
+@pytest.mark.parametrize("change", [
+    lambda lines: lines[:-1],  # code 15 missing
+    lambda lines: lines[:5] + [lines[6], lines[5]] + lines[7:],  # codes out of order
+    lambda lines: lines[:3] + ["2,0.1"] + lines[4:],  # one error only
+    lambda lines: lines[:3] + ["2,0.1,abc"] + lines[4:],
+    lambda lines: lines[:3] + ["2,0.1,-0.2"] + lines[4:],
+    lambda lines: lines[:3] + ["2,nan,0.2"] + lines[4:],
+    lambda lines: ["code,large_error_mv,small_error_mv"] + lines[1:],
+    lambda lines: [],
+])
+def test_a_garbled_sweep_table_fails(tmp_path, change):
+    path = tmp_path / "sweep.csv"
+    stage.write_sweep(path, [(code, 0.1, 0.2) for code in range(16)])
+    path.write_text("\n".join(change(path.read_text().splitlines())) + "\n")
+    with pytest.raises(ValueError):
+        stage.read_sweep(path)
+
+
+def test_a_missing_sweep_table_fails(tmp_path):
+    with pytest.raises(ValueError, match="no trim sweep table"):
+        stage.read_sweep(tmp_path / "absent.csv")
+
+
+def test_sweep_keeps_small_and_large_apart_at_every_code(tmp_path, monkeypatch):
+    class Part:
+        folder = tmp_path
+        jobs = 2
+
+        def at_trim_point(self):
+            return self
+
+    def probe(point, folder, code, table):
+        # small step in volts: 0.1 mV times the code; large step: 1 mV plus 0.01 mV times the code
+        return (code * 1e-4) if table is stage.TRIM_SMALL else (1e-3 + code * 1e-5)
+
+    monkeypatch.setattr(stage, "trim_probe", probe)
+    figures = stage.sweep_part(Part())
+    assert figures["small_error_mv_code3"] == pytest.approx(0.3)
+    assert figures["large_error_mv_code3"] == pytest.approx(1.03)
+    assert figures["small_error_mv_code15"] == pytest.approx(1.5)
+    rows = stage.read_sweep(tmp_path / stage.SWEEP_FILE)
+    assert rows[7] == (7, pytest.approx(0.7), pytest.approx(1.07))
