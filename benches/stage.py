@@ -367,8 +367,13 @@ def sweep_part(conditions):
     base = conditions.folder / "trim"
     probes = [(code, label, table) for code in range(trim.CODES)
               for label, table in (("small", TRIM_SMALL), ("large", TRIM_LARGE))]
+
+    def run(job):
+        code, label, table = job
+        return trim_probe(point, base / f"{label}{code}", code, table)
+
     with ThreadPoolExecutor(max_workers=conditions.jobs) as pool:
-        errors = list(pool.map(lambda job: trim_probe(point, base / f"{job[1]}{job[0]}", job[0], job[2]), probes))
+        errors = list(pool.map(run, probes))
     rows = [(code, errors[2 * code] * 1e3, errors[2 * code + 1] * 1e3) for code in range(trim.CODES)]
     write_sweep(conditions.folder / SWEEP_FILE, rows)
     figures = {}
@@ -396,11 +401,11 @@ def read_sweep(path, codes=trim.CODES):
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split(",")
         try:
-            if len(fields) != 3:
-                raise ValueError
             code, small, large = int(fields[0]), float(fields[1]), float(fields[2])
-        except ValueError:
-            raise ValueError(f"{path}:{number}: expected a code and two errors in mV, got {line!r}") from None
+        except (ValueError, IndexError):
+            code = None
+        if code is None or len(fields) != 3:
+            raise ValueError(f"{path}:{number}: expected a code and two errors in mV, got {line!r}")
         if not (np.isfinite(small) and np.isfinite(large)) or small < 0 or large < 0:
             raise ValueError(f"{path}:{number}: an error must be finite and not negative, got {line!r}")
         rows.append((code, small, large))

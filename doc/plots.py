@@ -177,16 +177,17 @@ def trim_sweep(runs, out):
         codes = [code for code, _, _ in rows]
         small = np.maximum([small for _, small, _ in rows], floor)
         large = np.maximum([large for _, _, large in rows], floor)
-        colour = colours.get(corner.split("_")[0], None)
-        axis.semilogy(codes, small, "o-", color=colour, markersize=3, label=corner)
-        axis.semilogy(codes, large, "s--", color=colour, markersize=3)
+        process = corner.split("_")[0]
+        axis.semilogy(codes, small, "o-", color=colours.get(process), markersize=3, label=f"{process} ({corner} part)")
+        axis.semilogy(codes, large, "s--", color=colours.get(process), markersize=3)
         print(f"{corner} ({run}):")
         print("  small (mV): " + " ".join(f"{value:.3g}" for _, value, _ in rows))
         print("  large (mV): " + " ".join(f"{value:.3g}" for _, _, value in rows))
     axis.axhline(trim.CREEP_LIMIT * 1e3, color="grey", linestyle=":")
     axis.axhline(trim.SETTLE_LIMIT * 1e3, color="black", linestyle=":")
-    axis.text(15, trim.CREEP_LIMIT * 1e3, "creep", fontsize=7, ha="right", va="top")
-    axis.text(15, trim.SETTLE_LIMIT * 1e3, "settling", fontsize=7, ha="right", va="bottom")
+    axis.text(9, trim.CREEP_LIMIT * 1e3, "creep limit", fontsize=7, va="bottom")
+    axis.text(9, trim.SETTLE_LIMIT * 1e3 * 1.1, "settling limit", fontsize=7, va="bottom")
+    axis.set_ylim(top=3)
     axis.set_xlabel("dead-zone code")
     axis.set_ylabel("error at p2 + 9 ns (mV)")
     axis.set_title("Trim probes at 27 C, 1.2 V, stage with extracted blocks\n"
@@ -242,7 +243,7 @@ def pipeline_spectrum(run, out):
     axis.plot(frequency[1:] / 1e6, level[1:], linewidth=0.7)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("power (dBFS)")
-    axis.set_title(f"Pipeline model, {Path(run).name}, {codes.size} samples: "
+    axis.set_title(f"Pipeline model, {Path(run).name}, {codes.size} samples at 50 MS/s\n"
                    f"SNDR {sndr:.1f} dB, SFDR {sfdr:.1f} dBc", fontsize=8)
     axis.grid(True)
     figure.tight_layout()
@@ -291,15 +292,18 @@ def main():
     out = args.out
     out.mkdir(parents=True, exist_ok=True)
     chosen = False
-    if args.deadzone is not None:
-        deadzone(args.deadzone or None, out)
-        chosen = True
-    if args.trim is not None:
-        trim_sweep(args.trim, out)
-        chosen = True
-    if args.spectrum is not None:
-        pipeline_spectrum(args.spectrum or None, out)
-        chosen = True
+    try:
+        if args.deadzone is not None:
+            deadzone(args.deadzone or None, out)
+            chosen = True
+        if args.trim is not None:
+            trim_sweep(args.trim, out)
+            chosen = True
+        if args.spectrum is not None:
+            pipeline_spectrum(args.spectrum or None, out)
+            chosen = True
+    except (ValueError, RuntimeError) as error:
+        raise SystemExit(f"plots: {error}")
     if args.layout:
         for block in ("ringamp", "ringamp_cm", "dzladder"):
             layout(block, out)

@@ -255,7 +255,7 @@ def test_sweep_table_round_trip(tmp_path):
 
 @pytest.mark.parametrize("change", [
     lambda lines: lines[:-1],  # code 15 missing
-    lambda lines: lines[:5] + [lines[6], lines[5]] + lines[7:],  # codes out of order
+    lambda lines: lines[:5] + [lines[6], lines[5]] + lines[7:],  # codes swapped
     lambda lines: lines[:3] + ["2,0.1"] + lines[4:],  # one error only
     lambda lines: lines[:3] + ["2,0.1,abc"] + lines[4:],
     lambda lines: lines[:3] + ["2,0.1,-0.2"] + lines[4:],
@@ -285,7 +285,7 @@ def test_sweep_keeps_small_and_large_apart_at_every_code(tmp_path, monkeypatch):
             return self
 
     def probe(point, folder, code, table):
-        # small step in volts: 0.1 mV times the code; large step: 1 mV plus 0.01 mV times the code
+        # volts: the small step 0.1 mV a code, the large step 1 mV plus 0.01 mV a code
         return (code * 1e-4) if table is stage.TRIM_SMALL else (1e-3 + code * 1e-5)
 
     monkeypatch.setattr(stage, "trim_probe", probe)
