@@ -5,7 +5,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 STAGE_SIM := build/signoff/mdac.sim.stage/spec
 MODEL_SIM := build/signoff/mdac.sim.model/spec
 
-.PHONY: all packages tables sizes layout stage model calbench calflow spectra crossed test pytest signoff clean
+.PHONY: all packages tables sizes layout stage model calbench calflow spectra plots crossed test pytest signoff clean
 
 all: packages tables sizes stage model calbench calflow
 
@@ -49,6 +49,19 @@ calflow:
 # last signoff run, into build/spectra/results.md. A corner without parameters is listed as missing.
 spectra:
 	$(PYTHON) benches/spectra.py --samples 16384
+
+# Outside CI: the datasheet plots. The trim sweep runs both probes at every code on the tt, ss
+# and ff parts (about 22 CPU minutes a corner); the spectrum takes the model run of `make model`.
+SWEEP_CORNERS := tt ss_hot ff_hot
+plots: layout
+	$(PYTHON) doc/plots.py --deadzone
+	@for c in $(SWEEP_CORNERS); do \
+	  MDAC_TRIM_SWEEP=1 MDAC_JOBS=2 $(SIGNOFF) sim -j 1 --at fclk=50e6 --out build/runs/plots-sweep-$$c \
+	    signoff/mdac.toml stage --corner $$c --samples 0 > build/runs/plots-sweep-$$c.log 2>&1; \
+	  test -f build/runs/plots-sweep-$$c/spec/stage/$${c}_fclk_50000000.0/trim_sweep.csv || { echo "trim sweep failed at $$c"; exit 1; }; \
+	done
+	$(PYTHON) doc/plots.py --trim $(foreach c,$(SWEEP_CORNERS),build/runs/plots-sweep-$(c)/spec/stage/$(c)_fclk_50000000.0)
+	$(PYTHON) doc/plots.py --spectrum
 
 # Outside CI: the shortest bench of each block at the crossed conditions, into build/crossed/results.md.
 crossed: sizes

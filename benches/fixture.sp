@@ -8,11 +8,18 @@ xdut vinp vinn voutp voutn dh dl clk dz0 dz1 dz2 dz3 vrefp vrefn vcm vdd 0 mdac
 .param thigh={0.5/fclk} tlow={0.5/fclk} tlead=3n
 Vclk clk_source 0 pulse(0 {vdd} {tlead} 100p 100p {thigh - 100p} {thigh + tlow})
 
+* NEXT STAGE TRACK CLOCK
+* The next stage's track switches close tload after clk falls, after its own non-overlap and
+* well after this stage has sampled, and open as clk rises. Closed on clkb, the load kicked the
+* Cf plate while it was still being sampled.
+.param tload=1n
+Vloadclk loadck_source 0 pulse({vdd} 0 {tlead} 100p 100p {thigh + tload - 100p} {thigh + tlow})
+
 * NEXT STAGE LOAD
-* The next stage's sampling network tracks while clk is low and samples when clkb falls, just
-* after clk rises. Its switches run on the bench clock driver, not on a clkgen of their own.
-xloadtrackp voutp loadplatep clkb clk vddb 0 bootswitch
-xloadtrackn voutn loadplaten clkb clk vddb 0 bootswitch
+* The next stage's sampling network tracks while clk is low and samples just after clk rises.
+* Its switches run on the bench clock driver, not on a clkgen of their own.
+xloadtrackp voutp loadplatep loadck loadckb vddb 0 bootswitch
+xloadtrackn voutn loadplaten loadck loadckb vddb 0 bootswitch
 XLOADCP loadxp loadplatep cap_cmim w=19.95u l=19.95u
 XLOADCN loadxn loadplaten cap_cmim w=19.95u l=19.95u
 xloadresetp loadcm loadxp clkb clk vddb 0 bootswitch
@@ -52,3 +59,9 @@ XDRVP2 clk clk_mid vddb vddb sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd
 XDRVN2 clk clk_mid 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
 XDRVP3 clkb clk vddb vddb sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 XDRVN3 clkb clk 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
+XDRVP4 loadck_mid loadck_source vddb vddb sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XDRVN4 loadck_mid loadck_source 0 0 sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XDRVP5 loadck loadck_mid vddb vddb sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XDRVN5 loadck loadck_mid 0 0 sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XDRVP6 loadckb loadck vddb vddb sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XDRVN6 loadckb loadck 0 0 sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u

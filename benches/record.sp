@@ -10,6 +10,9 @@ stage record: 33-level ramp, over-range and shifted common mode
 
 .control
 save v(clk) v(vinp) v(vinn) v(voutp) v(voutn) v(dh) v(dl) v(xdut.p2) i(vdd) v(vrefp) v(vrefn)
+* The operating point is a 300 ns pseudo-transient in 2 ns steps, so that the dead-zone lines
+* and the devices' internal nodes start settled.
+optran 0 0 0 2n 300n 0
 tran 0.1n $&stop_time
 wrdata record.txt v(clk) v(vinp) v(vinn) v(voutp) v(voutn) v(dh) v(dl) v(xdut.p2) i(vdd) v(vrefp) v(vrefn)
 .endc

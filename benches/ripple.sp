@@ -11,6 +11,9 @@ stage supply rejection: 30 mVpp at 7 MHz on VDD from the third conversion, mid-s
 
 .control
 save v(clk) v(vinp) v(vinn) v(voutp) v(voutn) v(dh) v(dl) v(xdut.p2)
+* The operating point is a 300 ns pseudo-transient in 2 ns steps, so that the dead-zone lines
+* and the devices' internal nodes start settled.
+optran 0 0 0 2n 300n 0
 tran 0.1n $&stop_time
 wrdata ripple.txt v(clk) v(vinp) v(vinn) v(voutp) v(voutn) v(dh) v(dl) v(xdut.p2)
 .endc

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from mdac import measure, trim  # noqa: E402
-from sizing.spice import ngspice  # noqa: E402
+from sizing.spice import SimulationError, ngspice  # noqa: E402
 
 NOMINAL_FCLK = 50e6
 SETTLE_SHARE = 0.45  # settling instant as a share of the period, 9 ns at 50 MS/s
@@ -92,9 +92,12 @@ class Conditions:
 
 
 # START
-# Decks start from their operating point with the bias network's own operating point and the
-# clock generator's amplify-phase state as guesses. The OSDI devices' internal nodes take no
-# .ic, so a uic start left the dead-zone lines recovering for hundreds of ns at ff_hot.
+# Decks start from an operating point found by a short pseudo-transient (optran in the decks),
+# with the bias network's own operating point and the clock generator's amplify-phase state as
+# guesses. The OSDI devices' internal nodes take no .ic, so a uic start left the dead-zone lines
+# recovering for hundreds of ns at ff_hot. Where the operating point fails (the clock generator
+# at ss_cold) the deck starts from uic with the same bias values as initial conditions.
+OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed", re.I)
 CLOCK_AT_START = {"clk": 0, "clkb": 1, "clk_mid": 1, "xdut.p1": 0, "xdut.p1b": 1, "xdut.p1e": 0,
                   "xdut.p1eb": 1, "xdut.st": 1, "xdut.p2": 1, "xdut.p2b": 0, "xdut.p2d": 1,
                   "xdut.xclock.p1late": 1, "xdut.xclock.clkdel": 1, "xdut.xclock.p2pre": 0}
@@ -105,7 +108,7 @@ CPU = {}  # seconds of ngspice CPU by deck, the trim's probes under "steps" unti
 CPU_LOCK = threading.Lock()  # decks run in parallel and each adds its bias run under "bias"
 
 
-def stimulus(table, conditions, long_phase=False, presets=None):
+def stimulus(table, conditions, long_phase=False, presets=None, uic=False):
     """Input sources, stop time and starting values of one run, from its level table."""
     high = 0.5 / conditions.fclk
     period = high + (LONG_PHASE if long_phase else high)
@@ -119,19 +122,25 @@ def stimulus(table, conditions, long_phase=False, presets=None):
             points += [f"{start:.4e} {value:.5f}", f"{end:.4e} {value:.5f}"]
         lines.append(f"{name} 0 pwl({' '.join(points)})")
     lines.append(f".csparam stop_time={LEAD + len(table) * period + 0.2e-9:.4e}")
-    if presets:
-        # The run opens in the amplify phase (clk low), where the clock generator has one
-        # state. Without these guesses its operating point fails at ss_cold.
+    if presets and uic:
+        for node, value in presets.items():
+            lines.append(f".ic v({node})={value:.6f}")
+    elif presets:
+        # the run opens in the amplify phase (clk low), where the clock generator has one state
         clock = {name: conditions.vdd * high_level for name, high_level in CLOCK_AT_START.items()}
         for node, value in {**clock, **presets}.items():
             lines.append(f".nodeset v({node})={value:.6f}")
     return "\n".join(lines) + "\n"
 
 
-def compose(name, conditions, code):
+def compose(name, conditions, code, uic=False):
     """The deck as ngspice runs it: corner header, cells, code bits, then the deck body."""
     source = (ROOT / "benches" / f"{name}.sp").read_text()
     title, body = source.split("\n", 1)
+    if uic:
+        body, count = re.subn(r"(?m)^(tran \S+ \S+)$", r"\1 uic", body)
+        if count != 1:
+            raise RuntimeError(f"deck {name} has no single tran line for a uic start")
     body = INCLUDE.sub(lambda match: f".include {ROOT / match.group(1)}", body)
     bits = " ".join(f"dzb{bit}={(code >> bit) & 1}" for bit in range(4))
     override = []
@@ -141,14 +150,18 @@ def compose(name, conditions, code):
                       f".param {bits}", body])
 
 
-def simulate(name, conditions, code, folder, stimulus_text=None):
+def simulate(name, conditions, code, folder, stimulus_text=None, uic=False):
     folder.mkdir(parents=True, exist_ok=True)
     if stimulus_text is not None:
         (folder / "stimulus.sp").write_text(stimulus_text)
-    (folder / "run.sp").write_text(compose(name, conditions, code))
+    (folder / "run.sp").write_text(compose(name, conditions, code, uic))
     try:
         log, seconds = ngspice(folder)
-    except RuntimeError as error:
+    except SimulationError as error:
+        with CPU_LOCK:
+            CPU[name] = CPU.get(name, 0.0) + error.seconds
+        if not uic and OP_FAILED.search(error.log):
+            raise OperatingPointError(f"deck {name}: no operating point, see {folder / 'run.log'}") from None
         raise RuntimeError(f"deck {name} failed: {error}") from None
     with CPU_LOCK:
         CPU[name] = CPU.get(name, 0.0) + seconds
@@ -336,11 +349,25 @@ def noise_figures(amplify_path, track_path, gain=STAGE_GAIN):
             "noise_amplify_uv": output / gain * 1e6, "noise_sampled_uv": sampled * 1e6}
 
 
+class OperatingPointError(RuntimeError):
+    pass
+
+
+NO_OPERATING_POINT = set()  # (temp, vdd) where a deck of this part found none
+
+
 def transient(name, conditions, code, folder, table, long_phase, names):
-    """One stage transient from a level table, its bias preset from an operating point at the same code."""
+    """One stage transient from a level table, started from its operating point or else from uic."""
     presets = bias_presets(conditions, code, folder / "bias")
-    text = stimulus(table, conditions, long_phase, presets)
-    folder, _ = simulate(name, conditions, code, folder, text)
+    point = (conditions.temp, conditions.vdd)
+    if point not in NO_OPERATING_POINT:
+        try:
+            simulate(name, conditions, code, folder, stimulus(table, conditions, long_phase, presets))
+            return Record(folder / f"{name}.txt", conditions.vdd, names)
+        except OperatingPointError:
+            NO_OPERATING_POINT.add(point)
+            (folder / "run_op.log").write_bytes((folder / "run.log").read_bytes())
+    simulate(name, conditions, code, folder, stimulus(table, conditions, long_phase, presets, uic=True), uic=True)
     return Record(folder / f"{name}.txt", conditions.vdd, names)
 
 

@@ -91,6 +91,18 @@ Stage benches
 - **Main ringamps limit-cycled at mid-scale in the stage (tt).** At codes 4, 6, 7 and 9 the outputs cycled by about 70 mV each around mid-rail after small steps (stage stability deck: 266 to 333 mV p-p differential at codes 4, 6 and 7, 288 mV at code 9), although the half-circuit block bench passed at dV = 0.2 V. The stage's own loads and bias network leave less margin than the block bench. Code 12 stopped the cycling but left a slow weak-zone tail (1.35 mV at p2 + 9 ns), and code 10 (dV = 0.35 V) met both settling and ring-down at tt (stage settle and stability decks), so the stage runs at code 10.
 - **A loose tolerance hid the limit cycle.** The same linearity deck at code 6 gave 1.4 mV with reltol = 1e-3 and 141 mV with reltol = 1e-4, because Gear integration with large steps damped the cycle. Every stage deck now runs at reltol = 1e-4.
 
+- **Next-stage load closed while the stage was sampling.** The fixture's load track switches ran on clkb, so they closed one gate after clk fell, before p1e and p1, and shared the 600 fF load (still at the previous residue) onto the Cf plate while it was being sampled. The sampled charge then depended on the previous residue, and the stage gain read 0.06% (tt) and 0.16% (ff_hot) below the closed-loop block runs of the model bench, with equal ringamp gain (x against output) in both. The load's track switches now run on their own clock, one PULSE source through the bench driver, which closes them 1 ns after clk falls (after the next stage's own non-overlap) and opens them as clk rises. The model bench at ff_hot then agreed within 0.025%, and a conversion became cheaper (a 7-conversion ramp at ff_hot took 66 s of CPU against 83 s).
+- **Dead-zone lines recovering after a uic start (ff_hot).** .ic cannot preset the PSP devices' internal nodes, so a uic start kicked the line decoupling, and vbh - vt and vt - vbl fell from about 450 to 287 and 310 mV over the first 250 ns. The first judged step missed settling by 1.1 mV, and the stage gain of a short ramp drifted from 1.9714 to 1.9639. The decks now take their operating point from a 300 ns pseudo-transient in 2 ns steps (optran), with the bias network's operating point and the clock generator's amplify-phase state as guesses, and the first conversion sees settled lines. ngspice's default search (gmin and source stepping, then a 10 us pseudo-transient) took 60 to 150 s of CPU a deck there. At ss_cold the clock generator still has no operating point, so those decks start from uic as before, after one failed attempt.
+- **Each .noise ran a second operating point.** The noise deck ran op before each noise analysis, which finds its own. The explicit op lines are gone, which gave identical spectra in 60% of the CPU (ff_hot).
+
+Stage model
+-----------
+
+- **A first-order fit read the DAC levels as gain.** The model bench first compared the gains of the linearity fit (one gain and one offset over all segments). On the stage the D = +1 and D = -1 segments sat about 0.55 mV off the pin reference, which moved the fitted gain to 1.98713 against a slope of 1.989 within the segments, and the model differed by 0.15% at tt. The bench now compares the slope of the residue against the input with one offset for each decision (the interstage gain), which the DAC levels do not move.
+- **Five block pairs in one deck cost eight times one pair.** With five ringamp half-circuit pairs and their five bias networks in one transient the deck took 150 s of CPU at tt against 18.5 s for one pair, because the extracted ladders' coupling capacitors fill the matrix. The pairs now run one a deck.
+- **Ramp levels inside the redundancy.** A ramp level at 0.3 V, 100 mV from the upper threshold, was decided D = 0 by the stage at ss_cold in its first conversions. The levels now sit 150 mV or more from each threshold, where the function row requires the ideal decision.
+- **model_gain at ff_hot (three attempts).** Against the 0.1% limit the bench gave 0.15% at tt with the first-order fit, 0.22% at ff_hot with the segment slope on recovering lines, and 0.16% at ff_hot with settled lines and the load still closing on clkb. With the load on its own clock it gave 0.025% at ff_hot.
+
 Layout
 ------
 

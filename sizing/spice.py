@@ -61,6 +61,13 @@ def run(deck, outputs=(), timeout=600):
         return result.stdout, files
 
 
+class SimulationError(RuntimeError):
+    def __init__(self, message, log, seconds):
+        super().__init__(message)
+        self.log = log
+        self.seconds = seconds
+
+
 def ngspice(folder, deck="run.sp"):
     """Run a deck in batch mode in its folder; (log, CPU seconds). A failed run is an error."""
     with open(Path(folder) / "run.log", "w+") as log_file:
@@ -69,7 +76,8 @@ def ngspice(folder, deck="run.sp"):
         log_file.seek(0)
         log = log_file.read()
     if os.waitstatus_to_exitcode(status) != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|aborted", log):
-        raise RuntimeError(f"ngspice failed, see {Path(folder) / 'run.log'}")
+        raise SimulationError(f"ngspice failed, see {Path(folder) / 'run.log'}", log,
+                              usage.ru_utime + usage.ru_stime)
     return log, usage.ru_utime + usage.ru_stime
 
 

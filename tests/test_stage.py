@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -239,8 +240,22 @@ def test_stimulus_holds_each_level_for_one_period(tmp_path):
     vinp = text.splitlines()[0]
     assert "0.85000" in vinp and "0.60000" in vinp
     assert "0.45000" in text.splitlines()[1]
-    assert ".ic v(xdut.xcore.vt)=0.610000" in text
+    assert ".nodeset v(xdut.xcore.vt)=0.610000" in text
+    assert ".nodeset v(xdut.p2)=1.200000" in text and ".nodeset v(xdut.p1)=0.000000" in text
+    assert ".ic" not in text
     assert ".csparam stop_time=4.3200e-08" in text
+    started = stage.stimulus(rows, Fast(), presets={"xdut.xcore.vt": 0.61}, uic=True)
+    assert ".ic v(xdut.xcore.vt)=0.610000" in started and ".nodeset" not in started
+
+
+def test_compose_adds_uic_to_the_one_tran_line(tmp_path):
+    class Plain(Conditions):
+        overrides = {}
+        header = tmp_path / "header.spice"
+        netlist = tmp_path / "cells.spice"
+    deck = stage.compose("steps", Plain(), 2, uic=True)
+    assert re.search(r"(?m)^tran 0\.1n \$&stop_time uic$", deck)
+    assert not re.search(r"(?m)^tran .* uic$", stage.compose("steps", Plain(), 2))
 
 
 # TRIM SWEEP
