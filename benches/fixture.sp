@@ -8,16 +8,11 @@ xdut vinp vinn voutp voutn dh dl clk dz0 dz1 dz2 dz3 vrefp vrefn vcm vdd 0 mdac
 .param thigh={0.5/fclk} tlow={0.5/fclk} tlead=3n
 Vclk clk_source 0 pulse(0 {vdd} {tlead} 100p 100p {thigh - 100p} {thigh + tlow})
 
-* NEXT STAGE TRACK CLOCK
-* The next stage's track switches close tload after clk falls, after its own non-overlap and
-* well after this stage has sampled, and open as clk rises. Closed on clkb, the load kicked the
-* Cf plate while it was still being sampled.
-.param tload=1n
-Vloadclk loadck_source 0 pulse({vdd} 0 {tlead} 100p 100p {thigh + tload - 100p} {thigh + tlow})
-
 * NEXT STAGE LOAD
 * The next stage's sampling network tracks while clk is low and samples just after clk rises.
-* Its switches run on the bench clock driver, not on a clkgen of their own.
+* Its switches run on the bench clock driver, not on a clkgen of their own. Its track switches
+* close one gate after this stage's p1 falls (loadck), which stands for the next stage's own
+* non-overlap, because a load closed on clkb kicked the Cf plate while it was being sampled.
 xloadtrackp voutp loadplatep loadck loadckb vddb 0 bootswitch
 xloadtrackn voutn loadplaten loadck loadckb vddb 0 bootswitch
 XLOADCP loadxp loadplatep cap_cmim w=19.95u l=19.95u
@@ -59,9 +54,12 @@ XDRVP2 clk clk_mid vddb vddb sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd
 XDRVN2 clk clk_mid 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
 XDRVP3 clkb clk vddb vddb sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 XDRVN3 clkb clk 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
-XDRVP4 loadck_mid loadck_source vddb vddb sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XDRVN4 loadck_mid loadck_source 0 0 sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
-XDRVP5 loadck loadck_mid vddb vddb sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XDRVN5 loadck loadck_mid 0 0 sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
-XDRVP6 loadckb loadck vddb vddb sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XDRVN6 loadckb loadck 0 0 sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+
+* NEXT STAGE TRACK CLOCK
+* loadck = NOR(clk, p1), taken from the stage's own p1 for its timing at every corner
+XLCP1 loadmid clk vddb vddb sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XLCP2 loadck xdut.p1 loadmid vddb sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XLCN1 loadck clk 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XLCN2 loadck xdut.p1 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XLCP3 loadckb loadck vddb vddb sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XLCN3 loadckb loadck 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -100,7 +100,8 @@ class Conditions:
 OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed", re.I)
 CLOCK_AT_START = {"clk": 0, "clkb": 1, "clk_mid": 1, "xdut.p1": 0, "xdut.p1b": 1, "xdut.p1e": 0,
                   "xdut.p1eb": 1, "xdut.st": 1, "xdut.p2": 1, "xdut.p2b": 0, "xdut.p2d": 1,
-                  "xdut.xclock.p1late": 1, "xdut.xclock.clkdel": 1, "xdut.xclock.p2pre": 0}
+                  "xdut.xclock.p1late": 1, "xdut.xclock.clkdel": 1, "xdut.xclock.p2pre": 0,
+                  "loadck": 1, "loadckb": 0}
 
 
 # DECK RUNS

@@ -91,7 +91,7 @@ Stage benches
 - **Main ringamps limit-cycled at mid-scale in the stage (tt).** At codes 4, 6, 7 and 9 the outputs cycled by about 70 mV each around mid-rail after small steps (stage stability deck: 266 to 333 mV p-p differential at codes 4, 6 and 7, 288 mV at code 9), although the half-circuit block bench passed at dV = 0.2 V. The stage's own loads and bias network leave less margin than the block bench. Code 12 stopped the cycling but left a slow weak-zone tail (1.35 mV at p2 + 9 ns), and code 10 (dV = 0.35 V) met both settling and ring-down at tt (stage settle and stability decks), so the stage runs at code 10.
 - **A loose tolerance hid the limit cycle.** The same linearity deck at code 6 gave 1.4 mV with reltol = 1e-3 and 141 mV with reltol = 1e-4, because Gear integration with large steps damped the cycle. Every stage deck now runs at reltol = 1e-4.
 
-- **Next-stage load closed while the stage was sampling.** The fixture's load track switches ran on clkb, so they closed one gate after clk fell, before p1e and p1, and shared the 600 fF load (still at the previous residue) onto the Cf plate while it was being sampled. The sampled charge then depended on the previous residue, and the stage gain read 0.06% (tt) and 0.16% (ff_hot) below the closed-loop block runs of the model bench, with equal ringamp gain (x against output) in both. The load's track switches now run on their own clock, one PULSE source through the bench driver, which closes them 1 ns after clk falls (after the next stage's own non-overlap) and opens them as clk rises. The model bench at ff_hot then agreed within 0.025%, and a conversion became cheaper (a 7-conversion ramp at ff_hot took 66 s of CPU against 83 s).
+- **Next-stage load closed while the stage was sampling.** The fixture's load track switches ran on clkb, so they closed one gate after clk fell, before p1e and p1, and shared the 600 fF load (still at the previous residue) onto the Cf plate while it was being sampled. The sampled charge then depended on the previous residue, and the stage gain read 0.06% (tt) and 0.16% (ff_hot) below the closed-loop block runs of the model bench, with equal ringamp gain (x against output) in both. The load's track switches now close one gate after the stage's own p1 falls (a NOR of clk and p1 in the bench), which stands for the next stage's non-overlap. A first fix closed them 1 ns after clk fell from a PULSE source of their own. The model bench at ff_hot then agreed within 0.025%, but the load arrived in the middle of the slew, and the ss part's large step at 27 C and 1.2 V missed by 1.22 mV at code 0, so its trim found no code. With the NOR the same probe (code 2) left 0.193 mV.
 - **Dead-zone lines recovering after a uic start (ff_hot).** .ic cannot preset the PSP devices' internal nodes, so a uic start kicked the line decoupling, and vbh - vt and vt - vbl fell from about 450 to 287 and 310 mV over the first 250 ns. The first judged step missed settling by 1.1 mV, and the stage gain of a short ramp drifted from 1.9714 to 1.9639. The decks now take their operating point from a 300 ns pseudo-transient in 2 ns steps (optran), with the bias network's operating point and the clock generator's amplify-phase state as guesses, and the first conversion sees settled lines. ngspice's default search (gmin and source stepping, then a 10 us pseudo-transient) took 60 to 150 s of CPU a deck there. At ss_cold the clock generator still has no operating point, so those decks start from uic as before, after one failed attempt.
 - **Each .noise ran a second operating point.** The noise deck ran op before each noise analysis, which finds its own. The explicit op lines are gone, which gave identical spectra in 60% of the CPU (ff_hot).
 

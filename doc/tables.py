@@ -1,0 +1,165 @@
+"""Writes doc/results.rst, the datasheet's results tables, from the run folders of one signoff run."""
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build" / "signoff"
+CONFIGS = ["mdac", "ringamp", "ringamp_cm", "dzladder"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+FIGURE = re.compile(r"^([a-z]\w*) = ([-+0-9.eE]+|nan|inf)$", re.M)
+
+# STAGE AND MODEL FIGURES BY CORNER
+STAGE_FIGURES = [
+    ("dead_zone_code", "trimmed code", "{:.0f}"),
+    ("function_error_pct", "function (% of full scale)", "{:.3g}"),
+    ("linearity_error_mv", "linearity (mV)", "{:.3g}"),
+    ("settle_error_mv", "settling (mV)", "{:.3g}"),
+    ("psrr_error_mv", "psrr (mV)", "{:.2g}"),
+    ("noise_uv", "noise (uV rms)", "{:.3g}"),
+    ("power_mw", "power (mW, judged at tt)", "{:.3g}"),
+    ("ring_dm_mv", "stability (mV p-p)", "{:.2g}"),
+    ("ring_cm_mv", "stability_cm (mV p-p)", "{:.2g}"),
+    ("startup_cycles", "startup (cycles)", "{:.0f}"),
+    ("cm_error_mv", "output_cm (mV)", "{:.3g}"),
+    ("least_vds_mv", "least output Vds (mV)", "{:.0f}"),
+    ("stage_gain", "stage gain, first-order fit", "{:.4f}"),
+]
+FAST_FIGURES = [("settle_error_mv", "settling at 80 MS/s (mV)", "{:.3g}"),
+                ("dead_zone_code", "trimmed code at 80 MS/s", "{:.0f}")]
+MODEL_FIGURES = [
+    ("dead_zone_code", "trimmed code", "{:.0f}"),
+    ("stage_gain_transistors", "stage gain, transistors (segment slope)", "{:.5f}"),
+    ("stage_gain_model", "stage gain, model", "{:.5f}"),
+    ("gain_error_pct", "model_gain (%)", "{:.3f}"),
+    ("gain_factor_min", "least closed-loop gain factor of the block runs", "{:.5f}"),
+    ("noise_output_uv", "model noise, output-referred (uV rms)", "{:.3g}"),
+    ("sndr_db", "pipeline_sndr (dB)", "{:.2f}"),
+    ("sfdr_db", "pipeline_sfdr (dBc)", "{:.2f}"),
+    ("stage1_weight_lsb", "first stage's calibrated weight (LSB)", "{:.2f}"),
+]
+
+
+def limits():
+    """{row: (config, bound text, min, max, stretch)} from the limits files and the project's own rows."""
+    rows = {}
+    for config in CONFIGS:
+        for path in (ROOT / "signoff" / f"{config}.limits.toml", ROOT / "signoff" / f"{config}.toml"):
+            if not path.is_file():
+                continue
+            data = tomllib.loads(path.read_text())
+            for spec in data.get("spec", []):
+                low, high = spec.get("min"), spec.get("max")
+                unit = spec.get("unit", "")
+                bound = " and ".join(text for text in (
+                    f"at least {low:g} {unit}" if low is not None else "",
+                    f"at most {high:g} {unit}" if high is not None else "") if text)
+                rows[spec["name"]] = (config, bound, low, high, bool(spec.get("stretch")))
+    return rows
+
+
+def values(config, runs=RUNS):
+    path = runs / config / "spec" / "values.csv"
+    if not path.is_file():
+        raise SystemExit(f"tables: no {path}; run signoff first")
+    with open(path, newline="") as handle:
+        return list(csv.DictReader(handle))
+
+
+def passes(value, low, high):
+    return (low is None or value >= low) and (high is None or value <= high)
+
+
+def worst(entries, low, high):
+    """The entry farthest outside, or nearest to, the bound."""
+    def badness(entry):
+        value = float(entry["value"])
+        return max(value - high if high is not None else float("-inf"),
+                   low - value if low is not None else float("-inf"))
+    return max(entries, key=badness)
+
+
+def where_text(where):
+    return where.replace(" fclk=80000000.0", " at 80 MS/s").replace(" fclk=50000000.0", "").replace("_sample_", " sample ")
+
+
+def row_table(runs=RUNS):
+    bounds = limits()
+    lines = []
+    for config in CONFIGS:
+        entries = values(config, runs)
+        by_row = {}
+        for entry in entries:
+            by_row.setdefault(entry["row"], []).append(entry)
+        for name, (owner, bound, low, high, stretch) in bounds.items():
+            if owner != config:
+                continue
+            found = by_row.get(name, [])
+            if not found:
+                lines.append((name, config, bound, "", "", "not measured"))
+                continue
+            typical = [entry for entry in found if entry["where"].split()[0] == "tt"]
+            worst_entry = worst(found, low, high)
+            met = all(passes(float(entry["value"]), low, high) for entry in found)
+            status = ("met" if met else "not met") + (", stretch" if stretch else "")
+            netlist = worst_entry["netlist"]
+            lines.append((name, config, bound, f"{float(typical[0]['value']):.3g}" if typical else "",
+                          f"{float(worst_entry['value']):.3g} ({where_text(worst_entry['where'])}, {netlist})",
+                          status))
+    return lines
+
+
+def printed(runs, config, bench, folder):
+    log = runs / config / "spec" / bench / folder / "command.log"
+    if not log.is_file():
+        return {}
+    return {name: float(value) for name, value in FIGURE.findall(log.read_text())}
+
+
+def corner_table(runs, config, bench, figures, suffix=""):
+    columns = [printed(runs, config, bench, corner + suffix) for corner in CORNERS]
+    rows = []
+    for key, label, form in figures:
+        rows.append([label] + [form.format(column[key]) if key in column else "" for column in columns])
+    return rows
+
+
+def list_table(header, rows, widths=None):
+    out = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        out.append(f"   * - {row[0]}")
+        out += [f"     - {cell if cell != '' else ' '}" for cell in row[1:]]
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="results tables of one signoff run")
+    parser.add_argument("--runs", type=Path, default=RUNS)
+    parser.add_argument("--run-name", required=True, help="how the datasheet names the run, such as a commit")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "results.rst")
+    args = parser.parse_args(argv)
+
+    rows = row_table(args.runs)
+    text = [f".. Generated by doc/tables.py from the signoff run of {args.run_name}; do not edit.", ""]
+    text.append(list_table(["Row", "Limit", "tt", "Worst measured (where, netlist)", "Status"],
+                           [[name, bound, typical, worst_text, status]
+                            for name, _, bound, typical, worst_text, status in rows]))
+    text.append(f"Stage bench figures of each corner's part, the same run:\n")
+    stage_rows = corner_table(args.runs, "mdac", "stage", STAGE_FIGURES)
+    stage_rows += corner_table(args.runs, "mdac", "stage", FAST_FIGURES, "_fclk_80000000.0")
+    text.append(list_table(["Figure"] + CORNERS, stage_rows))
+    text.append(f"Model bench figures of each corner's part, the same run:\n")
+    text.append(list_table(["Figure"] + CORNERS, corner_table(args.runs, "mdac", "model", MODEL_FIGURES)))
+    args.out.write_text("\n".join(text))
+    print("| Row | Limit | tt | Worst measured (where) | Status |\n|---|---|---|---|---|")
+    for name, config, bound, typical, worst_text, status in rows:
+        label = name if config == "mdac" else f"{name} ({config})"
+        print(f"| {label} | {bound} | {typical} | {worst_text} | {status} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

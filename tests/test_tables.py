@@ -1,0 +1,43 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
+import tables  # noqa: E402
+
+
+def entries(*pairs):
+    return [{"value": str(value), "where": where} for where, value in pairs]
+
+
+def test_worst_of_a_max_row_in_both_orders():
+    rows = entries(("tt", 0.3), ("ff_hot", 1.5), ("ss_hot", 0.2))
+    assert tables.worst(rows, None, 0.8)["where"] == "ff_hot"
+    assert tables.worst(rows[::-1], None, 0.8)["where"] == "ff_hot"
+
+
+def test_worst_of_a_min_row_in_both_orders():
+    rows = entries(("tt", 61.3), ("ss_cold", 55.0), ("ff_hot", 60.7))
+    assert tables.worst(rows, 56, None)["where"] == "ss_cold"
+    assert tables.worst(rows[::-1], 56, None)["where"] == "ss_cold"
+
+
+def test_passes_and_names():
+    assert tables.passes(0.4, None, 0.4) and not tables.passes(0.41, None, 0.4)
+    assert tables.passes(56, 56, None) and not tables.passes(-56, 56, None)
+    assert tables.where_text("tt_sample_9") == "tt sample 9"
+    assert tables.where_text("ff_hot fclk=80000000.0") == "ff_hot at 80 MS/s"
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(SystemExit):
+        tables.values("mdac", tmp_path)
+
+
+def test_printed_figures(tmp_path):
+    folder = tmp_path / "mdac" / "spec" / "stage" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("noise\nsettle_error_mv = 0.154\ndead_zone_code = 2\nbad = x\n")
+    assert tables.printed(tmp_path, "mdac", "stage", "tt") == {"settle_error_mv": 0.154, "dead_zone_code": 2.0}
+    assert tables.printed(tmp_path, "mdac", "stage", "ss_cold") == {}
