@@ -24,9 +24,10 @@ PIPELINE_SAMPLES = int(os.environ.get("MODEL_SAMPLES", "1024"))
 PIPELINE_SEED = 1
 
 # STAGE RAMP
-# Two levels in each segment, each 150 mV or more from a threshold, where the stage's decision
-# must be the ideal one and the model's comparators decide alike.
-RAMP = [(0.0, 0.0, "lead")] + [(level, 0.0, "ramp") for level in (-0.75, -0.4, -0.05, 0.05, 0.4, 0.75)]
+# Two levels in the D = 0 and D = +1 segments, each 150 mV or more from a threshold, where the
+# stage's decision must be the ideal one and the model's comparators decide alike. The D = -1
+# segment mirrors D = +1 in a stage without mismatch.
+RAMP = [(0.0, 0.0, "lead")] + [(level, 0.0, "ramp") for level in (-0.05, 0.05, 0.4, 0.75)]
 
 # BLOCK PAIRS
 # Ideal differential residue and decision of each pair. A pair's halves take +vin_d/2 and

@@ -56,11 +56,13 @@ Bsamplep samplep 0 v = (2 * v(voutp, xcore.xp) + v(pa, xcore.xp) + v(pb, xcore.x
 Bsamplen samplen 0 v = (2 * v(voutn, xcore.xn) + v(na, xcore.xn) + v(nb, xcore.xn)) / 4
 
 .control
+op
 noise v(voutp, voutn) vinp dec 20 1k 100g
 setplot noise1
 wrdata noise_amplify.txt onoise_spectrum
 alterparam amplify=0
 reset
+op
 noise v(samplep, samplen) vinp dec 20 1k 100g
 setplot noise3
 wrdata noise_track.txt onoise_spectrum

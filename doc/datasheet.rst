@@ -59,271 +59,106 @@ Pins
      - supply
      - 1.08 to 1.32 V
 
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - supply (vdd)
+     - 1.08 to 1.32 V
+   * - junction temperature
+     - -40 to 125 C
+   * - sample rate
+     - 50 MS/s (80 MS/s is a stretch target)
+   * - full scale
+     - 1.6 Vpp,d at input and output, each output at vcm +- 0.4 V
+   * - references
+     - vcm = VDD/2, vrefp and vrefn = vcm +- 0.4 V, each through 20 ohm in the benches
+   * - input source
+     - 50 ohm per half
+   * - load
+     - the next stage at half scale: 600 fF cap_cmim per half behind a bootstrapped switch, plus 10 fF, tracking from one gate after p1 falls until clk rises
+   * - clock
+     - 50% duty cycle, 100 ps edges at the bench driver's input
+
 Performance
 -----------
 
 The figures come from the signoff run of commit 65e2336 on a clean clone (``.ci/run``). The stage ran with ringamp, ringamp_cm and dzladder extracted from their layout and the other blocks as schematics with estimated wire loads, each corner's part trimmed at 27 C and 1.2 V and run at the corner's own temperature and supply. The block rows ran on their own extracted block. Worst figures are taken over the five corners, over ten fixed-seed mismatch samples at tt for the mismatch rows, and at 80 MS/s for settling_80. Both parts of the noise figure are estimates from .noise (the amplify phase held in p2, the track phase held in p1 and integrated on the sampling plates), because ngspice has no periodic noise analysis. The linearity fit takes the DAC levels from the reference measured at the stage's pins, 0.72 to 0.89 mV below vfs/2, because the sub-ADC divider's 20 uA drops across the bench's 20 ohm reference sources.
 
+.. include:: results.rst
+
+Stage model
+-----------
+
+The real-number model (``model/stage.sv``) follows the stage's equations. Two comparators with offsets decide D = dh + dl - 1 against thresholds at +-vfs/8. The ideal residue is y = (1 + Cs/Cf) vin - D (Cs/Cf) vref, and the model's output is vout = G(vout) y + offset + n. G is the closed-loop gain factor against output voltage, interpolated in a table, and n is Gaussian noise from a seeded generator whose rms is the stage's noise estimate. Parameters are read from a text file at run time, and a missing, unknown or garbled entry stops the simulation.
+
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Limit
-     - tt
-     - Worst measured (where)
-     - Status
-   * - function_tt
-     - at most 5 % of full scale
-     - 0.277
-     - 0.277 (tt)
-     - met
-   * - function
-     - at most 5 % of full scale
-     - 0.277
-     - 0.950 (ff_hot)
-     - met
-   * - function_mismatch
-     - at most 5 % of full scale
-     -  
-     - 1.37 (tt sample 9)
-     - met
-   * - linearity
-     - at most 0.8 mV peak
-     - 0.325
-     - 15.3 (ss_cold), 1.54 (ff_hot)
-     - not met
-   * - settling
-     - at most 0.4 mV
-     - 0.097
-     - 8.08 (ss_cold), 1.11 (ff_hot)
-     - not met
-   * - settling_80
-     - at most 0.4 mV
-     - 0.040
-     - 15.3 (ss_cold)
-     - stretch, not met
-   * - psrr
-     - at most 1.5 mV peak
-     - 0.00012
-     - 11.9 (ss_cold)
-     - not met
-   * - psrr_mismatch
-     - at most 1.5 mV peak
-     -  
-     - 0.590 (tt sample 9)
-     - met
+   * - Parameter
+     - Source at each corner
+   * - ratio (Cs/Cf)
+     - the sizes of Cf, Cs_a and Cs_b in the stage netlist, with the kit's cap_cmim area and sidewall densities at the corner
+   * - gain table G(vout)
+     - closed-loop transient runs of ringamp half-circuit pairs (the extracted ringamp, Cf, Cs, Cinj and the next stage's load at the netlist's sizes, the dead-zone bias at the trimmed code), read at p2 + 9 ns, at 0.4 and 0.8 V of differential output; the pair at -y mirrors the pair at y
+   * - offset
+     - the pair at zero residue (zero at a corner, since both halves are the same circuit)
    * - noise
-     - at most 200 uV rms
-     - 99.9
-     - 196 (ss_hot)
-     - met
-   * - power
-     - at most 2.0 mW
-     - 1.10
-     - 1.10 (tt)
-     - met
-   * - stability
-     - at most 0.1 mV p-p
-     - 0.0023
-     - 0.639 (ss_cold)
-     - not met
-   * - stability_cm
-     - at most 1.0 mV p-p
-     - 0.049
-     - 79.7 (ss_cold)
-     - not met
-   * - startup
-     - at most 10 cycles
-     - 4
-     - 10 (ss_cold)
-     - met
-   * - model_gain
-     - at most 0.1 %
-     -  
-     -  
-     - not built
-   * - pipeline_sndr
-     - at least 56 dB
-     -  
-     -  
-     - not built
-   * - pipeline_sfdr
-     - at least 70 dBc
-     -  
-     -  
-     - stretch, not built
-   * - cal_bench
-     - at most 0 checks
-     -  
-     -  
-     - not built
-   * - cal_reset
-     - at most 0 outputs
-     -  
-     -  
-     - not built
-   * - cal_route
-     - at most 0 violations
-     -  
-     -  
-     - not built
-   * - cal_slack_slow
-     - at least 0 ns
-     -  
-     -  
-     - not built
-   * - cal_slack_fast
-     - at least 0 ns
-     -  
-     -  
-     - not built
-   * - output_cm
-     - at most 15 mV
-     - 3.55
-     - 61.0 (ss_cold)
-     - not met
-   * - dac_plates
-     - at most 2 mV
-     - 0.00017
-     - 0.00019 (ss_cold)
-     - met
-   * - loop_settling (ringamp, extracted)
-     - at most 0.4 mV
-     - 0.006
-     - 12.5 (ss_cold)
-     - not met
-   * - cm_loop_stability (ringamp_cm, extracted)
-     - at most 1.0 mV p-p
-     - 0.062
-     - 31.5 (ss_cold)
-     - not met
-   * - ladder_monotonic (dzladder, extracted)
-     - 0 steps
-     - 0
-     - 0
-     - met
+     - the stage's .noise estimate (the noise row's figure) times the stage gain of 2
+   * - comparator offsets
+     - zero at a corner, which carries no mismatch; the sub-ADC's systematic error is far inside the 200 mV redundancy
 
+The model bench (``benches/model.py``) trims its own part, runs the block pairs, the noise deck and a 5-conversion stage ramp on transistors, and writes the parameters into its run folder. model_gain compares the slope of the residue against the input, fitted with one offset for each decision, of the model and of the transistor ramp at the same four inputs (two in the D = 0 segment and two in the D = +1 segment). The slope leaves out the DAC levels, which the gain search calibrates on its own.
 
-The same run at each corner, with the code that each corner's part was trimmed to:
+The same bench builds a 10-bit pipeline of eight model stages, each with its own noise seed, and an ideal 2-bit flash (``model/pipeline_tb.sv``). The gain-search engine calibrates each stage's weight from the last stage to the first, and the pipeline then converts a coherent sine of -0.5 dBFS at 509 cycles in 1024 samples (24.85 MHz at 50 MS/s). SNDR and SFDR come from an FFT of the calibrated codes, without a window.
+
+Calibration engine
+------------------
+
+The gain-search engine (``rtl/gain_search.sv``) finds one stage's reconstruction weight by a 16-step binary search. A pair is two conversions with the stage's input just below and just above its upper threshold. With the right weight the reconstructed code is continuous across the threshold, so the sign of word + code_above - code_below says which way the word is off. Each step sums that jump over 64 pairs, whose back-end residue is dithered evenly across one back-end LSB, moves the word down by the step if the sum is positive and up otherwise, and halves the step. The first step is 2^15 word LSBs, so any start word reaches any result, and the search ends within one word LSB (1/64 of a back-end LSB) of the best word. A back end calibrates its stages from the last to the first, each against the stages after it.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-   * - trimmed code
-     - 2
-     - 2
-     - 2
-     - 2
-     - 2
-   * - function (% of full scale)
-     - 0.277
-     - 0.940
-     - 0.323
-     - 0.285
-     - 0.950
-   * - linearity (mV)
-     - 0.325
-     - 15.3
-     - 0.224
-     - 0.605
-     - 1.54
-   * - settling (mV)
-     - 0.097
-     - 8.08
-     - 0.110
-     - 0.080
-     - 1.11
-   * - psrr (mV)
-     - 0.00012
-     - 11.9
-     - 0.033
-     - 0.00025
-     - 0.0017
-   * - noise (uV rms)
-     - 99.9
-     - 82.2
-     - 196
-     - 95.1
-     - 130
-   * - power (mW, judged at tt)
-     - 1.10
-     - 0.236
-     - 0.529
-     - 2.55
-     - 3.59
-   * - stability (mV p-p)
-     - 0.0023
-     - 0.639
-     - 0.0029
-     - 0.0041
-     - 0.061
-   * - stability_cm (mV p-p)
-     - 0.049
-     - 79.7
-     - 0.264
-     - 0.0039
-     - 0.037
-   * - startup (cycles)
-     - 4
-     - 10
-     - 8
-     - 3
-     - 3
-   * - output_cm (mV)
-     - 3.55
-     - 61.0
-     - 13.2
-     - 5.23
-     - 14.8
-   * - least output Vds (mV)
-     - 199
-     - 133
-     - 130
-     - 258
-     - 254
-   * - stage gain
-     - 1.987
-     - 2.001
-     - 1.986
-     - 1.987
-     - 1.963
-   * - reference drop at the pins (mV)
-     - 0.81
-     - 0.79
-     - 0.72
-     - 0.89
-     - 0.83
-   * - settling at 80 MS/s (mV)
-     - 0.040
-     - 15.3
-     - 0.766
-     - 0.191
-     - 1.33
-   * - trimmed code at 80 MS/s
-     - 2
-     - none found, run at 15
-     - none found, run at 15
-     - 2
-     - 2
-   * - loop_settling, extracted ringamp (mV)
-     - 0.006
-     - 12.5
-     - 0.242
-     - 0.025
-     - 0.265
-   * - cm_loop_stability, extracted ringamp_cm (mV p-p)
-     - 0.062
-     - 31.5
-     - 0.181
-     - 0.00025
-     - 0.00069
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - engine clock, 50 MHz
+   * - rst_n
+     - input
+     - asynchronous reset, active low; every output is low after reset
+   * - start
+     - input
+     - starts a search from init_word when the engine is idle
+   * - init_word[15:0]
+     - input
+     - starting word
+   * - pair_request
+     - output
+     - high while the engine waits for a pair
+   * - pair_valid
+     - input
+     - one clock cycle for each pair whose codes are on code_below and code_above
+   * - code_below[17:0], code_above[17:0]
+     - input
+     - signed back-end codes of the pair's two conversions, in back-end LSBs with 6 fraction bits
+   * - busy
+     - output
+     - high from start to the end of the 16th step
+   * - done
+     - output
+     - high after the 16th step until the next start
+   * - gain_word[15:0]
+     - output
+     - the stage's weight in back-end LSBs with 6 fraction bits (1.0 = 64)
 
+A step takes 64 pairs and one clock cycle, so a search takes at least 1,041 clock cycles and, at one pair every two conversions, 2,048 conversions (41 us at 50 MS/s).
 
 Crossed conditions
 ------------------
@@ -451,11 +286,19 @@ Most of dzladder's wiring capacitance is the bars' own capacitance to the substr
 Plots
 -----
 
-Both plots are made by ``python3 doc/plots.py`` from the stage bench's typical-corner run folder of the signoff run named above (the core extracted, trimmed code 2).
+The residue transfer and the settling plot are made by ``python3 doc/plots.py`` from the stage bench's run folders of the signoff run named under Performance, at tt and at ss_cold, the settling row's worst corner (the core extracted, each part at its trimmed code). The spectrum is made by ``python3 doc/plots.py --spectrum`` from the same run's model bench at tt.
 
 .. image:: residue_transfer.png
 
 .. image:: settling.png
+
+.. image:: spectrum.png
+
+The dead-zone voltage of every code is made by ``python3 doc/plots.py --deadzone`` from the dead-zone deck (``benches/blocks/deadzone.sp``) on the schematic bias blocks, at tt for three temperatures and at ss and ff at 27 C, all at 1.2 V. The trim's probe errors against code are made by ``make plots`` from the stage bench in its sweep mode (``MDAC_TRIM_SWEEP=1``), which runs both probes at every code at 27 C and 1.2 V on the tt, ss and ff parts with the drawn blocks extracted. The sweep shown was run at commit de2d4ef, whose bench still closed the next stage's load on clkb and started each deck from uic.
+
+.. image:: deadzone.png
+
+.. image:: trim_sweep.png
 
 Limitations
 -----------

@@ -93,7 +93,7 @@ Stage benches
 
 - **Next-stage load closed while the stage was sampling.** The fixture's load track switches ran on clkb, so they closed one gate after clk fell, before p1e and p1, and shared the 600 fF load (still at the previous residue) onto the Cf plate while it was being sampled. The sampled charge then depended on the previous residue, and the stage gain read 0.06% (tt) and 0.16% (ff_hot) below the closed-loop block runs of the model bench, with equal ringamp gain (x against output) in both. The load's track switches now close one gate after the stage's own p1 falls (a NOR of clk and p1 in the bench), which stands for the next stage's non-overlap. A first fix closed them 1 ns after clk fell from a PULSE source of their own. The model bench at ff_hot then agreed within 0.025%, but the load arrived in the middle of the slew, and the ss part's large step at 27 C and 1.2 V missed by 1.22 mV at code 0, so its trim found no code. With the NOR the same probe (code 2) left 0.193 mV.
 - **Dead-zone lines recovering after a uic start (ff_hot).** .ic cannot preset the PSP devices' internal nodes, so a uic start kicked the line decoupling, and vbh - vt and vt - vbl fell from about 450 to 287 and 310 mV over the first 250 ns. The first judged step missed settling by 1.1 mV, and the stage gain of a short ramp drifted from 1.9714 to 1.9639. The decks now take their operating point from a 300 ns pseudo-transient in 2 ns steps (optran), with the bias network's operating point and the clock generator's amplify-phase state as guesses, and the first conversion sees settled lines. ngspice's default search (gmin and source stepping, then a 10 us pseudo-transient) took 60 to 150 s of CPU a deck there. At ss_cold the clock generator still has no operating point, so those decks start from uic as before, after one failed attempt.
-- **Each .noise ran a second operating point.** The noise deck ran op before each noise analysis, which finds its own. The explicit op lines are gone, which gave identical spectra in 60% of the CPU (ff_hot).
+- **The noise deck's operating point depends on its start.** Without the explicit op before each .noise, the noise analyses found another operating point at tt and ss_cold and gave 175 and 154 uV (signoff run of 494b88d) against 100 and 82 uV (clean-clone run of 65e2336), while ss_hot, ff_cold and ff_hot were unchanged. The explicit op lines stay, although they cost about 40% of the deck's CPU.
 
 Stage model
 -----------

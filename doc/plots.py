@@ -20,6 +20,8 @@ from mdac import trim  # noqa: E402
 from sizing.spice import run_deck  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "mdac" / "spec" / "stage" / "tt"
+WORST = RUN.parent / "ss_cold"  # the settling row's worst corner
+SUPPLY = {"tt": 1.2, "ss_cold": 1.08, "ss_hot": 1.08, "ff_cold": 1.32, "ff_hot": 1.32}
 STAGE_SIM = ROOT / "build" / "signoff" / "mdac.sim.stage" / "spec" / "stage"
 MODEL_SIM = ROOT / "build" / "signoff" / "mdac.sim.model" / "spec" / "model"
 
@@ -45,7 +47,10 @@ def transfer(run, out):
 
 
 def settling(run, out):
-    record = stage.Record(run / "steps" / "steps.txt", 1.2, stage.STEP_WAVES)
+    corner = Path(run).name.split("_fclk")[0]
+    if corner not in SUPPLY:
+        raise ValueError(f"{run} is no corner's stage run")
+    record = stage.Record(run / "steps" / "steps.txt", SUPPLY[corner], stage.STEP_WAVES)
     figure, axis = plt.subplots(figsize=(5, 3.2))
     labels = ["large down", "large up", "mid-scale", "small D = 0", "upper threshold", "lower threshold"]
     judged = np.flatnonzero(stage.roles(record, stage.STEPS) == "step")
@@ -59,7 +64,7 @@ def settling(run, out):
     axis.axhline(0.4, color="grey", linestyle=":")
     axis.set_xlabel("time after p2 rises (ns)")
     axis.set_ylabel("|residue - final| (mV)")
-    axis.set_title("Settling, tt, core extracted")
+    axis.set_title(f"Settling, {corner}, core extracted")
     axis.grid(True, which="both")
     axis.legend(fontsize=7)
     figure.tight_layout()
@@ -279,7 +284,8 @@ def layout(block, out):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--run", type=Path, default=RUN, help="stage bench run folder")
+    parser.add_argument("--run", type=Path, default=RUN, help="stage bench run folder of the residue transfer")
+    parser.add_argument("--settling", type=Path, default=WORST, help="stage bench run folder of the settling plot")
     parser.add_argument("--layout", action="store_true", help="only the drawn blocks, from build/gds")
     parser.add_argument("--deadzone", nargs="?", type=Path, const=False, default=None, metavar="RUNS",
                         help="only the dead-zone plot, from RUNS or from fresh runs of its deck")
@@ -310,8 +316,11 @@ def main():
         return
     if chosen:
         return
-    transfer(args.run, out)
-    settling(args.run, out)
+    try:
+        transfer(args.run, out)
+        settling(args.settling, out)
+    except (ValueError, RuntimeError) as error:
+        raise SystemExit(f"plots: {error}")
 
 
 if __name__ == "__main__":

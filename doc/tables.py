@@ -127,6 +127,21 @@ def corner_table(runs, config, bench, figures, suffix=""):
     return rows
 
 
+def cpu_rows(runs=RUNS):
+    """(run, CPU seconds by part, total) of each stage and model run, from the figures each printed."""
+    rows = []
+    for bench in ("stage", "model"):
+        folder = runs / "mdac" / "spec" / bench
+        if not folder.is_dir():
+            continue
+        for run in sorted(path.name for path in folder.iterdir() if path.is_dir()):
+            figures = printed(runs, "mdac", bench, run)
+            parts = {name[4:-2]: value for name, value in figures.items() if name.startswith("cpu_")}
+            if parts:
+                rows.append((f"{bench} {where_text(run.replace('_fclk_', ' fclk='))}", parts, sum(parts.values())))
+    return rows
+
+
 def list_table(header, rows, widths=None):
     out = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + rows:
@@ -154,6 +169,10 @@ def main(argv=None):
     text.append(f"Model bench figures of each corner's part, the same run:\n")
     text.append(list_table(["Figure"] + CORNERS, corner_table(args.runs, "mdac", "model", MODEL_FIGURES)))
     args.out.write_text("\n".join(text))
+    print()
+    print("| Run | CPU s by part | total s |\n|---|---|---|")
+    for run, parts, total in cpu_rows(args.runs):
+        print(f"| {run} | {', '.join(f'{name} {value:.0f}' for name, value in parts.items())} | {total:.0f} |")
     print("| Row | Limit | tt | Worst measured (where) | Status |\n|---|---|---|---|---|")
     for name, config, bound, typical, worst_text, status in rows:
         label = name if config == "mdac" else f"{name} ({config})"

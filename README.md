@@ -75,14 +75,14 @@ At ss_cold (1.08 V, -40 C) the main ringamps and the common-mode loop still cycl
 
 ## Set-up
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (ngspice models and OSDI files, KLayout technology and PCells), ngspice 45, KLayout, Magic and netgen, Python 3.11 and `signoff`, the project's sign-off tool, which is installed on the design machines and is not part of this repository. The last line that `signoff` prints is its verdict, and only `SIGNOFF PASS` is signed off.
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (ngspice models and OSDI files, KLayout technology and PCells, the standard-cell platform of OpenROAD-flow-scripts), ngspice 45, KLayout, Magic and netgen, Icarus Verilog 13, Verilator 5, Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), Python 3.11 and `signoff`, the project's sign-off tool, which is installed on the design machines and is not part of this repository. The last line that `signoff` prints is its verdict, and only `SIGNOFF PASS` is signed off.
 
 ```
 make
 make test
 ```
 
-`make` installs the Python packages in `requirements.txt`, builds the gm/ID and delay tables, checks every netlist against the sizing scripts, draws the core, runs the stage bench at the typical corner (and at 80 MS/s there) and prints signoff's results table. A missed row leaves its status at 0, and a bench run that failed makes it fail. `make test` runs the Python tests, draws the core (`make layout`, into build/gds) and runs `signoff run` on each configuration in `signoff/`. This is the command that CI runs. `make crossed` runs the shortest bench of each block at the crossed conditions and writes build/crossed/results.md.
+`make` installs the Python packages in `requirements.txt`, builds the gm/ID and delay tables, checks every netlist against the sizing scripts, draws the core, runs the stage bench at the typical corner (and at 80 MS/s there) and the model bench at the typical corner, runs the gain-search engine's bench (`make calbench`) and its OpenROAD flow (`make calflow`), and prints signoff's results tables. A missed row leaves its status at 0, and a bench run that failed makes it fail. `make test` runs the Python tests, draws the core (`make layout`, into build/gds) and runs `signoff run` on each configuration in `signoff/`. This is the command that CI runs. Three targets run outside CI: `make crossed` runs the shortest bench of each block at the crossed conditions (build/crossed/results.md), `make spectra` runs 16384-sample spectra of the model pipeline on each corner's parameters from the last signoff run (build/spectra/results.md), and `make plots` runs the dead-zone deck and the trim sweep and redraws the datasheet's plots.
 
 ## Layout of the repository
 
@@ -90,12 +90,16 @@ make test
 |---|---|
 | circuits/ | one ngspice subcircuit a file, leaf blocks and the parents bias, subadc, cmfb, core and mdac |
 | sizing/ | gm/ID and delay tables from ngspice sweeps (into build/tables) and the sizing of each block |
-| benches/ | the stage decks, their common fixture, the command bench `stage`, and block decks under blocks/ |
+| benches/ | the stage decks, their common fixture, the command benches `stage` and `model`, the long-spectra script, and block decks under blocks/ |
 | layout/ | the gdstk script that draws ringamp, ringamp_cm and dzladder from the kit's PCells |
-| mdac/ | measurement code and the trim procedure |
+| mdac/ | measurement code, the trim procedure, the model's parameter file and runner, the spectrum figures |
+| model/ | the real-number SystemVerilog stage model and its ramp and pipeline testbenches |
+| rtl/ | the gain-search engine |
+| tb/ | the engine's self-checking testbench and the command bench `calbench` |
+| flow/ | the OpenROAD-flow-scripts set-up of the engine and the command bench `calflow` |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest of the Python code; cases/, fixtures/ and faults/ |
-| doc/ | datasheet, design review, design notes, plots |
+| doc/ | datasheet (with its generated results tables), design review, design notes, plots and their scripts |
 
 ## Running time
 
