@@ -166,6 +166,13 @@ def main(argv=None):
     stage_rows = corner_table(args.runs, "mdac", "stage", STAGE_FIGURES)
     stage_rows += corner_table(args.runs, "mdac", "stage", FAST_FIGURES, "_fclk_80000000.0")
     text.append(list_table(["Figure"] + CORNERS, stage_rows))
+    samples = [printed(args.runs, "mdac", "stage", f"tt_sample_{index}") for index in range(1, 11)]
+    text.append("Stage bench figures of the ten mismatch samples at tt, the same run:\n")
+    text.append(list_table(["Sample", "trimmed code", "function (% of full scale)", "psrr (mV)"],
+                           [[str(index), f"{figures.get('dead_zone_code', float('nan')):.0f}",
+                             f"{figures.get('function_error_pct', float('nan')):.3g}",
+                             f"{figures.get('psrr_error_mv', float('nan')):.2g}"]
+                            for index, figures in enumerate(samples, 1)]))
     text.append(f"Model bench figures of each corner's part, the same run:\n")
     text.append(list_table(["Figure"] + CORNERS, corner_table(args.runs, "mdac", "model", MODEL_FIGURES)))
     args.out.write_text("\n".join(text))
