@@ -2,6 +2,10 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
+# signoff runs a quarter as many benches as there are cores, and each stage run keeps two decks
+# busy. With every core busy each deck took about a third more CPU (a tt trim probe took 45.9 s
+# beside a whole signoff run and 33.8 s alone).
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n > 3 ? n / 4 : 1 )))
 STAGE_SIM := build/signoff/mdac.sim.stage/spec
 MODEL_SIM := build/signoff/mdac.sim.model/spec
 
@@ -74,7 +78,7 @@ layout:
 	$(PYTHON) layout/draw.py
 
 signoff: sizes layout
-	@for config in $(RUNS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
+	@for config in $(RUNS); do echo "signoff run -j $(SIGNOFF_JOBS) $$config"; $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 
 test: pytest signoff
 
