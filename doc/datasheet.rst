@@ -87,7 +87,7 @@ Operating conditions
 Performance
 -----------
 
-The figures come from the signoff run of commit 65e2336 on a clean clone (``.ci/run``). The stage ran with ringamp, ringamp_cm and dzladder extracted from their layout and the other blocks as schematics with estimated wire loads, each corner's part trimmed at 27 C and 1.2 V and run at the corner's own temperature and supply. The block rows ran on their own extracted block. Worst figures are taken over the five corners, over ten fixed-seed mismatch samples at tt for the mismatch rows, and at 80 MS/s for settling_80. Both parts of the noise figure are estimates from .noise (the amplify phase held in p2, the track phase held in p1 and integrated on the sampling plates), because ngspice has no periodic noise analysis. The linearity fit takes the DAC levels from the reference measured at the stage's pins, 0.72 to 0.89 mV below vfs/2, because the sub-ADC divider's 20 uA drops across the bench's 20 ohm reference sources.
+The figures come from the signoff run of commit 6ee0c5c on a clean clone (``.ci/run``). The stage ran with ringamp, ringamp_cm and dzladder extracted from their layout and the other blocks as schematics with estimated wire loads, each corner's part trimmed at 27 C and 1.2 V and run at the corner's own temperature and supply. The block rows ran on their own extracted block. The model rows come from the real-number model with the parameters that the model bench took at each corner from its own runs (described under Stage model), the calibration rows from the engine's RTL and its flow. Worst figures are taken over the five corners, over ten fixed-seed mismatch samples at tt for the mismatch rows, and at 80 MS/s for settling_80. Both parts of the noise figure are estimates from .noise (the amplify phase held in p2, the track phase held in p1 and integrated on the sampling plates), because ngspice has no periodic noise analysis. The linearity fit takes the DAC levels from the reference measured at the stage's pins, about 0.8 mV below vfs/2, because the sub-ADC divider's 20 uA drops across the bench's 20 ohm reference sources.
 
 .. include:: results.rst
 
@@ -104,7 +104,7 @@ The real-number model (``model/stage.sv``) follows the stage's equations. Two co
    * - ratio (Cs/Cf)
      - the sizes of Cf, Cs_a and Cs_b in the stage netlist, with the kit's cap_cmim area and sidewall densities at the corner
    * - gain table G(vout)
-     - closed-loop transient runs of ringamp half-circuit pairs (the extracted ringamp, Cf, Cs, Cinj and the next stage's load at the netlist's sizes, the dead-zone bias at the trimmed code), read at p2 + 9 ns, at 0.4 and 0.8 V of differential output; the pair at -y mirrors the pair at y
+     - closed-loop transient runs of ringamp half-circuit pairs (the extracted ringamp, with Cf, Cs and Cinj at the netlist's sizes, the DAC's switch sizes, the next stage's 600 fF load and the dead-zone bias at the trimmed code), read at p2 + 9 ns, at 0.4 and 0.8 V of differential output; the pair at -y mirrors the pair at y
    * - offset
      - the pair at zero residue (zero at a corner, since both halves are the same circuit)
    * - noise
@@ -119,7 +119,7 @@ The same bench builds a 10-bit pipeline of eight model stages, each with its own
 Calibration engine
 ------------------
 
-The gain-search engine (``rtl/gain_search.sv``) finds one stage's reconstruction weight by a 16-step binary search. A pair is two conversions with the stage's input just below and just above its upper threshold. With the right weight the reconstructed code is continuous across the threshold, so the sign of word + code_above - code_below says which way the word is off. Each step sums that jump over 64 pairs, whose back-end residue is dithered evenly across one back-end LSB, moves the word down by the step if the sum is positive and up otherwise, and halves the step. The first step is 2^15 word LSBs, so any start word reaches any result, and the search ends within one word LSB (1/64 of a back-end LSB) of the best word. A back end calibrates its stages from the last to the first, each against the stages after it.
+The gain-search engine (``rtl/gain_search.sv``) finds one stage's reconstruction weight by a 16-step binary search. A pair is two conversions with the stage's input just below and just above its upper threshold. With the right weight the reconstructed code is continuous across the threshold, so the sign of word + code_above - code_below says which way the word is off. Each step sums that jump over 64 pairs, whose back-end residue is dithered evenly across one back-end LSB, moves the word down by the step if the sum is positive and up otherwise, and halves the step. The first step is 2^15 word LSBs, so any start word reaches any result, and the search ends within one word LSB (1/64 of a back-end LSB) of the best word. In the model pipeline the dither is added to the calibrated stage's residue ahead of the back end, and a chip must supply it with its calibration input. A back end calibrates its stages from the last to the first, each against the stages after it.
 
 .. list-table::
    :header-rows: 1
@@ -159,6 +159,10 @@ The gain-search engine (``rtl/gain_search.sv``) finds one stage's reconstruction
      - the stage's weight in back-end LSBs with 6 fraction bits (1.0 = 64)
 
 A step takes 64 pairs and one clock cycle, so a search takes at least 1,041 clock cycles and, at one pair every two conversions, 2,048 conversions (41 us at 50 MS/s).
+
+The engine's testbench (``tb/gain_search_tb.sv``, run by ``tb/calbench.py``) runs around the stage model in Icarus and in Verilator at gain factors of 0.97, 0.99, 1.0 and 1.01. Each run makes seven searches: from 0, mid-scale, full scale and near the answer, one with gaps and stray pair_valid pulses, one with a start while busy, and one after a reset in the middle of a search. It checks each word against the exact best word and the handshake, and a reset test with every input unknown counts the outputs that are unknown after reset. In the run named under Performance no check failed in either simulator, Verilator's lint of the RTL gave no warning, and no output was unknown after reset. The planted logic fault (the step halving one step late) is caught by the same bench.
+
+The stock OpenROAD flow (``flow/run.sh``, OpenROAD-flow-scripts for ihp-sg13g2) takes the engine from RTL to a routed and filled layout at 50 MHz with a 5% derate on cell and net delays, repairing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. In the same run it left no routing or antenna violation, and its worst slack was 0.355 ns at the slow corner and 0.118 ns at the fast corner, each the least of setup, hold, recovery and removal over every path group.
 
 Crossed conditions
 ------------------
@@ -303,8 +307,8 @@ The dead-zone voltage of every code is made by ``python3 doc/plots.py --deadzone
 Limitations
 -----------
 
-- At ss_cold (1.08 V, -40 C) the main ringamps and the common-mode loop cycle with their lines clipped at the rails, so the stage does not meet its accuracy rows there. The design notes record the attempts.
-- At ff_hot the bench's first large step is still 1.1 mV from its final value at p2 + 9 ns while the dead-zone lines recover from the simulation's start, and linearity misses there with 1.5 mV, a bow of the closed-loop gain over each segment.
+- At ss_cold (1.08 V, -40 C) the main ringamps and the common-mode loop cycle with their lines clipped at the rails, so the stage misses its accuracy rows there. The model's block runs cycle too, so model_gain and pipeline_sndr miss there as well. The design notes record the attempts.
+- settling_80, a stretch row, misses at ss_cold and at ff_hot.
 - The dead-zone lines settle with time constants of 20 to 60 ns after a code change, against 10 ns.
-- Only ringamp, ringamp_cm and dzladder are drawn. The other blocks are simulated as schematics with estimated wire loads.
-- The model, the gain-search engine and the calibration rows are not built.
+- The comparators' aperture skew with a full-scale 25 MHz input is not simulated on transistors.
+- Only ringamp, ringamp_cm and dzladder are drawn. The other blocks are simulated as schematics with estimated wire loads, and the engine's layout comes from the stock flow.

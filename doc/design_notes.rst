@@ -95,13 +95,16 @@ Stage benches
 - **Dead-zone lines recovering after a uic start (ff_hot).** .ic cannot preset the PSP devices' internal nodes, so a uic start kicked the line decoupling, and vbh - vt and vt - vbl fell from about 450 to 287 and 310 mV over the first 250 ns. The first judged step missed settling by 1.1 mV, and the stage gain of a short ramp drifted from 1.9714 to 1.9639. The decks now take their operating point from a 300 ns pseudo-transient in 2 ns steps (optran), with the bias network's operating point and the clock generator's amplify-phase state as guesses, and the first conversion sees settled lines. ngspice's default search (gmin and source stepping, then a 10 us pseudo-transient) took 60 to 150 s of CPU a deck there. At ss_cold the clock generator still has no operating point, so those decks start from uic as before, after one failed attempt.
 - **The noise deck's operating point depends on its start.** Without the explicit op before each .noise, the noise analyses found another operating point at tt and ss_cold and gave 175 and 154 uV (signoff run of 494b88d) against 100 and 82 uV (clean-clone run of 65e2336), while ss_hot, ff_cold and ff_hot were unchanged. The explicit op lines stay, although they cost about 40% of the deck's CPU.
 
+- **CI over its CPU budget.** The clean-clone run of 6ee0c5c took 245.9 CPU minutes against 200, although every stage figure equalled the working tree's run. signoff ran eight benches at once on 8 cores, each stage run with two decks, and a tt trim probe took 45.9 s of CPU beside a whole signoff run against 33.8 s alone (28.8 s for the bench before the load and start changes). The Makefile now runs signoff on a quarter of the cores. In a clean-clone run of 91cb163 with that setting, stopped before it ended, the tt and ss_cold stage runs took 12% and 15% less CPU, so the budget is still not met.
+
 Stage model
 -----------
 
 - **A first-order fit read the DAC levels as gain.** The model bench first compared the gains of the linearity fit (one gain and one offset over all segments). On the stage the D = +1 and D = -1 segments sat about 0.55 mV off the pin reference, which moved the fitted gain to 1.98713 against a slope of 1.989 within the segments, and the model differed by 0.15% at tt. The bench now compares the slope of the residue against the input with one offset for each decision (the interstage gain), which the DAC levels do not move.
 - **Five block pairs in one deck cost eight times one pair.** With five ringamp half-circuit pairs and their five bias networks in one transient the deck took 150 s of CPU at tt against 18.5 s for one pair, because the extracted ladders' coupling capacitors fill the matrix. The pairs now run one a deck.
 - **Ramp levels inside the redundancy.** A ramp level at 0.3 V, 100 mV from the upper threshold, was decided D = 0 by the stage at ss_cold in its first conversions. The levels now sit 150 mV or more from each threshold, where the function row requires the ideal decision.
-- **model_gain at ff_hot (three attempts).** Against the 0.1% limit the bench gave 0.15% at tt with the first-order fit, 0.22% at ff_hot with the segment slope on recovering lines, and 0.16% at ff_hot with settled lines and the load still closing on clkb. With the load on its own clock it gave 0.025% at ff_hot.
+- **The model fault could not be judged on pipeline_sndr.** The planted fault (both feedback capacitors at a sampling half's size) collapsed the model pipeline's SNDR to 7.4 to 7.7 dB, but signoff refused it, because pipeline_sndr already misses at ss_cold without it (signoff run of 494b88d in the working tree). It is now aimed at the project's own row pipeline_sndr_tt, the model's typical-corner acceptance, which also reruns one model bench instead of five.
+- **model_gain missed at ff_hot (three attempts).** Against the 0.1% limit the bench gave 0.15% at tt with the first-order fit, 0.22% at ff_hot with the segment slope on recovering lines, and 0.16% at ff_hot with settled lines and the load still closing on clkb. With the load closing after p1 it gave 0.007 to 0.018% at tt, ss_hot, ff_cold and ff_hot (signoff run of 494b88d in the working tree). At ss_cold the transistor ramp and the block runs both cycle, and it misses with about 1%.
 
 Layout
 ------

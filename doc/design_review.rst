@@ -59,7 +59,7 @@ First review
      - A model gain taken from DC sweeps misses the 9 ns gain by about 1.1%.
      - breaks model_gain
      - model parameters from closed-loop transient runs at the stage's instant
-     - still to come with the model; listed in signoff/pending
+     - model_gain row: the model bench's block pairs are read at p2 + 9 ns with the trimmed code (0.004 to 0.018% at tt, ss_hot, ff_cold and ff_hot in the clean-clone run of 6ee0c5c; 0.99% at ss_cold, where the stage cycles, pending)
 
 Second review
 -------------
@@ -132,7 +132,7 @@ The first build was read as a designer reads a landing, and three trial runs of 
      - CI cost 289 CPU minutes, which a 2-core machine cannot finish in 120 minutes.
      - blocks every landing
      - a budget kept in conversions, dzbias in place of the mux, one record for several rows
-     - the CPU of .ci/run and of each stage run in the README (144.3 and 189.1 CPU minutes in the clean-clone runs of 65e2336 and 531dbf5, the same work, with the drawn blocks extracted and the block rows added)
+     - the CPU of .ci/run and of each stage run in the README (245.9 CPU minutes in the clean-clone run of 6ee0c5c, with the model bench, its fault and the engine's flow added; over the budget, pending)
    * - DR-14
      - make stopped with status 1 on a fresh clone, and the set-up needed a separate pip step.
      - the main job fails for new users
@@ -146,7 +146,7 @@ The first build was read as a designer reads a landing, and three trial runs of 
    * - DR-16
      - The stage decks had no operating point at ss_cold.
      - every row unmeasured at ss_cold
-     - every transient deck starts from uic, with the bias network preset from its own operating point and a 3 ns opening amplify phase
+     - every transient deck starts from an operating point found by a 300 ns pseudo-transient (optran) with the bias network's operating point and the clock generator's state as guesses, and from uic with the bias network preset where that fails, as it does at ss_cold
      - every stage row at ss_cold
    * - DR-17
      - A threshold-tracking current through a switched ladder across the rails misses the temperature window by 45 to 70 mV.
@@ -162,7 +162,7 @@ The first build was read as a designer reads a landing, and three trial runs of 
      - The trim cannot see a 0.4 mV error through a 3.1 mV back-end LSB, and a full-against-shortened difference cancels a static error.
      - a wrong code passes
      - the trim reads the residue through the analog test access at the settling instant and at the end of a 40 ns phase of the same small step, bisects for the creep edge above a creeping start code and checks the large step at the chosen code
-     - trim unit tests (known edge, every code failing, a ringing large step, garbled input); the stage prints its code at every corner
+     - trim unit tests (known edge, every code failing, a ringing large step, garbled input); the stage prints its code at every corner; the trim sweep of every code at 27 C and 1.2 V (make plots, run at de2d4ef) found the small step below 0.016 mV at every code on the tt, ss and ff parts, so the creep edge was code 0 there and the two-code margin set the code
    * - DR-20
      - The budget did not count the trims or the slow corners.
      - risks every landing
@@ -172,7 +172,7 @@ The first build was read as a designer reads a landing, and three trial runs of 
      - At ss_hot full scale the low output keeps 125 mV against the 137 mV its NMOS needs.
      - costs linearity margin at ss_hot
      - common-mode budget of 5 mV at ss_hot, least Vds printed
-     - stage record: least_vds_mv and cm_error_mv at every corner (at ss_hot 130 mV of least Vds and 13.2 mV of output common mode in the clean-clone run of 65e2336, both unmet)
+     - stage record: least_vds_mv and cm_error_mv at every corner (at ss_hot 130 mV of least Vds and 13.1 mV of output common mode in the clean-clone run of 6ee0c5c, both short of the budget)
    * - DR-22
      - At ss the line ends sit within 50 mV of the rails, where no current source has room.
      - breaks the ss trim and ss_cold settling

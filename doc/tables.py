@@ -27,6 +27,7 @@ STAGE_FIGURES = [
     ("cm_error_mv", "output_cm (mV)", "{:.3g}"),
     ("least_vds_mv", "least output Vds (mV)", "{:.0f}"),
     ("stage_gain", "stage gain, first-order fit", "{:.4f}"),
+    ("reference_drop_mv", "reference drop at the pins (mV)", "{:.2f}"),
 ]
 FAST_FIGURES = [("settle_error_mv", "settling at 80 MS/s (mV)", "{:.3g}"),
                 ("dead_zone_code", "trimmed code at 80 MS/s", "{:.0f}")]
@@ -86,8 +87,15 @@ def where_text(where):
     return where.replace(" fclk=80000000.0", " at 80 MS/s").replace(" fclk=50000000.0", "").replace("_sample_", " sample ")
 
 
+def pending_rows():
+    path = ROOT / "signoff" / "pending"
+    keys = [line.split()[0] for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    return {key.split(":")[2] if key.count(":") == 2 else key for key in keys}
+
+
 def row_table(runs=RUNS):
     bounds = limits()
+    pending = pending_rows()
     lines = []
     for config in CONFIGS:
         entries = values(config, runs)
@@ -105,6 +113,8 @@ def row_table(runs=RUNS):
             worst_entry = worst(found, low, high)
             met = all(passes(float(entry["value"]), low, high) for entry in found)
             status = ("met" if met else "not met") + (", stretch" if stretch else "")
+            if not met and name in pending:
+                status += ", pending"
             netlist = worst_entry["netlist"]
             lines.append((name, config, bound, f"{float(typical[0]['value']):.3g}" if typical else "",
                           f"{float(worst_entry['value']):.3g} ({where_text(worst_entry['where'])}, {netlist})",

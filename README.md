@@ -17,61 +17,49 @@ elbow-ring is a residue stage for 10-bit, 50 MS/s pipelined ADCs on IHP SG13G2. 
 
 ## Results
 
-The table gives every row of the specification and the project's own rows from one `.ci/run` on a clean clone of commit 65e2336 (`signoff run` on each configuration in `signoff/`). ringamp, ringamp_cm and dzladder are drawn, and every stage figure comes from the stage with their extracted netlists (Magic, wire capacitance) and the other blocks as schematics with estimated wire loads. The block rows run on their own extracted block. Each corner's part is trimmed first, at 27 C and 1.2 V on the corner's process, and the decks then run at the corner's own temperature and supply with that code. The worst figure of a row is taken over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, over the ten fixed-seed mismatch samples at tt for the mismatch rows, and at 80 MS/s for settling_80. Noise is an estimate from two .noise runs, the amplify phase held in p2 and the track phase held in p1 integrated on the sampling plates, because ngspice has no periodic noise analysis. Rows that are not met or not built are listed with their reasons in `signoff/pending`, which CI prints.
+The table gives every row of the specification and the project's own rows from one `.ci/run` on a clean clone of commit 6ee0c5c (`signoff run` on each configuration in `signoff/`). ringamp, ringamp_cm and dzladder are drawn, and every stage and model figure comes from the stage with their extracted netlists (Magic, wire capacitance) and the other blocks as schematics with estimated wire loads. The block rows run on their own extracted block. Each corner's part is trimmed first, at 27 C and 1.2 V on the corner's process, and the decks then run at the corner's own temperature and supply with that code. The worst figure of a row is taken over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, over the ten fixed-seed mismatch samples at tt for the mismatch rows, and at 80 MS/s for settling_80. Noise is an estimate from two .noise runs, because ngspice has no periodic noise analysis. The model rows come from the real-number model, whose parameters the model bench takes at each corner from its own block runs, and from a pipeline of eight model stages. The calibration rows come from the gain-search engine's RTL (Icarus and Verilator) and from its layout by the stock OpenROAD flow. signoff prints the netlist column as "schematic" for every stage row, because some blocks are schematics.
 
 | Row | Limit | tt | Worst measured (where) | Status |
 |---|---|---|---|---|
-| function_tt | at most 5 % of full scale | 0.277 | 0.277 (tt) | met |
-| function | at most 5 % of full scale | 0.277 | 0.950 (ff_hot) | met |
-| function_mismatch | at most 5 % of full scale | | 1.37 (tt sample 9) | met |
-| linearity | at most 0.8 mV peak | 0.325 | 15.3 (ss_cold), 1.54 (ff_hot) | not met, pending |
-| settling | at most 0.4 mV | 0.097 | 8.08 (ss_cold), 1.11 (ff_hot) | not met, pending |
-| settling_80 | at most 0.4 mV | 0.040 | 15.3 (ss_cold) | stretch, not met |
-| psrr | at most 1.5 mV peak | 0.00012 | 11.9 (ss_cold) | not met, pending |
-| psrr_mismatch | at most 1.5 mV peak | | 0.590 (tt sample 9) | met |
-| noise | at most 200 uV rms | 99.9 | 196 (ss_hot) | met |
-| power | at most 2.0 mW | 1.10 | 1.10 (tt) | met |
-| stability | at most 0.1 mV p-p | 0.0023 | 0.639 (ss_cold) | not met, pending |
-| stability_cm | at most 1.0 mV p-p | 0.049 | 79.7 (ss_cold) | not met, pending |
-| startup | at most 10 cycles | 4 | 10 (ss_cold) | met |
-| model_gain | at most 0.1 % | | | not built |
-| pipeline_sndr | at least 56 dB | | | not built |
-| pipeline_sfdr | at least 70 dBc | | | stretch, not built |
-| cal_bench | at most 0 checks | | | not built |
-| cal_reset | at most 0 outputs | | | not built |
-| cal_route | at most 0 violations | | | not built |
-| cal_slack_slow | at least 0 ns | | | not built |
-| cal_slack_fast | at least 0 ns | | | not built |
-| output_cm | at most 15 mV | 3.55 | 61.0 (ss_cold) | not met, pending |
-| dac_plates | at most 2 mV | 0.00017 | 0.00019 (ss_cold) | met |
-| loop_settling (ringamp, extracted) | at most 0.4 mV | 0.006 | 12.5 (ss_cold) | not met, pending |
-| cm_loop_stability (ringamp_cm, extracted) | at most 1.0 mV p-p | 0.062 | 31.5 (ss_cold) | not met, pending |
-| ladder_monotonic (dzladder, extracted) | 0 steps | 0 | 0 | met |
+| function_tt | at most 5 % of full scale | 0.216 | 0.216 (tt, schematic) | met |
+| function | at most 5 % of full scale | 0.216 | 0.884 (ss_cold, schematic) | met |
+| function_mismatch | at most 5 % of full scale | 0.694 | 1.28 (tt sample 9, schematic) | met |
+| linearity | at most 0.8 mV peak | 0.0706 | 15.6 (ss_cold, schematic) | not met, pending |
+| settling | at most 0.4 mV | 0.124 | 7.68 (ss_cold, schematic) | not met, pending |
+| settling_80 | at most 0.4 mV | 0.0206 | 17.7 (ss_cold at 80 MS/s, schematic) | not met, stretch, pending |
+| psrr | at most 1.5 mV peak | 3.32e-05 | 7.34 (ss_cold, schematic) | not met, pending |
+| psrr_mismatch | at most 1.5 mV peak | 0.194 | 0.311 (tt sample 10, schematic) | met |
+| noise | at most 200 uV rms | 99.9 | 196 (ss_hot, schematic) | met |
+| power | at most 2 mW | 1.11 | 1.11 (tt, schematic) | met |
+| stability | at most 0.1 mV p-p | 0.000229 | 0.584 (ss_cold, schematic) | not met, pending |
+| stability_cm | at most 1 mV p-p | 0.0471 | 95.8 (ss_cold, schematic) | not met, pending |
+| startup | at most 10 cycles | 4 | 10 (ss_cold, schematic) | met |
+| model_gain | at most 0.1 % | 0.0044 | 0.985 (ss_cold, schematic) | not met, pending |
+| pipeline_sndr | at least 56 dB | 61.3 | 54.5 (ss_cold, schematic) | not met, pending |
+| pipeline_sfdr | at least 70 dBc | 76.7 | 56.6 (ss_cold, schematic) | not met, stretch, pending |
+| cal_bench | at most 0 checks | 0 | 0 (tt, configured) | met |
+| cal_reset | at most 0 outputs | 0 | 0 (tt, configured) | met |
+| cal_route | at most 0 violations | 0 | 0 (tt, configured) | met |
+| cal_slack_slow | at least 0 ns | 0.355 | 0.355 (tt, configured) | met |
+| cal_slack_fast | at least 0 ns | 0.118 | 0.118 (tt, configured) | met |
+| output_cm | at most 15 mV | 4.34 | 58.8 (ss_cold, schematic) | not met, pending |
+| pipeline_sndr_tt | at least 56 dB | 61.3 | 61.3 (tt, schematic) | met |
+| dac_plates | at most 2 mV | 0.000174 | 0.000191 (ss_cold, schematic) | met |
+| loop_settling (ringamp) | at most 0.4 mV | 0.006 | 12.5 (ss_cold, layout) | not met, pending |
+| cm_loop_stability (ringamp_cm) | at most 1 mV p-p | 0.0624 | 31.5 (ss_cold, layout) | not met, pending |
+| ladder_monotonic (dzladder) | at most 0 steps | 0 | 0 (tt, layout) | met |
 
-output_cm and dac_plates are the project's own rows. dac_plates runs the decision chain deck (benches/blocks/dac_chain.sp) at five input levels and guards the DAC's plate steering, which the planted circuit fault breaks. The three drawn blocks are clean in DRC and LVS, and the planted layout fault (a Metal1 strap across a ladder segment, tests/faults/dzladder_segment_shorted.patch) is caught by LVS. The stage figures at each corner of the same run follow.
+output_cm, pipeline_sndr_tt and dac_plates are the project's own rows. The datasheet (doc/datasheet.rst) gives each corner's figures of the same run.
 
-| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| trimmed code | 2 | 2 | 2 | 2 | 2 |
-| function (% of full scale) | 0.277 | 0.940 | 0.323 | 0.285 | 0.950 |
-| linearity (mV) | 0.325 | 15.3 | 0.224 | 0.605 | 1.54 |
-| settling (mV) | 0.097 | 8.08 | 0.110 | 0.080 | 1.11 |
-| psrr (mV) | 0.00012 | 11.9 | 0.033 | 0.00025 | 0.0017 |
-| noise (uV rms) | 99.9 | 82.2 | 196 | 95.1 | 130 |
-| power (mW, judged at tt) | 1.10 | 0.236 | 0.529 | 2.55 | 3.59 |
-| stability (mV p-p) | 0.0023 | 0.639 | 0.0029 | 0.0041 | 0.061 |
-| stability_cm (mV p-p) | 0.049 | 79.7 | 0.264 | 0.0039 | 0.037 |
-| startup (cycles) | 4 | 10 | 8 | 3 | 3 |
-| output_cm (mV) | 3.55 | 61.0 | 13.2 | 5.23 | 14.8 |
-| least output Vds (mV) | 199 | 133 | 130 | 258 | 254 |
-| stage gain | 1.987 | 2.001 | 1.986 | 1.987 | 1.963 |
-| reference drop at the pins (mV) | 0.81 | 0.79 | 0.72 | 0.89 | 0.83 |
-| settling at 80 MS/s (mV) | 0.040 | 15.3 | 0.766 | 0.191 | 1.33 |
-| trimmed code at 80 MS/s | 2 | none found, run at 15 | none found, run at 15 | 2 | 2 |
-| loop_settling, extracted ringamp (mV) | 0.006 | 12.5 | 0.242 | 0.025 | 0.265 |
-| cm_loop_stability, extracted ringamp_cm (mV p-p) | 0.062 | 31.5 | 0.181 | 0.00025 | 0.00069 |
+Every binding row is met at tt, ss_hot, ff_cold and ff_hot. At ss_cold (1.08 V, -40 C) the main ringamps and the common-mode loop still cycle, so every accuracy row misses there, and so do the model rows, whose block runs cycle too. The half-circuit deck of the ringamp found no chain that settles there after seven recorded attempts (design notes, "Ring amplifier"). These rows stay in `signoff/pending` with their figures:
 
-At ss_cold (1.08 V, -40 C) the main ringamps and the common-mode loop still cycle, so every accuracy row misses there. The half-circuit deck of the ringamp found no chain that settles there after seven recorded attempts (design notes, "Ring amplifier"). At ff_hot the first judged step is still 1.1 mV from its final value at p2 + 9 ns, because the dead-zone lines are still recovering from the deck's start (.ic cannot preset the OSDI devices' internal nodes, and a 400 ns lead-in that cures it costs about 60 CPU minutes in CI), and the gain's bow over each segment leaves 1.54 mV of linearity error.
+- linearity, settling, psrr, stability, stability_cm and output_cm at ss_cold (15.6 mV, 7.7 mV, 7.3 mV, 0.58 mV p-p, 96 mV p-p and 58.8 mV)
+- model_gain (0.99%) and pipeline_sndr (54.5 dB) at ss_cold; elsewhere 0.004 to 0.018% and 60.4 to 61.3 dB
+- the block rows loop_settling (12.5 mV) and cm_loop_stability (31.5 mV p-p) at ss_cold
+- the stretch rows settling_80 (17.7 mV at ss_cold, 0.445 mV at ff_hot) and pipeline_sfdr (56.6 dBc at ss_cold)
+- parts not built: faster dead-zone lines after a code change, vbl's supply dependence in dzbias, and a transistor run of the comparators' aperture skew
+
+Four planted faults come with the parts they test: a DAC half steered by the wrong decision (dac_plates), a Metal1 strap across a ladder segment (LVS), a search step that halves one step late (cal_bench), and both feedback capacitors drawn at a sampling half's size, which collapses the model pipeline's SNDR. Because pipeline_sndr already misses at ss_cold, the last one is aimed at the project's own row pipeline_sndr_tt, the model's typical-corner acceptance, as function_tt is the stage's.
 
 ## Set-up
 
@@ -103,24 +91,39 @@ make test
 
 ## Running time
 
-Every stage deck runs with `reltol=1e-4` and Gear integration, the tolerance that the 0.1 mV stability row needs, and starts from uic with the bias network preset from its own operating point. A stage run trims its part in two or three probes (five at 80 MS/s for the ss part, which creeps at every code and whose codes above 0 are bisected), each two conversions with 40 ns amplify phases, and then runs its decks: the 38-conversion record (function, linearity, power, output common mode), the step set in 40 ns phases (settling, ring-down), the ripple record, start-up and the two .noise runs. A mismatch sample runs the trim, a 12-conversion function record and the ripple record, and an 80 MS/s run the trim and the step set.
+Every stage deck runs with `reltol=1e-4` and Gear integration, the tolerance that the 0.1 mV stability row needs. A deck takes its operating point from a 300 ns pseudo-transient (ngspice's optran) with the bias network's own operating point and the clock generator's state as guesses, and where that fails, as at ss_cold, it starts from uic with the bias network preset. A stage run trims its part in two probes (up to six where code 0 creeps), each two conversions with 40 ns amplify phases, and then runs its decks: the 38-conversion record (function, linearity, power, output common mode), the step set in 40 ns phases (settling, ring-down), the ripple record, start-up and the two .noise runs. A mismatch sample runs the trim, a 12-conversion function record and the ripple record, and an 80 MS/s run the trim and the step set. A model bench run trims its part, runs three block pairs, the noise deck and a 5-conversion stage ramp, and then the model pipeline in Icarus.
 
-The last run of `.ci/run` on a clean clone, of commit 65e2336 with an empty HOME, took 144.3 CPU minutes (8623 s user and 32 s system, from `/usr/bin/time -v`) and 22.5 minutes of wall time on 8 cores. It ended with status 0: dzladder ended SIGNOFF PASS and mdac, ringamp and ringamp_cm SIGNOFF OPEN. The stage bench's own ngspice runs took 120 of those minutes, the ringamp loop bench 9.5 minutes (111 to 120 s a corner), the ringamp_cm loop deck 5.5 minutes (59 to 77 s a corner), the ladder DC deck 15 s of wall time for its five corners (signoff's spec check of dzladder), and DRC, LVS and extraction of the three drawn blocks about 40 s. The decision chain deck's own time is not printed apart from the mdac spec check; its fault rerun took 35 s of wall time for five corners. The planted circuit fault reran the decision chain deck at five corners in 35 s of wall time, the planted layout fault one DRC and LVS run in 9 s, and the Python tests took 65 s. A 2-core machine needs at least 72 minutes of wall time for the same work (95 minutes at the slower run's CPU), within the 120-minute limit. A second clean-clone run, of 531dbf5, which changed only documents, gave the same figures and ended with status 0, but took 189.1 CPU minutes (11304 s user and 45 s system) and 29.2 minutes of wall time, with each deck 30 to 45% slower than in the run of 65e2336. The CPU of equal work therefore varies by about a third on this machine, and the margin to the 200-minute budget is small. The table gives each stage run's ngspice CPU in seconds in the run of 65e2336, as the bench printed it (cpu_*_s, with the bias operating points in the total).
+The last clean-clone run of `.ci/run`, of commit 6ee0c5c with an empty HOME, ended with status 0 in 41.5 minutes of wall time on 8 cores: dzladder ended SIGNOFF PASS, and mdac, ringamp and ringamp_cm SIGNOFF OPEN. It took 245.9 CPU minutes (14673 s user and 80 s system, from `/usr/bin/time -v`), so the 200-minute budget is not met. The stage bench's ngspice runs took 181 minutes of that (84 at the five corners, 23 at 80 MS/s, 74 for the ten samples), the model bench 22 minutes, the ringamp loop bench 11.8 minutes, and the ringamp_cm loop deck, the fault reruns, the flow, calbench, the Python tests, the tables and the layout checks the rest. In that run signoff ran eight benches at once on 8 cores, each stage run with two decks, and a tt trim probe took 45.9 s of CPU beside such a run against 33.8 s alone. The Makefile now runs signoff on a quarter of the cores. A clean-clone run of 91cb163 with that setting was stopped before it ended, to write up this run. Its two stage runs that had finished took 12% (tt, 899 s) and 15% (ss_cold, 951 s) less CPU than in the run of 6ee0c5c, which would leave the whole run at roughly 215 CPU minutes, still over the budget. The budget stands in `signoff/pending` as ci_cpu_budget. On a 2-core machine the same work needs about two hours of wall time, at the 120-minute limit.
 
-| Stage run | trim | record | steps | ripple | startup | noise | total |
-|---|---|---|---|---|---|---|---|
-| tt | 59 | 341 | 91 | 94 | 109 | 35 | 732 |
-| ss_cold | 55 | 362 | 98 | 102 | 111 | 40 | 771 |
-| ss_hot | 56 | 326 | 88 | 92 | 104 | 8 | 675 |
-| ff_cold | 56 | 360 | 96 | 101 | 114 | 12 | 746 |
-| ff_hot | 58 | 324 | 90 | 88 | 105 | 12 | 683 |
-| tt at 80 MS/s | 58 | | 85 | | | | 144 |
-| ss_cold at 80 MS/s | 147 | | 85 | | | | 234 |
-| ss_hot at 80 MS/s | 153 | | 73 | | | | 226 |
-| ff_cold at 80 MS/s | 63 | | 84 | | | | 149 |
-| ff_hot at 80 MS/s | 61 | | 74 | | | | 138 |
-| ten tt samples (each) | 57 to 73 | 106 to 116 | | 84 to 92 | | | 253 to 279 |
+The table gives each stage and model run's ngspice CPU in seconds in the run of 6ee0c5c, as the benches printed it (cpu_*_s, with the bias operating points).
 
-A stage conversion costs about 9 to 10 s of CPU at every corner (the 38-conversion record takes 324 to 362 s). The extracted blocks added devices (26 against 18 MOS in each main ringamp), and the next stage's sampling switches now run on the bench's clock driver instead of a second clock generator, which more than made up for them.
+| Run | CPU s by part | total s |
+|---|---|---|
+| stage ff_cold | trim 82, bias 7, steps 135, ripple 137, startup 149, noise 18, record 511 | 1038 |
+| stage ff_cold at 80 MS/s | trim 82, bias 2, steps 138 | 222 |
+| stage ff_hot | trim 83, bias 7, steps 128, ripple 125, startup 138, noise 13, record 441 | 936 |
+| stage ff_hot at 80 MS/s | trim 87, bias 3, steps 111 | 201 |
+| stage ss_cold | trim 83, bias 5, steps 152, ripple 141, startup 143, noise 58, record 535 | 1116 |
+| stage ss_cold at 80 MS/s | trim 262, bias 1, steps 133 | 396 |
+| stage ss_hot | trim 83, bias 2, steps 124, ripple 129, startup 144, noise 10, record 439 | 931 |
+| stage ss_hot at 80 MS/s | trim 262, bias 0, steps 118 | 380 |
+| stage tt | trim 85, bias 6, steps 129, ripple 134, startup 141, noise 45, record 477 | 1018 |
+| stage tt at 80 MS/s | trim 87, bias 2, steps 119 | 208 |
+| stage tt sample 1 | trim 82, bias 3, ripple 134, record 162 | 381 |
+| stage tt sample 10 | trim 91, bias 4, ripple 120, record 157 | 371 |
+| stage tt sample 2 | trim 83, bias 3, ripple 137, record 167 | 390 |
+| stage tt sample 3 | trim 79, bias 1, ripple 135, record 168 | 384 |
+| stage tt sample 4 | trim 256, bias 4, ripple 140, record 173 | 572 |
+| stage tt sample 5 | trim 255, bias 3, ripple 134, record 168 | 560 |
+| stage tt sample 6 | trim 169, bias 1, ripple 124, record 163 | 457 |
+| stage tt sample 7 | trim 98, bias 5, ripple 125, record 156 | 383 |
+| stage tt sample 8 | trim 98, bias 4, ripple 124, record 157 | 383 |
+| stage tt sample 9 | trim 270, bias 5, ripple 123, record 155 | 553 |
+| model ff_cold | trim 76, bias 3, blocks 69, noise 18, record 87 | 253 |
+| model ff_hot | trim 102, bias 2, blocks 64, record 71, noise 12 | 251 |
+| model ss_cold | trim 94, bias 1, blocks 88, record 74, noise 58 | 316 |
+| model ss_hot | trim 88, bias 0, blocks 56, record 65, noise 10 | 220 |
+| model tt | trim 99, bias 2, blocks 57, record 62, noise 41 | 260 |
 
-`make` on a clean clone of e7304e7 with an empty HOME took 8.5 minutes of wall time and 17.0 CPU minutes, and ended with status 0.
+The trims of samples 4, 5, 6 and 9 and of the ss parts at 80 MS/s cost two to three times the others, because code 0 creeps on those parts and the trim bisects the codes above it.
+
