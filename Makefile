@@ -1,4 +1,5 @@
 PYTHON ?= python3
+export FLOW_HOME ?= /opt/orfs/flow
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
