@@ -1,5 +1,4 @@
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -18,7 +17,6 @@ CORE = ROOT / "circuits" / "core.sp"
 CMFB = ROOT / "circuits" / "cmfb.sp"
 LOOP_CAPACITORS = ".param cf_w=19.95u cf_l=19.95u csa_w=14.09u csa_l=14.09u csb_w=14.09u csb_l=14.09u ci_w=9.95u ci_l=9.95u"
 LOOP = ROOT / "benches" / "blocks" / "loop.sp"
-INCLUDE = re.compile(r"^\.include\s+((circuits|benches)/\S+)", re.I | re.M)
 LOOP_P2 = 2e-9 + 50e-12  # p2 of the loop deck crosses mid-rail half way up its 100 ps edge
 PIPELINE_SAMPLES = int(os.environ.get("MODEL_SAMPLES", "1024"))
 PIPELINE_SEED = 1
@@ -38,14 +36,13 @@ PLATES = {0: "pdb 0 vdd pd", -1: "vdd pd vdd pd", 1: "pdb 0 pdb 0"}
 
 def compose(deck, conditions, code, replace=()):
     title, body = deck.read_text().split("\n", 1)
-    body = INCLUDE.sub(lambda match: f".include {ROOT / match.group(1)}", body)
+    body = stage.INCLUDE.sub(lambda match: f".include {ROOT / match.group(1)}", body)
     for old, new in replace:
         if old not in body:
             raise RuntimeError(f"{deck.name} has no line {old!r}")
         body = body.replace(old, new)
-    bits = " ".join(f"dzb{bit}={(code >> bit) & 1}" for bit in range(4))
     return "\n".join([title, f".include {conditions.header}", f".include {conditions.netlist}",
-                      f".param {bits}", body])
+                      stage.code_param(code), body])
 
 
 # TRANSISTOR STAGE
@@ -63,7 +60,7 @@ def stage_ramp(conditions, code):
 def stage_capacitors():
     """The loop deck's capacitor line with the positive half's sizes from the stage netlist."""
     sizes = {**capacitors.sizes(CORE.read_text()), **capacitors.sizes(CMFB.read_text())}
-    names = {"cf": "XCFP", "csa": "XCAP", "csb": "XCBP", "ci": "XCIP"}
+    names = {"cf": capacitors.FEEDBACK, "csa": capacitors.SAMPLING[0], "csb": capacitors.SAMPLING[1], "ci": "XCIP"}
     missing = [name for name in names.values() if name not in sizes]
     if missing:
         raise RuntimeError(f"the stage netlist lacks {', '.join(missing)}")
@@ -169,18 +166,7 @@ def measure_part(conditions):
 
 
 def main():
-    conditions = stage.Conditions(os.environ)
-    for marker in ("finished", "failed"):
-        (conditions.folder / marker).unlink(missing_ok=True)
-    try:
-        figures = measure_part(conditions)
-    except Exception as error:
-        (conditions.folder / "failed").write_text(f"{type(error).__name__}: {error}\n")
-        raise
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    (conditions.folder / "finished").write_text("")
-    return 0
+    return stage.run_bench(measure_part)
 
 
 if __name__ == "__main__":

@@ -143,12 +143,16 @@ def compose(name, conditions, code, uic=False):
         if count != 1:
             raise RuntimeError(f"deck {name} has no single tran line for a uic start")
     body = INCLUDE.sub(lambda match: f".include {ROOT / match.group(1)}", body)
-    bits = " ".join(f"dzb{bit}={(code >> bit) & 1}" for bit in range(4))
     override = []
     if conditions.overrides:
         override = [f".temp {conditions.temp:g}", f".param vdd={conditions.vdd:g} vcm={conditions.vcm:g}"]
     return "\n".join([title, f".include {conditions.header}", *override, f".include {conditions.netlist}",
-                      f".param {bits}", body])
+                      code_param(code), body])
+
+
+def code_param(code):
+    """The .param line of the dead-zone code's bits, which the decks' dz3..dz0 sources read."""
+    return ".param " + " ".join(f"dzb{bit}={(code >> bit) & 1}" for bit in range(4))
 
 
 def simulate(name, conditions, code, folder, stimulus_text=None, uic=False):
@@ -483,11 +487,16 @@ def run_deck(name, conditions, code):
 
 
 def main():
+    return run_bench(measure_part)
+
+
+def run_bench(measure):
+    """Runs measure(conditions) on the part in the run folder, prints its figures and marks the folder."""
     conditions = Conditions(os.environ)
     for marker in ("finished", "failed"):
         (conditions.folder / marker).unlink(missing_ok=True)
     try:
-        figures = measure_part(conditions)
+        figures = measure(conditions)
     except Exception as error:
         (conditions.folder / "failed").write_text(f"{type(error).__name__}: {error}\n")
         raise

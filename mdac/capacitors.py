@@ -21,7 +21,7 @@ def sizes(netlist_text):
 
 
 def corner_density(header_text):
-    """(area F/m2, sidewall F/m) of cap_cmim at the corner that a simulation header selects."""
+    """(area F/um2, sidewall F/um) of cap_cmim at the corner that a simulation header selects, as the kit writes them."""
     match = SECTION.search(header_text)
     if not match:
         raise ValueError("the header selects no section of cornerCAP.lib")
@@ -46,6 +46,7 @@ def _number(text):
 
 
 def capacitance(width, length, area, sidewall):
+    """Farads of a cap_cmim of width and length in metres, from densities per um2 and per um."""
     return area * width * length * 1e12 + sidewall * 2 * (width + length) * 1e6
 
 
