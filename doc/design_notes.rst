@@ -91,7 +91,7 @@ Stage benches
 - **Main ringamps limit-cycled at mid-scale in the stage (tt).** At codes 4, 6, 7 and 9 the outputs cycled by about 70 mV each around mid-rail after small steps (stage stability deck: 266 to 333 mV p-p differential at codes 4, 6 and 7, 288 mV at code 9), although the half-circuit block bench passed at dV = 0.2 V. The stage's own loads and bias network leave less margin than the block bench. Code 12 stopped the cycling but left a slow weak-zone tail (1.35 mV at p2 + 9 ns), and code 10 (dV = 0.35 V) met both settling and ring-down at tt (stage settle and stability decks), so the stage runs at code 10.
 - **A loose tolerance hid the limit cycle.** The same linearity deck at code 6 gave 1.4 mV with reltol = 1e-3 and 141 mV with reltol = 1e-4, because Gear integration with large steps damped the cycle. Every stage deck now runs at reltol = 1e-4.
 
-- **Next-stage load closed while the stage was sampling.** The fixture's load track switches ran on clkb, so they closed one gate after clk fell, before p1e and p1, and shared the 600 fF load (still at the previous residue) onto the Cf plate while it was being sampled. The sampled charge then depended on the previous residue, and the stage gain read 0.06% (tt) and 0.16% (ff_hot) below the closed-loop block runs of the model bench, with equal ringamp gain (x against output) in both. The load's track switches now close one gate after the stage's own p1 falls (a NOR of clk and p1 in the bench), which stands for the next stage's non-overlap. A first fix closed them 1 ns after clk fell from a PULSE source of their own. The model bench at ff_hot then agreed within 0.025%, but the load arrived in the middle of the slew, and the ss part's large step at 27 C and 1.2 V missed by 1.22 mV at code 0, so its trim found no code. With the NOR the same probe (code 2) left 0.193 mV.
+- **Next-stage load closed while the stage was sampling.** The fixture's load track switches ran on clkb, so they closed one gate after clk fell, before p1e and p1, and shared the 600 fF load (still at the previous residue) onto the Cf plate while it was being sampled. The sampled charge then depended on the previous residue, and the stage gain read 0.06% (tt) and 0.16% (ff_hot) below the closed-loop block runs of the model bench, with equal ringamp gain (x against output) in both. The load's track switches now close one gate after the stage's own p1 falls (a NOR of clk and p1 in the bench), which stands for the next stage's non-overlap. A first fix closed them 1 ns after clk fell from a PULSE source of their own. The model bench at ff_hot then agreed within 0.025%, but the load arrived in the middle of the slew, and the ss part's large step at 27 C and 1.2 V missed by 1.22 mV at code 0, so its trim found no code. With the NOR the same probe (code 2) left 0.193 mV. A chain of six slow inverters as the delay was tried in between and dropped, because it raised a 7-conversion ramp's CPU from 83 to 107 s at ff_hot.
 - **Dead-zone lines recovering after a uic start (ff_hot).** .ic cannot preset the PSP devices' internal nodes, so a uic start kicked the line decoupling, and vbh - vt and vt - vbl fell from about 450 to 287 and 310 mV over the first 250 ns. The first judged step missed settling by 1.1 mV, and the stage gain of a short ramp drifted from 1.9714 to 1.9639. The decks now take their operating point from a 300 ns pseudo-transient in 2 ns steps (optran), with the bias network's operating point and the clock generator's amplify-phase state as guesses, and the first conversion sees settled lines. ngspice's default search (gmin and source stepping, then a 10 us pseudo-transient) took 60 to 150 s of CPU a deck there. At ss_cold the clock generator still has no operating point, so those decks start from uic as before, after one failed attempt.
 - **The noise deck's operating point depends on its start.** Without the explicit op before each .noise, the noise analyses found another operating point at tt and ss_cold and gave 175 and 154 uV (signoff run of 494b88d) against 100 and 82 uV (clean-clone run of 65e2336), while ss_hot, ff_cold and ff_hot were unchanged. The explicit op lines stay, although they cost about 40% of the deck's CPU.
 
@@ -105,6 +105,17 @@ Stage model
 - **Ramp levels inside the redundancy.** A ramp level at 0.3 V, 100 mV from the upper threshold, was decided D = 0 by the stage at ss_cold in its first conversions. The levels now sit 150 mV or more from each threshold, where the function row requires the ideal decision.
 - **The model fault could not be judged on pipeline_sndr.** The planted fault (both feedback capacitors at a sampling half's size) collapsed the model pipeline's SNDR to 7.4 to 7.7 dB, but signoff refused it, because pipeline_sndr already misses at ss_cold without it (signoff run of 494b88d in the working tree). It is now aimed at the project's own row pipeline_sndr_tt, the model's typical-corner acceptance, which also reruns one model bench instead of five.
 - **model_gain missed at ff_hot (three attempts).** Against the 0.1% limit the bench gave 0.15% at tt with the first-order fit, 0.22% at ff_hot with the segment slope on recovering lines, and 0.16% at ff_hot with settled lines and the load still closing on clkb. With the load closing after p1 it gave 0.007 to 0.018% at tt, ss_hot, ff_cold and ff_hot (signoff run of 494b88d in the working tree). At ss_cold the transistor ramp and the block runs both cycle, and it misses with about 1%.
+
+Model, engine and flow
+----------------------
+
+- **Parameter tokens lost letters in Icarus.** Icarus reads "\r" in a string literal as a plain r, so the model's tokenizer skipped those letters. Blanks are now compared by character code.
+- **Verilator refused a complete line.** Its $sscanf returns -1 when the line ends before the format, and its substr() returned an empty string, so "offset_low 0.0" was refused. The model splits lines by character index and asks for exactly the fields found.
+- **A comment stopped the Verilator build.** A comment beginning with the tool's name is read as a pragma (BADVLTPRAGMA). It was reworded.
+- **False failures in the engine's bench.** Its first cycle bound did not grow with the gap between valid pairs. It now does.
+- **The flow stopped on signed ports.** Yosys's own reader wrote signed ports into the netlist, which OpenROAD's reader refused (STA-0171). The flow synthesises with the slang front end.
+- **No slack by corner.** This OpenROAD has no -corner on report_worst_slack, and the stock final report gives the worst over both corners. A hook writes report_checks -scenes for each corner, which calflow parses.
+- **Routing took 508 CPU seconds.** One site of padding per cell and ABC's area script (a fifth fewer cells) brought the whole flow to 278 s.
 
 Layout
 ------

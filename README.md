@@ -17,37 +17,37 @@ elbow-ring is a residue stage for 10-bit, 50 MS/s pipelined ADCs on IHP SG13G2. 
 
 ## Results
 
-The table gives every row of the specification and the project's own rows from one `.ci/run` on a clean clone of commit 6ee0c5c (`signoff run` on each configuration in `signoff/`). ringamp, ringamp_cm and dzladder are drawn, and every stage and model figure comes from the stage with their extracted netlists (Magic, wire capacitance) and the other blocks as schematics with estimated wire loads. The block rows run on their own extracted block. Each corner's part is trimmed first, at 27 C and 1.2 V on the corner's process, and the decks then run at the corner's own temperature and supply with that code. The worst figure of a row is taken over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, over the ten fixed-seed mismatch samples at tt for the mismatch rows, and at 80 MS/s for settling_80. Noise is an estimate from two .noise runs, because ngspice has no periodic noise analysis. The model rows come from the real-number model, whose parameters the model bench takes at each corner from its own block runs, and from a pipeline of eight model stages. The calibration rows come from the gain-search engine's RTL (Icarus and Verilator) and from its layout by the stock OpenROAD flow. The netlist named after each worst figure is signoff's label: the stage and model benches simulate the three drawn blocks from their extracted netlists and the other blocks as schematics.
+The table gives every row of the specification and the project's own rows from one `.ci/run` on a clean clone of commit 6ee0c5c (`signoff run` on each configuration in `signoff/`). ringamp, ringamp_cm and dzladder are drawn, and every stage and model figure comes from the stage with their extracted netlists (Magic, wire capacitance) and the other blocks as schematics with estimated wire loads. The block rows run on their own extracted block. Each corner's part is trimmed first, at 27 C and 1.2 V on the corner's process, and the decks then run at the corner's own temperature and supply with that code. The worst figure of a row is taken over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, over the ten fixed-seed mismatch samples at tt for the mismatch rows, and at 80 MS/s for settling_80. Noise is an estimate from two .noise runs, because ngspice has no periodic noise analysis. The model rows come from the real-number model, whose parameters the model bench takes at each corner from its own block runs, and from a pipeline of eight model stages. The calibration rows come from the gain-search engine's RTL (Icarus and Verilator) and from its layout by the stock OpenROAD flow. After each worst figure the table names its source: the stage with its core extracted (the three drawn blocks from their extracted netlists, the rest as schematics), the model, the engine's RTL, its flow layout, a schematic deck, or an extracted block alone.
 
 | Row | Limit | tt | Worst measured (where) | Status |
 |---|---|---|---|---|
-| function_tt | at most 5 % of full scale | 0.216 | 0.216 (tt, schematic) | met |
-| function | at most 5 % of full scale | 0.216 | 0.884 (ss_cold, schematic) | met |
-| function_mismatch | at most 5 % of full scale | 0.694 | 1.28 (tt sample 9, schematic) | met |
-| linearity | at most 0.8 mV peak | 0.0706 | 15.6 (ss_cold, schematic) | not met, pending |
-| settling | at most 0.4 mV | 0.124 | 7.68 (ss_cold, schematic) | not met, pending |
-| settling_80 | at most 0.4 mV | 0.0206 | 17.7 (ss_cold at 80 MS/s, schematic) | not met, stretch, pending |
-| psrr | at most 1.5 mV peak | 3.32e-05 | 7.34 (ss_cold, schematic) | not met, pending |
-| psrr_mismatch | at most 1.5 mV peak | 0.194 | 0.311 (tt sample 10, schematic) | met |
-| noise | at most 200 uV rms | 99.9 | 196 (ss_hot, schematic) | met |
-| power | at most 2 mW | 1.11 | 1.11 (tt, schematic) | met |
-| stability | at most 0.1 mV p-p | 0.000229 | 0.584 (ss_cold, schematic) | not met, pending |
-| stability_cm | at most 1 mV p-p | 0.0471 | 95.8 (ss_cold, schematic) | not met, pending |
-| startup | at most 10 cycles | 4 | 10 (ss_cold, schematic) | met |
-| model_gain | at most 0.1 % | 0.0044 | 0.985 (ss_cold, schematic) | not met, pending |
-| pipeline_sndr | at least 56 dB | 61.3 | 54.5 (ss_cold, schematic) | not met, pending |
-| pipeline_sfdr | at least 70 dBc | 76.7 | 56.6 (ss_cold, schematic) | not met, stretch, pending |
-| cal_bench | at most 0 checks | 0 | 0 (tt, configured) | met |
-| cal_reset | at most 0 outputs | 0 | 0 (tt, configured) | met |
-| cal_route | at most 0 violations | 0 | 0 (tt, configured) | met |
-| cal_slack_slow | at least 0 ns | 0.355 | 0.355 (tt, configured) | met |
-| cal_slack_fast | at least 0 ns | 0.118 | 0.118 (tt, configured) | met |
-| output_cm | at most 15 mV | 4.34 | 58.8 (ss_cold, schematic) | not met, pending |
-| pipeline_sndr_tt | at least 56 dB | 61.3 | 61.3 (tt, schematic) | met |
+| function_tt | at most 5 % of full scale | 0.216 | 0.216 (tt, core extracted) | met |
+| function | at most 5 % of full scale | 0.216 | 0.884 (ss_cold, core extracted) | met |
+| function_mismatch | at most 5 % of full scale | 0.694 | 1.28 (tt sample 9, core extracted) | met |
+| linearity | at most 0.8 mV peak | 0.0706 | 15.6 (ss_cold, core extracted) | not met, pending |
+| settling | at most 0.4 mV | 0.124 | 7.68 (ss_cold, core extracted) | not met, pending |
+| settling_80 | at most 0.4 mV | 0.0206 | 17.7 (ss_cold at 80 MS/s, core extracted) | not met, stretch, pending |
+| psrr | at most 1.5 mV peak | 3.32e-05 | 7.34 (ss_cold, core extracted) | not met, pending |
+| psrr_mismatch | at most 1.5 mV peak | 0.194 | 0.311 (tt sample 10, core extracted) | met |
+| noise | at most 200 uV rms | 99.9 | 196 (ss_hot, core extracted) | met |
+| power | at most 2 mW | 1.11 | 1.11 (tt, core extracted) | met |
+| stability | at most 0.1 mV p-p | 0.000229 | 0.584 (ss_cold, core extracted) | not met, pending |
+| stability_cm | at most 1 mV p-p | 0.0471 | 95.8 (ss_cold, core extracted) | not met, pending |
+| startup | at most 10 cycles | 4 | 10 (ss_cold, core extracted) | met |
+| model_gain | at most 0.1 % | 0.0044 | 0.985 (ss_cold, model) | not met, pending |
+| pipeline_sndr | at least 56 dB | 61.3 | 54.5 (ss_cold, model) | not met, pending |
+| pipeline_sfdr | at least 70 dBc | 76.7 | 56.6 (ss_cold, model) | not met, stretch, pending |
+| cal_bench | at most 0 checks | 0 | 0 (tt, RTL) | met |
+| cal_reset | at most 0 outputs | 0 | 0 (tt, RTL) | met |
+| cal_route | at most 0 violations | 0 | 0 (tt, flow layout) | met |
+| cal_slack_slow | at least 0 ns | 0.355 | 0.355 (tt, flow layout) | met |
+| cal_slack_fast | at least 0 ns | 0.118 | 0.118 (tt, flow layout) | met |
+| output_cm | at most 15 mV | 4.34 | 58.8 (ss_cold, core extracted) | not met, pending |
+| pipeline_sndr_tt | at least 56 dB | 61.3 | 61.3 (tt, model) | met |
 | dac_plates | at most 2 mV | 0.000174 | 0.000191 (ss_cold, schematic) | met |
-| loop_settling (ringamp) | at most 0.4 mV | 0.006 | 12.5 (ss_cold, layout) | not met, pending |
-| cm_loop_stability (ringamp_cm) | at most 1 mV p-p | 0.0624 | 31.5 (ss_cold, layout) | not met, pending |
-| ladder_monotonic (dzladder) | at most 0 steps | 0 | 0 (tt, layout) | met |
+| loop_settling (ringamp) | at most 0.4 mV | 0.006 | 12.5 (ss_cold, extracted) | not met, pending |
+| cm_loop_stability (ringamp_cm) | at most 1 mV p-p | 0.0624 | 31.5 (ss_cold, extracted) | not met, pending |
+| ladder_monotonic (dzladder) | at most 0 steps | 0 | 0 (tt, extracted) | met |
 
 output_cm, pipeline_sndr_tt and dac_plates are the project's own rows. The datasheet (doc/datasheet.rst) gives each corner's figures of the same run.
 
@@ -124,6 +124,8 @@ The table gives each stage and model run's ngspice CPU in seconds in the run of 
 | model ss_cold | trim 94, bias 1, blocks 88, record 74, noise 58 | 316 |
 | model ss_hot | trim 88, bias 0, blocks 56, record 65, noise 10 | 220 |
 | model tt | trim 99, bias 2, blocks 57, record 62, noise 41 | 260 |
+
+The block rows' benches in the same run took, at tt, ss_cold, ss_hot, ff_cold and ff_hot: the ringamp loop bench 140, 148, 140, 139 and 143 s (its cpu_s, with its own trim), and the ringamp_cm loop deck 60, 75, 60, 57 and 58 s (ngspice's analysis time).
 
 The trims of samples 4, 5, 6 and 9 and of the ss parts at 80 MS/s cost two to three times the others, because code 0 creeps on those parts and the trim bisects the codes above it.
 
