@@ -38,7 +38,9 @@ SHORT_FUNCTION = ([(0.0, 0.0, "lead")]
                   + [(0.2, 0.0, "level"), (-0.2, 0.0, "level")])
 STEPS = ([(0.8, 0.0, "precharge")] + [(level, 0.0, "step") for level in (-0.8, 0.8, 0.0, 0.01, 0.2, -0.2)])
 RIPPLE = [(0.0, 0.0, "lead"), (0.0, 0.0, "quiet")] + [(0.0, 0.0, "rippled")] * 7
-STARTUP = [(0.35, 0.0, "level")] * 12
+STARTUP = [(0.35, 0.0, "level")] * 26
+STARTUP_COUNTED = 25  # conversions after VDD reaches 95 %
+STARTUP_STEADY = 5  # the last ones, which give the steady value
 TRIM_SMALL = [(0.01, 0.0, "precharge"), (0.01, 0.0, "step")]
 TRIM_LARGE = [(-0.8, 0.0, "precharge"), (0.8, 0.0, "step")]
 
@@ -342,7 +344,17 @@ def psrr_figures(record, table):
 def startup_figures(record, conditions):
     ready = measure.crossings(record.time, record.data["vdd"], 0.95 * conditions.vdd, rising=True)[0]
     counted = record.residues()[record.falls > ready]
-    return {"startup_cycles": measure.startup_cycles(counted, counted[-1], SETTLE_TOLERANCE)}
+    if counted.size < STARTUP_COUNTED:
+        raise ValueError(f"the start-up record holds {counted.size} conversions after the ramp, not {STARTUP_COUNTED}")
+    tail = counted[-STARTUP_STEADY:]
+    figures = {"startup_spread_mv": (tail.max() - tail.min()) * 1e3}
+    try:
+        figures["startup_cycles"] = measure.startup_cycles(counted, SETTLE_TOLERANCE, STARTUP_STEADY)
+    except measure.StartupError as error:
+        # the row fails at this corner; the other decks' figures still stand
+        print(f"stage bench: start-up record: {error}", file=sys.stderr)
+        figures["startup_cycles"] = float("nan")
+    return figures
 
 
 def noise_figures(amplify_path, track_path, gain=STAGE_GAIN):

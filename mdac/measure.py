@@ -238,17 +238,31 @@ def ripple_movement(quiet, rippled):
     return float(np.max(np.abs(rippled - quiet)))
 
 
-def startup_cycles(residues, steady, tolerance):
-    """First cycle from which every residue stays within tolerance of the steady value."""
+def startup_cycles(residues, tolerance, steady_count=5):
+    """First cycle from which every residue stays within tolerance of the steady value.
+
+    The steady value is the mean of the last steady_count residues, which must themselves lie
+    within tolerance of each other, else the record has not settled and StartupError is raised.
+    """
     residues = _vector("residues", residues)
     if not tolerance > 0:
         raise ValueError("tolerance must be positive")
-    outside = np.flatnonzero(np.abs(residues - steady) > tolerance)
-    if outside.size == 0:
-        return 0
-    if outside[-1] == residues.size - 1:
-        raise ValueError("the residues never settle within the tolerance")
-    return int(outside[-1] + 1)
+    if residues.size <= steady_count:
+        raise ValueError(f"the record needs more than {steady_count} residues")
+    tail = residues[-steady_count:]
+    spread = float(tail.max() - tail.min())
+    if spread > tolerance:
+        raise StartupError(spread)
+    outside = np.flatnonzero(np.abs(residues - tail.mean()) > tolerance)
+    return int(outside[-1] + 1) if outside.size else 0
+
+
+class StartupError(ValueError):
+    """The last residues of a start-up record spread by more than the tolerance."""
+
+    def __init__(self, spread):
+        super().__init__(f"the last residues spread by {spread * 1e3:.3g} mV, so the record has not settled")
+        self.spread = spread
 
 
 def worst(values):

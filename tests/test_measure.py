@@ -207,16 +207,29 @@ def test_ripple_movement():
 
 
 def test_startup_cycles():
-    residues = [0.5, -0.3, 0.102, 0.0995, 0.1005, 0.1]
-    assert measure.startup_cycles(residues, 0.1, 1e-3) == 3
-    assert measure.startup_cycles([0.1, 0.1], 0.1, 1e-3) == 0
-    assert measure.startup_cycles([0.1, 0.3, 0.1], 0.1, 1e-3) == 2
-    with pytest.raises(ValueError, match="never"):
-        measure.startup_cycles([0.1, 0.1, 0.2], 0.1, 1e-3)
+    residues = [0.5, -0.3, 0.102, 0.0995, 0.1005, 0.1, 0.1002, 0.0998, 0.1]
+    assert measure.startup_cycles(residues, 1e-3) == 3
+    assert measure.startup_cycles(residues, 1e-3, steady_count=3) == 3
+    assert measure.startup_cycles([0.1] * 6, 1e-3) == 0
+    # a late excursion counts, and the steady value is the mean of the last five
+    assert measure.startup_cycles([0.1, 0.1, 0.1, 0.3, 0.1, 0.1, 0.1, 0.1, 0.1], 1e-3) == 4
+    assert measure.startup_cycles([0.0, 0.1003, 0.1, 0.1, 0.1, 0.1, 0.1], 0.5e-3) == 1
+    assert measure.startup_cycles([0.0, 0.1003, 0.1, 0.1, 0.1, 0.1, 0.1], 0.2e-3) == 2
+
+
+def test_startup_cycles_needs_a_settled_tail():
+    for tail in ([0.1, 0.1, 0.1, 0.1, 0.1012], [0.1012, 0.1, 0.1, 0.1, 0.1]):
+        with pytest.raises(measure.StartupError, match="1.2 mV") as caught:
+            measure.startup_cycles([0.5, 0.3] + tail, 1e-3)
+        assert caught.value.spread == pytest.approx(1.2e-3)
+    with pytest.raises(ValueError, match="more than 5"):
+        measure.startup_cycles([0.1] * 5, 1e-3)
     with pytest.raises(ValueError):
-        measure.startup_cycles([], 0.1, 1e-3)
+        measure.startup_cycles([], 1e-3)
     with pytest.raises(ValueError):
-        measure.startup_cycles(residues, 0.1, 0.0)
+        measure.startup_cycles([0.1] * 7 + [float("nan")], 1e-3)
+    with pytest.raises(ValueError):
+        measure.startup_cycles([0.1] * 8, 0.0)
 
 
 def test_worst_keeps_sign():

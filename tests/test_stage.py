@@ -310,3 +310,38 @@ def test_sweep_keeps_small_and_large_apart_at_every_code(tmp_path, monkeypatch):
     assert figures["small_error_mv_code15"] == pytest.approx(1.5)
     rows = stage.read_sweep(tmp_path / stage.SWEEP_FILE)
     assert rows[7] == (7, pytest.approx(0.7), pytest.approx(1.07))
+
+
+class StartupRecord:
+    """Residues at the conversion ends of a start-up record whose supply ramps in 20 ns."""
+
+    def __init__(self, residues):
+        self.falls = LEAD_FALL + np.arange(len(residues)) * PERIOD
+        self.time = np.linspace(0, self.falls[-1] + PERIOD, 4001)
+        self.data = {"vdd": VDD * np.clip(self.time / 20e-9, 0, 1)}
+        self.values = np.array(residues)
+
+    def residues(self):
+        return self.values
+
+
+LEAD_FALL = 13e-9  # the first conversion samples before the supply is up, and is not counted
+
+
+def test_startup_counts_cycles_after_the_supply_is_up():
+    residues = [0.5, 0.3, 0.2, -0.05, -0.1006] + [-0.1] * 21
+    figures = stage.startup_figures(StartupRecord(residues), Conditions)
+    assert figures["startup_cycles"] == 4
+    assert figures["startup_spread_mv"] == pytest.approx(0.0)
+
+
+def test_startup_without_a_steady_tail_fails_its_row():
+    residues = [0.5] + [-0.1] * 20 + [-0.1, -0.0995, -0.1, -0.1, -0.1]
+    figures = stage.startup_figures(StartupRecord(residues), Conditions)
+    assert np.isnan(figures["startup_cycles"])
+    assert figures["startup_spread_mv"] == pytest.approx(0.5)
+
+
+def test_a_short_startup_record_fails():
+    with pytest.raises(ValueError, match="25"):
+        stage.startup_figures(StartupRecord([-0.1] * 20), Conditions)
