@@ -54,6 +54,14 @@ SWITCH_SHARE = 0.15  # switch resistance against one unit segment
 SWITCH_BODY_V = 0.1  # threshold rise of a switch whose source sits 0.5 V from its bulk
 PULL_DROP_V = 0.025  # line clipped at its rail: drop across the pull device at the gate current
 
+# START-UP
+# The core starts through a device that a copy of MN1 turns off once the core carries current.
+# The lines start at the rail their capacitors go to, and an assist follower beside each law
+# follower slews them inward. At its line's level it carries this share of the follower current.
+START_CURRENT = 25e-6  # least start-up current with the gate at the rail, every corner
+START_PULL_UP_UM = (0.15, 1.0)  # start-up gate pull-up, gate on vt
+ASSIST_SHARE = 0.2
+
 # A line far from its rail (ff_hot, low codes: 0.32 V) must leave the law follower in saturation,
 # so the pull needs at least this gate drive at the follower current at ff_hot.
 PULL_GATE_V = 0.47
@@ -211,6 +219,18 @@ def pull_size_um(kind):
     return width, length
 
 
+def start_width_um():
+    """Start-up device: START_CURRENT at the weakest corner with its gate at VDD and its source at 0 V."""
+    weakest = min(at_vgs(name, "nmos", CORE_LENGTH_UM, corner["vdd"])["id"] for name, corner in corners().items())
+    return round(math.ceil(START_CURRENT / weakest / 0.05) * 0.05, 2)
+
+
+def start_pull_up_ua():
+    """Largest current of the start-up gate's pull-up over the corners, with vt at about VDD/2."""
+    width, length = START_PULL_UP_UM
+    return max(width * at_vgs(name, "pmos", length, corner["vdd"] / 2)["id"] for name, corner in corners().items()) * 1e6
+
+
 def switched_gate_current(kind):
     """Mean current that the main ringamps' pair gates draw from a main line at 50 MHz."""
     return GATE_CURRENT["vbh" if kind == "pmos" else "vbl"]
@@ -246,7 +266,11 @@ def devices():
         Device("XMN2", "nmos", 20.0, mirror, "follower, weak inversion for headroom at ss_cold", ng=4),
         Device("XMP3", "pmos", diode_width_um(), mirror, "mirror input, low Vdsat", ng=4),
         Device("XMP4", "pmos", diode_width_um(), mirror, "feeds MN1, equal to MP3", ng=4),
-        Device("XMS", "nmos", 0.15, 8.0, "start-up, off once vt - a is below its threshold"),
+        Device("XMS", "nmos", start_width_um(), CORE_LENGTH_UM,
+               f"start-up, {START_CURRENT * 1e6:.0f} uA or more with its gate at the rail"),
+        Device("XMSS", "nmos", core_width_um(), CORE_LENGTH_UM, f"core sense, copy of MN1, {core_i:.2f} uA"),
+        Device("XMSP", "pmos", *START_PULL_UP_UM,
+               f"start-up gate pull-up, at most {start_pull_up_ua():.2f} uA against the core sense"),
     ]
 
     # string and follower currents
@@ -270,6 +294,10 @@ def devices():
             density = law_density(kind)
             parts.append(Device(f"{name}{suffix}", kind, width, LAW_LENGTH_UM[kind], f"law follower, {density * 1e9:.0f} nA/um "
                                 f"for {SLOPE * 1e3:.1f} mV/K at the line", ng=fingers(width)))
+            assist = round(ASSIST_SHARE * width, 1)
+            parts.append(Device(f"{name.replace('XML', 'XMA')}{suffix}", kind, assist, LAW_LENGTH_UM[kind],
+                                f"assist follower, {ASSIST_SHARE * FOLLOWER_CURRENT[kind] * 1e6:.1f} uA at the line, "
+                                "slews it inward from its rail", ng=fingers(assist)))
         for kind, name in (("pmos", "XMPH"), ("nmos", "XMNL")):
             width, length = pull_size_um(kind)
             parts.append(Device(f"{name}{suffix}", kind, width, length,
@@ -314,8 +342,10 @@ def netlist():
             line("XMN2", "c", "b", "ra", "vss"),
             line("XMP3", "c", "c", "vdd", "vdd"),
             line("XMP4", "b", "c", "vdd", "vdd"),
-            "* vt is valid as soon as the supply is, so it starts the core and is only a gate here.",
-            line("XMS", "c", "vt", "ra", "vss"),
+            "", "* CORE START-UP",
+            line("XMS", "c", "sd", "ra", "vss"),
+            line("XMSS", "sd", "ra", "vss", "vss"),
+            line("XMSP", "sd", "vt", "vdd", "vdd"),
             "", "* STRING CURRENTS",
             line("XMPS", "h4", "c", "vdd", "vdd"),
             line("XMNS", "l4", "ra", "vss", "vss"),
@@ -323,16 +353,20 @@ def netlist():
             line("XMNSC", "cl", "ra", "vss", "vss"),
             "", "* MAIN LINES",
             line("XMLH", "gh", "h4", "vbh", "vbh"),
+            line("XMAH", "vss", "h4", "vbh", "vbh"),
             line("XMNFH", "gh", "ra", "vss", "vss"),
             line("XMPH", "vbh", "gh", "vdd", "vdd"),
             line("XMLL", "gl", "l4", "vbl", "vss"),
+            line("XMAL", "vdd", "l4", "vbl", "vss"),
             line("XMPFL", "gl", "c", "vdd", "vdd"),
             line("XMNL", "vbl", "gl", "vss", "vss"),
             "", "* CMFB LINES",
             line("XMLHC", "ghc", "ch", "vbhcm", "vbhcm"),
+            line("XMAHC", "vss", "ch", "vbhcm", "vbhcm"),
             line("XMNFHC", "ghc", "ra", "vss", "vss"),
             line("XMPHC", "vbhcm", "ghc", "vdd", "vdd"),
             line("XMLLC", "glc", "cl", "vblcm", "vss"),
+            line("XMALC", "vdd", "cl", "vblcm", "vss"),
             line("XMPFLC", "glc", "c", "vdd", "vdd"),
             line("XMNLC", "vblcm", "glc", "vss", "vss"),
             "", "* CODE SWITCHES"]
@@ -344,12 +378,12 @@ def netlist():
         text += [line(f"XNI{bit}", f"dzb{bit}", f"dz{bit}", "vss", "vss"),
                  line(f"XPI{bit}", f"dzb{bit}", f"dz{bit}", "vdd", "vdd")]
     text += ["", "* DECOUPLING",
-             "* Each line's capacitor goes to the rail opposite its pull, so that the pull itself",
-             "* slews the line from power-up.",
-             line("XCH", "vbh", "vss"), line("XCL", "vdd", "vbl"),
-             line("XCHC", "vbhcm", "vss"), line("XCLC", "vdd", "vblcm"),
+             "* Each line's capacitor goes to the rail that the line sits near, so the line starts there",
+             "* at power-up, where a clipped line stays, and its assist follower slews it inward.",
+             line("XCH", "vbh", "vdd"), line("XCL", "vbl", "vss"),
+             line("XCHC", "vbhcm", "vdd"), line("XCLC", "vblcm", "vss"),
              "", "* WIRE LOADS",
-             "Cwgh gh vss 2f", "Cwgl gl vss 2f", "Cwghc ghc vss 2f", "Cwglc glc vss 2f",
+             "Cwsd sd vss 1f", "Cwgh gh vss 2f", "Cwgl gl vss 2f", "Cwghc ghc vss 2f", "Cwglc glc vss 2f",
              "Cwh4 h4 vss 3f", "Cwl4 l4 vss 3f", "Cwch ch vss 3f", "Cwcl cl vss 3f",
              "Cwvbh vbh vss 5f", "Cwvbl vbl vss 5f", "Cwvbhcm vbhcm vss 5f", "Cwvblcm vblcm vss 5f",
              "", ".ends dzbias", ""]
