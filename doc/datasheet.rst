@@ -20,7 +20,7 @@ The pair's gates take vbh = vt + Vx (NMOS) and vbl = vt - Vx (PMOS). A larger Vx
 A part is trimmed once, at 27 C and 1.2 V, and keeps its code over temperature and supply. The procedure (``mdac/trim.py``) reads the residue through the analog test access, the differential output sampled by the tester's digitizer, at p2 + 9 ns and at the end of a 40 ns amplify phase of the same step:
 
 - A small step (5 mV at each half's input, D = 0, the next stage precharged to the final value by the conversion before) is converted at a probed code. A code whose two readings differ by more than 0.2 mV creeps. The lowest code that does not creep is the creep edge. The search starts at code 0, the typical part's edge. If code 0 creeps, the procedure bisects the codes above it (five probes at most); given no start code it bisects all codes (four or five probes).
-- The code two steps above the edge is taken. A larger code widens the margin against creep at the cold corners but raises the amplify-phase noise at ss_hot (196 uV at code 2, 237 uV at code 5, stage noise deck with the core extracted, netlists of 475d424), and at ff_hot the settling error does not depend on it (1.107 mV at codes 2 and 5, stage steps deck, same netlists). The largest DAC step (from -0.8 to +0.8 V differential) is then converted at that code, and while it misses 0.4 mV the code is stepped back toward the edge.
+- The code two steps above the edge is taken. A larger code widens the margin against creep at the cold corners but raises the amplify-phase noise at ss_hot (the noise deck's 196 uV at code 2 and 237 uV at code 5 on the netlists of 475d424 are withdrawn: the noise deck's held amplify state is not the settled one, so it understates the amplify-phase noise), and at ff_hot the settling error does not depend on it (1.107 mV at codes 2 and 5, stage steps deck, same netlists). The largest DAC step (from -0.8 to +0.8 V differential) is then converted at that code, and while it misses 0.4 mV the code is stepped back toward the edge.
 - A part with no such code is rejected.
 
 Each probe takes two conversions with 40 ns amplify phases. The stage bench and the ringamp's loop bench run this procedure on their own part and print the code (dead_zone_code).
@@ -80,14 +80,14 @@ Operating conditions
    * - input source
      - 50 ohm per half
    * - load
-     - the next stage at half scale: 600 fF cap_cmim per half behind a bootstrapped switch, plus 10 fF, tracking from one gate after p1 falls until clk rises
+     - the next stage at half scale: 600 fF cap_cmim per half behind a bootstrapped switch, plus 10 fF, tracking until clk rises from one gate after p1 falls, earlier than a next stage of the same kind on the inverted clock, under which the slow part's trim finds no code
    * - clock
      - 50% duty cycle, 100 ps edges at the bench driver's input
 
 Performance
 -----------
 
-The figures come from the signoff run of commit 6ee0c5c on a clean clone (``.ci/run``). The stage ran with ringamp, ringamp_cm and dzladder extracted from their layout and the other blocks as schematics with estimated wire loads, each corner's part trimmed at 27 C and 1.2 V and run at the corner's own temperature and supply. The block rows ran on their own extracted block. The model rows come from the real-number model with the parameters that the model bench took at each corner from its own runs (described under Stage model), the calibration rows from the engine's RTL and its flow. Worst figures are taken over the five corners, over ten fixed-seed mismatch samples at tt for the mismatch rows, and at 80 MS/s for settling_80. Both parts of the noise figure are estimates from .noise (the amplify phase held in p2, the track phase held in p1 and integrated on the sampling plates), because ngspice has no periodic noise analysis. The linearity fit takes the DAC levels from the reference measured at the stage's pins, about 0.8 mV below vfs/2, because the sub-ADC divider's 20 uA drops across the bench's 20 ohm reference sources.
+The figures come from the signoff run of commit 6ee0c5c on a clean clone (``.ci/run``). The stage ran with ringamp, ringamp_cm and dzladder extracted from their layout and the other blocks as schematics with estimated wire loads, each corner's part trimmed at 27 C and 1.2 V and run at the corner's own temperature and supply. The block rows ran on their own extracted block. The model rows come from the real-number model with the parameters that the model bench took at each corner from its own runs (described under Stage model), the calibration rows from the engine's RTL and its flow. Worst figures are taken over the five corners, over ten fixed-seed mismatch samples at tt for the mismatch rows, and at 80 MS/s for settling_80. Both parts of the noise figure are estimates from .noise (the amplify phase held in p2, the track phase held in p1 and integrated on the sampling plates), because ngspice has no periodic noise analysis. The noise figures are withdrawn: the noise deck's held amplify state is not the settled one, so it understates the amplify-phase noise. The linearity fit takes the DAC levels from the reference measured at the stage's pins, about 0.8 mV below vfs/2, because the sub-ADC divider's 20 uA drops across the bench's 20 ohm reference sources.
 
 .. include:: results.rst
 
@@ -108,7 +108,7 @@ The real-number model (``model/stage.sv``) follows the stage's equations. Two co
    * - offset
      - the pair at zero residue (zero at a corner, since both halves are the same circuit)
    * - noise
-     - the stage's .noise estimate (the noise row's figure) times the stage gain of 2
+     - the stage's .noise estimate (the noise row's figure) times the stage gain of 2, withdrawn: the noise deck's held amplify state is not the settled one, so it understates the amplify-phase noise
    * - comparator offsets
      - zero at a corner, which carries no mismatch; the sub-ADC's systematic error is far inside the 200 mV redundancy
 

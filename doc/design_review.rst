@@ -198,3 +198,23 @@ The first build was read as a designer reads a landing, and three trial runs of 
      - costs linearity margin on real parts
      - y reset in p1 to ringamp_cm's own trip point
      - ringamp_cm_loop block deck; output common mode printed in every mismatch sample
+
+Fourth review, of the landed core and the model
+-----------------------------------------------
+
+The landed core, its benches and its model were read again, with trial runs outside the project. A row is added here once its fix lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-32
+     - A 12-conversion start-up record could not read past 10 cycles, and at ss_cold the lines started late.
+     - breaks startup
+     - 26 conversions against the last five, faster core start, near-rail capacitors, assist followers
+     - stage startup row, dzbias block deck

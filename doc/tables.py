@@ -43,6 +43,22 @@ MODEL_FIGURES = [
     ("stage1_weight_lsb", "first stage's calibrated weight (LSB)", "{:.2f}"),
 ]
 
+# WITHDRAWN AND QUALIFIED FIGURES
+# A withdrawn figure is replaced by its reason in every cell; a qualified one keeps its value
+# with the reason after it, on the corners of the named process.
+NOISE_WITHDRAWN = ("withdrawn: the noise deck's held amplify state is not the settled one, "
+                   "so it understates the amplify-phase noise")
+WITHDRAWN = {"noise": NOISE_WITHDRAWN, "noise_uv": NOISE_WITHDRAWN, "noise_output_uv": NOISE_WITHDRAWN}
+QUALIFIED = {("dead_zone_code", "ss"): "rejected when the next stage runs on its own clock generator"}
+
+
+def cell_text(key, corner, text):
+    """A table cell of figure or row key at a corner, with its withdrawal or qualification."""
+    if key in WITHDRAWN:
+        return WITHDRAWN[key]
+    note = QUALIFIED.get((key, corner.split("_")[0]))
+    return f"{text} ({note})" if note and text else text
+
 
 # WHAT EACH BENCH SIMULATES
 # signoff labels a bench "schematic" when any of its blocks is one; the stage and model benches
@@ -124,9 +140,10 @@ def row_table(runs=RUNS):
             if not met and name in pending:
                 status += ", pending"
             netlist = SOURCE.get(bench, "extracted" if worst_entry["netlist"] == "layout" else worst_entry["netlist"])
-            lines.append((name, config, bound, f"{float(typical[0]['value']):.3g}" if typical else "",
-                          f"{float(worst_entry['value']):.3g} ({where_text(worst_entry['where'])}, {netlist})",
-                          status))
+            typical_text = f"{float(typical[0]['value']):.3g}" if typical else ""
+            worst_text = f"{float(worst_entry['value']):.3g} ({where_text(worst_entry['where'])}, {netlist})"
+            lines.append((name, config, bound, cell_text(name, "tt", typical_text),
+                          cell_text(name, worst_entry["where"], worst_text), status))
     return lines
 
 
@@ -141,7 +158,8 @@ def corner_table(runs, config, bench, figures, suffix=""):
     columns = [printed(runs, config, bench, corner + suffix) for corner in CORNERS]
     rows = []
     for key, label, form in figures:
-        rows.append([label] + [form.format(column[key]) if key in column else "" for column in columns])
+        rows.append([label] + [cell_text(key, corner, form.format(column[key]) if key in column else "")
+                               for corner, column in zip(CORNERS, columns)])
     return rows
 
 

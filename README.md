@@ -91,7 +91,7 @@ make test
 
 ## Running time
 
-Every stage deck runs with `reltol=1e-4` and Gear integration, the tolerance that the 0.1 mV stability row needs. A deck takes its operating point from a 300 ns pseudo-transient (ngspice's optran) with the bias network's own operating point and the clock generator's state as guesses, and where that fails, as at ss_cold, it starts from uic with the bias network preset. A stage run trims its part in two probes (up to six where code 0 creeps), each two conversions with 40 ns amplify phases, and then runs its decks: the 38-conversion record (function, linearity, power, output common mode), the step set in 40 ns phases (settling, ring-down), the ripple record, start-up and the two .noise runs. A mismatch sample runs the trim, a 12-conversion function record and the ripple record, and an 80 MS/s run the trim and the step set. A model bench run trims its part, runs three block pairs, the noise deck and a 5-conversion stage ramp, and then the model pipeline in Icarus.
+Every stage deck runs with `reltol=1e-4` and Gear integration, the tolerance that the 0.1 mV stability row needs. A deck takes its operating point from a 300 ns pseudo-transient (ngspice's optran) with the bias network's own operating point and the clock generator's state as guesses, and where that fails, as at ss_cold, it starts from uic with the bias network preset. A stage run trims its part in two probes (up to six where code 0 creeps), each two conversions with 40 ns amplify phases, and then runs its decks: the 38-conversion record (function, linearity, power, output common mode), the step set in 40 ns phases (settling, ring-down), the ripple record, the 26-conversion start-up record and the two .noise runs. A mismatch sample runs the trim, a 12-conversion function record and the ripple record, and an 80 MS/s run the trim and the step set. A model bench run trims its part, runs three block pairs, the noise deck and a 5-conversion stage ramp, and then the model pipeline in Icarus.
 
 The last clean-clone run of `.ci/run`, of commit 6ee0c5c with an empty HOME, ended with status 0 in 41.5 minutes of wall time on 8 cores: dzladder ended SIGNOFF PASS, and mdac, ringamp and ringamp_cm SIGNOFF OPEN. It took 245.9 CPU minutes (14673 s user and 80 s system, from `/usr/bin/time -v`), so the 200-minute budget is not met. The stage bench's ngspice runs took 181 minutes of that (84 at the five corners, 23 at 80 MS/s, 74 for the ten samples), the model bench 22 minutes, the ringamp loop bench 11.8 minutes, and the ringamp_cm loop deck, the fault reruns, the flow, calbench, the Python tests, the tables and the layout checks the rest. In that run signoff ran eight benches at once on 8 cores, each stage run with two decks, and a tt trim probe took 45.9 s of CPU beside such a run against 33.8 s alone. The Makefile now runs signoff on a quarter of the cores. A clean-clone run of 91cb163 with that setting was stopped before it ended. Its three stage runs that had finished took 12% (tt, 899 s), 15% (ss_cold, 951 s) and 12% (ss_hot, 816 s) less CPU than in the run of 6ee0c5c, which would leave the whole run at roughly 215 CPU minutes, still over the budget. The budget stands in `signoff/pending` as ci_cpu_budget. On a 2-core machine the same work needs about two hours of wall time, at the 120-minute limit.
 
