@@ -346,8 +346,7 @@ def startup_figures(record, conditions):
     counted = record.residues()[record.falls > ready]
     if counted.size < STARTUP_COUNTED:
         raise ValueError(f"the start-up record holds {counted.size} conversions after the ramp, not {STARTUP_COUNTED}")
-    tail = counted[-STARTUP_STEADY:]
-    figures = {"startup_spread_mv": (tail.max() - tail.min()) * 1e3}
+    figures = {"startup_spread_mv": measure.steady_spread(counted, STARTUP_STEADY) * 1e3}
     try:
         figures["startup_cycles"] = measure.startup_cycles(counted, SETTLE_TOLERANCE, STARTUP_STEADY)
     except measure.StartupError as error:

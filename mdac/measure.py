@@ -247,14 +247,20 @@ def startup_cycles(residues, tolerance, steady_count=5):
     residues = _vector("residues", residues)
     if not tolerance > 0:
         raise ValueError("tolerance must be positive")
+    spread = steady_spread(residues, steady_count)
+    if spread > tolerance:
+        raise StartupError(spread)
+    outside = np.flatnonzero(np.abs(residues - residues[-steady_count:].mean()) > tolerance)
+    return int(outside[-1] + 1) if outside.size else 0
+
+
+def steady_spread(residues, steady_count=5):
+    """Peak-to-peak of the last steady_count residues, which must follow at least one other."""
+    residues = _vector("residues", residues)
     if residues.size <= steady_count:
         raise ValueError(f"the record needs more than {steady_count} residues")
     tail = residues[-steady_count:]
-    spread = float(tail.max() - tail.min())
-    if spread > tolerance:
-        raise StartupError(spread)
-    outside = np.flatnonzero(np.abs(residues - tail.mean()) > tolerance)
-    return int(outside[-1] + 1) if outside.size else 0
+    return float(tail.max() - tail.min())
 
 
 class StartupError(ValueError):

@@ -217,6 +217,17 @@ def test_startup_cycles():
     assert measure.startup_cycles([0.0, 0.1003, 0.1, 0.1, 0.1, 0.1, 0.1], 0.2e-3) == 2
 
 
+def test_steady_spread_reads_only_the_last_residues():
+    assert measure.steady_spread([0.9, 0.1, 0.1, 0.1002, 0.0998, 0.1]) == pytest.approx(0.4e-3)
+    assert measure.steady_spread([0.9, 0.1, 0.0998, 0.1002, 0.1, 0.1]) == pytest.approx(0.4e-3)
+    assert measure.steady_spread([0.1, 0.3, 0.1], steady_count=2) == pytest.approx(0.2)
+    assert measure.steady_spread([0.1, 0.1, 0.3], steady_count=2) == pytest.approx(0.2)
+    with pytest.raises(ValueError):
+        measure.steady_spread([0.1, 0.2], steady_count=2)
+    with pytest.raises(ValueError):
+        measure.steady_spread([0.1, float("nan"), 0.2], steady_count=2)
+
+
 def test_startup_cycles_needs_a_settled_tail():
     for tail in ([0.1, 0.1, 0.1, 0.1, 0.1012], [0.1012, 0.1, 0.1, 0.1, 0.1]):
         with pytest.raises(measure.StartupError, match="1.2 mV") as caught:
