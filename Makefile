@@ -3,10 +3,10 @@ export FLOW_HOME ?= /opt/orfs/flow
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
-# signoff runs a quarter as many benches as there are cores, and each stage run keeps two decks
-# busy. With every core busy each deck took about a third more CPU (a tt trim probe took 45.9 s
-# beside a whole signoff run and 33.8 s alone).
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n > 3 ? n / 4 : 1 )))
+# signoff runs half as many benches as there are cores, and each stage run keeps two decks busy,
+# so every core carries one deck. A quarter kept the CPU lower but took the clean-clone run
+# past 52 minutes before the stage's mismatch samples were done, too close to the 120-minute limit.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n > 3 ? n / 2 : 1 )))
 STAGE_SIM := build/signoff/mdac.sim.stage/spec
 MODEL_SIM := build/signoff/mdac.sim.model/spec
 

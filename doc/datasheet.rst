@@ -15,7 +15,7 @@ The common-mode loop senses the outputs through 50 fF capacitors that sit on vcm
 Dead zone and trim
 ------------------
 
-The pair's gates take vbh = vt + Vx (NMOS) and vbl = vt - Vx (PMOS). A larger Vx gives a stronger output idle current and a narrower dead zone. Vx is the sum of a code part, a ratio of matched rppd segments on a temperature-flat current, and a law part, the Vgs of a follower device, which falls about 0.9 mV/K. Where vt + Vx would pass a rail the line clips there. The CMFB lines sit at vtcm +- 0.40 V at 27 C with the same law.
+The pair's gates take vbh = vt + Vx (NMOS) and vbl = vt - Vx (PMOS). A larger Vx gives a stronger output idle current and a narrower dead zone. Vx is the sum of a code part, a ratio of matched rppd segments on a temperature-flat current, and a law part, the Vgs of a follower device, which falls about 0.9 mV/K. Where vt + Vx would pass a rail the line clips there. The CMFB lines sit at vtcm +- 0.40 V at 27 C with the same law. At power-up each line starts at the rail it sits near, where a clipped line stays, and an assist follower beside its law follower slews it inward within a few cycles.
 
 A part is trimmed once, at 27 C and 1.2 V, and keeps its code over temperature and supply. The procedure (``mdac/trim.py``) reads the residue through the analog test access, the differential output sampled by the tester's digitizer, at p2 + 9 ns and at the end of a 40 ns amplify phase of the same step:
 
@@ -307,8 +307,8 @@ The dead-zone voltage of every code is made by ``python3 doc/plots.py --deadzone
 Limitations
 -----------
 
-- At ss_cold (1.08 V, -40 C) the main ringamps and the common-mode loop cycle with their lines clipped at the rails, so the stage misses its accuracy rows there. The model's block runs cycle too, so model_gain and pipeline_sndr miss there as well. The design notes record the attempts.
+- At ss_cold (1.08 V, -40 C) the main ringamps and the common-mode loop cycle with their lines clipped at the rails, so the stage misses its accuracy rows there. The start-up record has no steady value there either, although its residue reaches its final band in the first conversion after the supply ramp. The model's block runs cycle too, so model_gain and pipeline_sndr miss there as well. The design notes record the attempts.
 - settling_80, a stretch row, misses at ss_cold and at ff_hot.
-- The dead-zone lines settle with time constants of 20 to 60 ns after a code change, against 10 ns.
+- The dead-zone lines settle with time constants of about 30 to 70 ns after a code change, against 10 ns.
 - The comparators' aperture skew with a full-scale 25 MHz input is not simulated on transistors.
 - Only ringamp, ringamp_cm and dzladder are drawn. The other blocks are simulated as schematics with estimated wire loads, and the engine's layout comes from the stock flow.

@@ -17,7 +17,7 @@ elbow-ring is a residue stage for 10-bit, 50 MS/s pipelined ADCs on IHP SG13G2. 
 
 ## Results
 
-The table gives every row of the specification and the project's own rows from one `.ci/run` on a clean clone of commit 6ee0c5c (`signoff run` on each configuration in `signoff/`). ringamp, ringamp_cm and dzladder are drawn, and every stage and model figure comes from the stage with their extracted netlists (Magic, wire capacitance) and the other blocks as schematics with estimated wire loads. The block rows run on their own extracted block. Each corner's part is trimmed first, at 27 C and 1.2 V on the corner's process, and the decks then run at the corner's own temperature and supply with that code. The worst figure of a row is taken over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, over the ten fixed-seed mismatch samples at tt for the mismatch rows, and at 80 MS/s for settling_80. Noise is an estimate from two .noise runs, because ngspice has no periodic noise analysis. The model rows come from the real-number model, whose parameters the model bench takes at each corner from its own block runs, and from a pipeline of eight model stages. The calibration rows come from the gain-search engine's RTL (Icarus and Verilator) and from its layout by the stock OpenROAD flow. After each worst figure the table names its source: the stage with its core extracted (the three drawn blocks from their extracted netlists, the rest as schematics), the model, the engine's RTL, its flow layout, a schematic deck, or an extracted block alone.
+The table gives every row of the specification and the project's own rows from one `.ci/run` on a clean clone of commit 6ee0c5c (`signoff run` on each configuration in `signoff/`). ringamp, ringamp_cm and dzladder are drawn, and every stage and model figure comes from the stage with their extracted netlists (Magic, wire capacitance) and the other blocks as schematics with estimated wire loads. The block rows run on their own extracted block. Each corner's part is trimmed first, at 27 C and 1.2 V on the corner's process, and the decks then run at the corner's own temperature and supply with that code. The worst figure of a row is taken over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, over the ten fixed-seed mismatch samples at tt for the mismatch rows, and at 80 MS/s for settling_80. Noise is an estimate from two .noise runs, because ngspice has no periodic noise analysis. Its figures are withdrawn: the noise deck's held amplify state is not the settled one, so it understates the amplify-phase noise. The model rows come from the real-number model, whose parameters the model bench takes at each corner from its own block runs, and from a pipeline of eight model stages. The calibration rows come from the gain-search engine's RTL (Icarus and Verilator) and from its layout by the stock OpenROAD flow. After each worst figure the table names its source: the stage with its core extracted (the three drawn blocks from their extracted netlists, the rest as schematics), the model, the engine's RTL, its flow layout, a schematic deck, or an extracted block alone.
 
 | Row | Limit | tt | Worst measured (where) | Status |
 |---|---|---|---|---|
