@@ -1,6 +1,7 @@
 """Writes doc/results.rst, the datasheet's results tables, from the run folders of one signoff run."""
 import argparse
 import csv
+import math
 import re
 import sys
 import tomllib
@@ -68,7 +69,7 @@ SOURCE = {"stage": "core extracted", "model": "model", "calbench": "RTL", "calfl
 
 
 def limits():
-    """{row: (config, bound text, min, max, stretch)} from the limits files and the project's own rows."""
+    """{row: (config, bound text, min, max, stretch, bench, figure)} from the limits files and the project's own rows."""
     rows = {}
     for config in CONFIGS:
         for path in (ROOT / "signoff" / f"{config}.limits.toml", ROOT / "signoff" / f"{config}.toml"):
@@ -81,8 +82,8 @@ def limits():
                 bound = " and ".join(text for text in (
                     f"at least {low:g} {unit}" if low is not None else "",
                     f"at most {high:g} {unit}" if high is not None else "") if text)
-                rows[spec["name"]] = (config, bound, low, high, bool(spec.get("stretch")),
-                                      spec["figure"].split(".")[0])
+                bench, figure = spec["figure"].split(".", 1)
+                rows[spec["name"]] = (config, bound, low, high, bool(spec.get("stretch")), bench, figure)
     return rows
 
 
@@ -99,12 +100,29 @@ def passes(value, low, high):
 
 
 def worst(entries, low, high):
-    """The entry farthest outside, or nearest to, the bound."""
+    """The entry farthest outside, or nearest to, the bound; an entry with no value is worst of all."""
     def badness(entry):
         value = float(entry["value"])
+        if not math.isfinite(value):
+            return float("inf")
         return max(value - high if high is not None else float("-inf"),
                    low - value if low is not None else float("-inf"))
     return max(entries, key=badness)
+
+
+def value_text(value, form="{:.3g}"):
+    value = float(value)
+    return form.format(value) if math.isfinite(value) else "no value"
+
+
+def printed_entries(runs, config, bench, figure):
+    """A row's entries at each corner from the figures that its bench printed there."""
+    entries = []
+    for corner in CORNERS:
+        figures = printed(runs, config, bench, corner)
+        if figure in figures:
+            entries.append({"value": str(figures[figure]), "where": corner, "netlist": ""})
+    return entries
 
 
 def where_text(where):
@@ -126,10 +144,11 @@ def row_table(runs=RUNS):
         by_row = {}
         for entry in entries:
             by_row.setdefault(entry["row"], []).append(entry)
-        for name, (owner, bound, low, high, stretch, bench) in bounds.items():
+        for name, (owner, bound, low, high, stretch, bench, figure) in bounds.items():
             if owner != config:
                 continue
-            found = by_row.get(name, [])
+            # signoff leaves a row out of values.csv when one of its runs printed no number
+            found = by_row.get(name) or printed_entries(runs, config, bench, figure)
             if not found:
                 lines.append((name, config, bound, "", "", "not measured"))
                 continue
@@ -140,8 +159,8 @@ def row_table(runs=RUNS):
             if not met and name in pending:
                 status += ", pending"
             netlist = SOURCE.get(bench, "extracted" if worst_entry["netlist"] == "layout" else worst_entry["netlist"])
-            typical_text = f"{float(typical[0]['value']):.3g}" if typical else ""
-            worst_text = f"{float(worst_entry['value']):.3g} ({where_text(worst_entry['where'])}, {netlist})"
+            typical_text = value_text(typical[0]["value"]) if typical else ""
+            worst_text = f"{value_text(worst_entry['value'])} ({where_text(worst_entry['where'])}, {netlist})"
             lines.append((name, config, bound, cell_text(name, "tt", typical_text),
                           cell_text(name, worst_entry["where"], worst_text), status))
     return lines
@@ -158,7 +177,7 @@ def corner_table(runs, config, bench, figures, suffix=""):
     columns = [printed(runs, config, bench, corner + suffix) for corner in CORNERS]
     rows = []
     for key, label, form in figures:
-        rows.append([label] + [cell_text(key, corner, form.format(column[key]) if key in column else "")
+        rows.append([label] + [cell_text(key, corner, value_text(column[key], form) if key in column else "")
                                for corner, column in zip(CORNERS, columns)])
     return rows
 

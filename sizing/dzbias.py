@@ -56,11 +56,8 @@ PULL_DROP_V = 0.025  # line clipped at its rail: drop across the pull device at 
 
 # START-UP
 # The core starts through a device that a copy of MN1 turns off once the core carries current.
-# The lines start at the rail their capacitors go to, and an assist follower beside each law
-# follower slews them inward. At its line's level it carries this share of the follower current.
 START_CURRENT = 25e-6  # least start-up current with the gate at the rail, every corner
 START_PULL_UP_UM = (0.15, 1.0)  # start-up gate pull-up, gate on vt
-ASSIST_SHARE = 0.2
 
 # A line far from its rail (ff_hot, low codes: 0.32 V) must leave the law follower in saturation,
 # so the pull needs at least this gate drive at the follower current at ff_hot.
@@ -294,10 +291,6 @@ def devices():
             density = law_density(kind)
             parts.append(Device(f"{name}{suffix}", kind, width, LAW_LENGTH_UM[kind], f"law follower, {density * 1e9:.0f} nA/um "
                                 f"for {SLOPE * 1e3:.1f} mV/K at the line", ng=fingers(width)))
-            assist = round(ASSIST_SHARE * width, 1)
-            parts.append(Device(f"{name.replace('XML', 'XMA')}{suffix}", kind, assist, LAW_LENGTH_UM[kind],
-                                f"assist follower, {ASSIST_SHARE * FOLLOWER_CURRENT[kind] * 1e6:.1f} uA at the line, "
-                                "slews it inward from its rail", ng=fingers(assist)))
         for kind, name in (("pmos", "XMPH"), ("nmos", "XMNL")):
             width, length = pull_size_um(kind)
             parts.append(Device(f"{name}{suffix}", kind, width, length,
@@ -353,20 +346,16 @@ def netlist():
             line("XMNSC", "cl", "ra", "vss", "vss"),
             "", "* MAIN LINES",
             line("XMLH", "gh", "h4", "vbh", "vbh"),
-            line("XMAH", "vss", "h4", "vbh", "vbh"),
             line("XMNFH", "gh", "ra", "vss", "vss"),
             line("XMPH", "vbh", "gh", "vdd", "vdd"),
             line("XMLL", "gl", "l4", "vbl", "vss"),
-            line("XMAL", "vdd", "l4", "vbl", "vss"),
             line("XMPFL", "gl", "c", "vdd", "vdd"),
             line("XMNL", "vbl", "gl", "vss", "vss"),
             "", "* CMFB LINES",
             line("XMLHC", "ghc", "ch", "vbhcm", "vbhcm"),
-            line("XMAHC", "vss", "ch", "vbhcm", "vbhcm"),
             line("XMNFHC", "ghc", "ra", "vss", "vss"),
             line("XMPHC", "vbhcm", "ghc", "vdd", "vdd"),
             line("XMLLC", "glc", "cl", "vblcm", "vss"),
-            line("XMALC", "vdd", "cl", "vblcm", "vss"),
             line("XMPFLC", "glc", "c", "vdd", "vdd"),
             line("XMNLC", "vblcm", "glc", "vss", "vss"),
             "", "* CODE SWITCHES"]
@@ -379,7 +368,7 @@ def netlist():
                  line(f"XPI{bit}", f"dzb{bit}", f"dz{bit}", "vdd", "vdd")]
     text += ["", "* DECOUPLING",
              "* Each line's capacitor goes to the rail that the line sits near, so the line starts there",
-             "* at power-up, where a clipped line stays, and its assist follower slews it inward.",
+             "* at power-up, where a clipped line stays, and its follower takes it inward.",
              line("XCH", "vbh", "vdd"), line("XCL", "vbl", "vss"),
              line("XCHC", "vbhcm", "vdd"), line("XCLC", "vblcm", "vss"),
              "", "* WIRE LOADS",

@@ -63,3 +63,22 @@ def test_corner_table_withdraws_noise(tmp_path):
                                                             ("dead_zone_code", "code", "{:.0f}")])
     assert rows[0][1:] == [tables.NOISE_WITHDRAWN] * 5
     assert rows[1][1] == "2" and rows[1][3].startswith("2 (rejected") and rows[1][2] == ""
+
+
+def test_an_entry_without_a_value_is_the_worst_in_both_orders():
+    rows = entries(("tt", 0), ("ss_cold", float("nan")), ("ss_hot", 12))
+    assert tables.worst(rows, None, 10)["where"] == "ss_cold"
+    assert tables.worst(rows[::-1], None, 10)["where"] == "ss_cold"
+    assert tables.value_text("nan") == "no value"
+    assert tables.value_text(2.0, "{:.0f}") == "2"
+
+
+def test_printed_entries_stand_in_for_a_row_left_out(tmp_path):
+    for corner, text in (("tt", "startup_cycles = 0\n"), ("ss_cold", "startup_cycles = nan\n")):
+        folder = tmp_path / "mdac" / "spec" / "stage" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+    found = tables.printed_entries(tmp_path, "mdac", "stage", "startup_cycles")
+    assert [entry["where"] for entry in found] == ["tt", "ss_cold"]
+    assert tables.worst(found, None, 10)["where"] == "ss_cold"
+    assert tables.printed_entries(tmp_path, "mdac", "stage", "noise_uv") == []
