@@ -15,7 +15,7 @@ The common-mode loop senses the outputs through 50 fF capacitors that sit on vcm
 Dead zone and trim
 ------------------
 
-The pair's gates take vbh = vt + Vx (NMOS) and vbl = vt - Vx (PMOS). A larger Vx gives a stronger output idle current and a narrower dead zone. Vx is the sum of a code part, a ratio of matched rppd segments on a temperature-flat current, and a law part, the Vgs of a follower device, which falls about 0.9 mV/K. Where vt + Vx would pass a rail the line clips there. The CMFB lines sit at vtcm +- 0.40 V at 27 C with the same law. At power-up each line starts at the rail it sits near, where a clipped line stays, and an assist follower beside its law follower slews it inward within a few cycles.
+The pair's gates take vbh = vt + Vx (NMOS) and vbl = vt - Vx (PMOS). A larger Vx gives a stronger output idle current and a narrower dead zone. Vx is the sum of a code part, a ratio of matched rppd segments on a temperature-flat current, and a law part, the Vgs of a follower device, which falls about 0.9 mV/K. Where vt + Vx would pass a rail the line clips there. The CMFB lines sit at vtcm +- 0.40 V at 27 C with the same law. At power-up each line starts at the rail it sits near, where a clipped line stays, and its follower takes it inward.
 
 A part is trimmed once, at 27 C and 1.2 V, and keeps its code over temperature and supply. The procedure (``mdac/trim.py``) reads the residue through the analog test access, the differential output sampled by the tester's digitizer, at p2 + 9 ns and at the end of a 40 ns amplify phase of the same step:
 
@@ -87,7 +87,7 @@ Operating conditions
 Performance
 -----------
 
-The figures come from the signoff run of commit 6ee0c5c on a clean clone (``.ci/run``). The stage ran with ringamp, ringamp_cm and dzladder extracted from their layout and the other blocks as schematics with estimated wire loads, each corner's part trimmed at 27 C and 1.2 V and run at the corner's own temperature and supply. The block rows ran on their own extracted block. The model rows come from the real-number model with the parameters that the model bench took at each corner from its own runs (described under Stage model), the calibration rows from the engine's RTL and its flow. Worst figures are taken over the five corners, over ten fixed-seed mismatch samples at tt for the mismatch rows, and at 80 MS/s for settling_80. Both parts of the noise figure are estimates from .noise (the amplify phase held in p2, the track phase held in p1 and integrated on the sampling plates), because ngspice has no periodic noise analysis. The noise figures are withdrawn: the noise deck's held amplify state is not the settled one, so it understates the amplify-phase noise. The linearity fit takes the DAC levels from the reference measured at the stage's pins, about 0.8 mV below vfs/2, because the sub-ADC divider's 20 uA drops across the bench's 20 ohm reference sources.
+The figures come from the signoff run of commit afcbe5d on a clean clone (``.ci/run``). The stage ran with ringamp, ringamp_cm and dzladder extracted from their layout and the other blocks as schematics with estimated wire loads, each corner's part trimmed at 27 C and 1.2 V and run at the corner's own temperature and supply. The block rows ran on their own extracted block. The model rows come from the real-number model with the parameters that the model bench took at each corner from its own runs (described under Stage model), the calibration rows from the engine's RTL and its flow. Worst figures are taken over the five corners, over ten fixed-seed mismatch samples at tt for the mismatch rows, and at 80 MS/s for settling_80. Both parts of the noise figure are estimates from .noise (the amplify phase held in p2, the track phase held in p1 and integrated on the sampling plates), because ngspice has no periodic noise analysis. The noise figures are withdrawn: the noise deck's held amplify state is not the settled one, so it understates the amplify-phase noise. The linearity fit takes the DAC levels from the reference measured at the stage's pins, about 0.8 mV below vfs/2, because the sub-ADC divider's 20 uA drops across the bench's 20 ohm reference sources.
 
 .. include:: results.rst
 

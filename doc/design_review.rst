@@ -59,7 +59,7 @@ First review
      - A model gain taken from DC sweeps misses the 9 ns gain by about 1.1%.
      - breaks model_gain
      - model parameters from closed-loop transient runs at the stage's instant
-     - model_gain row: the model bench's block pairs are read at p2 + 9 ns with the trimmed code (0.004 to 0.018% at tt, ss_hot, ff_cold and ff_hot in the clean-clone run of 6ee0c5c; 0.99% at ss_cold, where the stage cycles, pending)
+     - model_gain row: the model bench's block pairs are read at p2 + 9 ns with the trimmed code (0.004 to 0.018% at tt, ss_hot, ff_cold and ff_hot in the clean-clone run of afcbe5d; 1.45% at ss_cold, where the stage cycles, pending)
 
 Second review
 -------------
@@ -132,7 +132,7 @@ The first build was read as a designer reads a landing, and three trial runs of 
      - CI cost 289 CPU minutes, which a 2-core machine cannot finish in 120 minutes.
      - blocks every landing
      - a budget kept in conversions, dzbias in place of the mux, one record for several rows
-     - the CPU of .ci/run and of each stage run in the README (245.9 CPU minutes in the clean-clone run of 6ee0c5c, with the model bench, its fault and the engine's flow added; over the budget, pending)
+     - the CPU of .ci/run and of each stage run in the README (238.5 CPU minutes in the clean-clone run of afcbe5d, with the 26-conversion start-up record; over the budget, pending)
    * - DR-14
      - make stopped with status 1 on a fresh clone, and the set-up needed a separate pip step.
      - the main job fails for new users
@@ -172,7 +172,7 @@ The first build was read as a designer reads a landing, and three trial runs of 
      - At ss_hot full scale the low output keeps 125 mV against the 137 mV its NMOS needs.
      - costs linearity margin at ss_hot
      - common-mode budget of 5 mV at ss_hot, least Vds printed
-     - stage record: least_vds_mv and cm_error_mv at every corner (at ss_hot 130 mV of least Vds and 13.1 mV of output common mode in the clean-clone run of 6ee0c5c, both short of the budget)
+     - stage record: least_vds_mv and cm_error_mv at every corner (at ss_hot 130 mV of least Vds and 13.1 mV of output common mode in the clean-clone run of afcbe5d, both short of the budget)
    * - DR-22
      - At ss the line ends sit within 50 mV of the rails, where no current source has room.
      - breaks the ss trim and ss_cold settling
@@ -187,7 +187,7 @@ The first build was read as a designer reads a landing, and three trial runs of 
      - The lines settle too slowly for trim probes and start-up.
      - risks CI time and the startup row
      - trim probes and stage decks preset from the bias network's operating point
-     - stage startup row; dzbias block deck (start within 3 to 10 cycles, and time constants of about 30 to 70 ns after a code change, unmet); the preset decks' start at ff_hot, where .ic cannot reach the OSDI devices' internal nodes and the first judged step falls in the lines' recovery (unmet, design notes)
+     - stage startup row; dzbias block deck (start within 13 cycles, and time constants of about 30 to 70 ns after a code change, unmet); the preset decks' start at ff_hot, where .ic cannot reach the OSDI devices' internal nodes and the first judged step falls in the lines' recovery (unmet, design notes)
    * - DR-25
      - The CPU budget did not close, and a conversion cost 15 s against about 8.5 s.
      - risks every landing
@@ -216,5 +216,5 @@ The landed core, its benches and its model were read again, with trial runs outs
    * - DR-32
      - A 12-conversion start-up record could not read past 10 cycles, and at ss_cold the lines started late.
      - breaks startup
-     - 26 conversions against the last five, faster core start, near-rail capacitors, assist followers
+     - 26 conversions against the last five, a core start-up detector, line capacitors on the near rail
      - stage startup row, dzbias block deck
