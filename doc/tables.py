@@ -69,7 +69,10 @@ SOURCE = {"stage": "core extracted", "model": "model", "calbench": "RTL", "calfl
 
 
 def limits():
-    """{row: (config, bound text, min, max, stretch, bench, figure)} from the limits files and the project's own rows."""
+    """{row: (config, bound text, min, max, stretch, bench, figure)} from the limits files and the project's own rows.
+
+    figure is None for a row that is not judged on the corners' own runs.
+    """
     rows = {}
     for config in CONFIGS:
         for path in (ROOT / "signoff" / f"{config}.limits.toml", ROOT / "signoff" / f"{config}.toml"):
@@ -83,6 +86,9 @@ def limits():
                     f"at least {low:g} {unit}" if low is not None else "",
                     f"at most {high:g} {unit}" if high is not None else "") if text)
                 bench, figure = spec["figure"].split(".", 1)
+                # a row of mismatch samples or of other conditions has no figure printed at a corner
+                if spec.get("samples") or spec.get("at"):
+                    figure = None
                 rows[spec["name"]] = (config, bound, low, high, bool(spec.get("stretch")), bench, figure)
     return rows
 
@@ -148,7 +154,7 @@ def row_table(runs=RUNS):
             if owner != config:
                 continue
             # signoff leaves a row out of values.csv when one of its runs printed no number
-            found = by_row.get(name) or printed_entries(runs, config, bench, figure)
+            found = by_row.get(name) or (printed_entries(runs, config, bench, figure) if figure else [])
             if not found:
                 lines.append((name, config, bound, "", "", "not measured"))
                 continue

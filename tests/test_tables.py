@@ -82,3 +82,10 @@ def test_printed_entries_stand_in_for_a_row_left_out(tmp_path):
     assert [entry["where"] for entry in found] == ["tt", "ss_cold"]
     assert tables.worst(found, None, 10)["where"] == "ss_cold"
     assert tables.printed_entries(tmp_path, "mdac", "stage", "noise_uv") == []
+
+
+def test_rows_of_samples_or_other_conditions_take_no_corner_figure():
+    bounds = tables.limits()
+    assert bounds["startup"][6] == "startup_cycles"
+    assert bounds["psrr_mismatch"][6] is None
+    assert bounds["settling_80"][6] is None
