@@ -38,9 +38,9 @@ SHORT_FUNCTION = ([(0.0, 0.0, "lead")]
                   + [(0.2, 0.0, "level"), (-0.2, 0.0, "level")])
 STEPS = ([(0.8, 0.0, "precharge")] + [(level, 0.0, "step") for level in (-0.8, 0.8, 0.0, 0.01, 0.2, -0.2)])
 RIPPLE = [(0.0, 0.0, "lead"), (0.0, 0.0, "quiet")] + [(0.0, 0.0, "rippled")] * 7
-STARTUP = [(0.35, 0.0, "level")] * 26
 STARTUP_COUNTED = 25  # conversions after VDD reaches 95 %
 STARTUP_STEADY = 5  # the last ones, which give the steady value
+STARTUP = [(0.35, 0.0, "level")] * (STARTUP_COUNTED + 1)  # the first samples during the supply ramp
 TRIM_SMALL = [(0.01, 0.0, "precharge"), (0.01, 0.0, "step")]
 TRIM_LARGE = [(-0.8, 0.0, "precharge"), (0.8, 0.0, "step")]
 
