@@ -309,6 +309,6 @@ Limitations
 
 - At ss_cold (1.08 V, -40 C) the main ringamps and the common-mode loop cycle with their lines clipped at the rails, so the stage misses its accuracy rows there. The start-up record has no steady value there either, although its residue reaches its final band in the first conversion after the supply ramp. The model's block runs cycle too, so model_gain and pipeline_sndr miss there as well. The design notes record the attempts.
 - settling_80, a stretch row, misses at ss_cold and at ff_hot.
-- The dead-zone lines settle with time constants of about 30 to 70 ns after a code change, against 10 ns.
+- The dead-zone lines settle with time constants of about 30 to 50 ns after a code change at tt, ss_hot and ff_hot, and 180 ns on vbh at ff_cold, against 10 ns (dzbias block deck, schematic, netlists of afcbe5d).
 - The comparators' aperture skew with a full-scale 25 MHz input is not simulated on transistors.
 - Only ringamp, ringamp_cm and dzladder are drawn. The other blocks are simulated as schematics with estimated wire loads, and the engine's layout comes from the stock flow.

@@ -60,9 +60,9 @@ Dead-zone bias
 - **Core current not flat.** The core voltage fell 0.11 mV/K at the table's zero-TC density, because the 0.23 um device differs from the 1 um table device. The core now runs at 1.2 times that density, where the dzbias block deck found it flat.
 - **Law follower out of saturation.** With a line 0.3 V or more from its rail a strong pull put its gate close to the line, and the slope fell to about -0.67 mV/K. The main lines' pulls are sized for 0.47 V of gate drive at ff_hot. vbhcm at ff still has -0.47 mV/K (unmet), because vtcm sits about 0.15 V below vt and the CMFB pulls need their own size.
 - **Low line steps and slope (NMOS follower body effect).** A follower gain of about 0.8 made vbl steps 15 to 16 mV and its slope -0.69 mV/K. The low-string units are 1.25 times longer, and the NMOS law device is sized for -1.125 mV/K at Vsb = 0.
-- **Dead-zone lines started late (start-up row at ss_cold).** The start-up deck recorded 12 conversions and judged each against the last, so it could not read more than 10 cycles, and it read exactly 10 at ss_cold. With 26 conversions and the steady value taken from the last five, the ss part at ss_cold (code 2) gave +0.24 to +0.56 V for the first 12 conversions of a 0.35 V input, whose residue is about -0.09 V, and the last five still spread by 8.1 mV (stage start-up deck, core extracted, netlists of d8d49c7). The current core started through a 0.15/8 um device and took about 13 cycles at ss_cold, so the line pulls had no gate drive. Each line's capacitor went to the rail opposite its level, so vbl rose with VDD and vbh started at 0 V, while at ss_cold both lines clip at the rails they sit near, and the 0.15/1.0 um pull then took vbl down over about 10 more cycles. The core now starts through a 0.45/1.0 um device whose gate a copy of MN1 holds low once the core runs, and each line's capacitor goes to the rail it sits near. In the dzbias block deck (code 3, 2 mV) the lines start at ss_cold in 5 to 10 cycles against 14 or more, and within 13 cycles at every corner. The stage start-up deck reads 0 cycles at tt, ss_hot and ff_cold and 6 at ff_hot, where vbl rises from ground on its follower's 2 uA (clean-clone run of afcbe5d, core extracted). At ss_cold the residue lies in its final band from the first conversion, but the last five conversions spread by 4.4 mV, because the stage cycles there (settling row), so the row stays unmet at ss_cold.
-- **Assist followers on the dead-zone lines cost large-step margin.** An assist follower at a fifth of each law follower's width, beside it on the same gate and with its drain on the far rail, slewed each line inward from its rail and brought ff_hot's stage start-up to 0 cycles. Its current also held the NMOS law follower in saturation, which lowered Vx of code 2 by 2.6 mV at tt and 12 mV on vbl at ff_hot. The trim's large step on mismatch sample 6 at tt then read 0.420 mV at code 2 against 0.278 mV without the assists and 0.391 mV with the lines of d8d49c7 (the same draw), and the trim rejected that part (clean-clone run of 6bdcd4a). The ringamp loop bench at ff_hot read 0.315 mV against 0.265 mV without them. The assists were dropped.
-- **Line settling after a code change too slow (unmet).** The lines settle after a code change with time constants of about 30 to 70 ns against 10 ns (dzbias block deck). The reference-string nodes, which carry the law devices' gates and the code switches behind about 100 kohm, are the likely cause. The stage decks and the trim start from the bias network's operating point, so they do not wait for it.
+- **Dead-zone lines started late (start-up row at ss_cold).** The start-up deck recorded 12 conversions and judged each against the last, so it could not read more than 10 cycles, and it read exactly 10 at ss_cold. With 26 conversions and the steady value taken from the last five, the ss part at ss_cold (code 2) gave +0.24 to +0.56 V for the first 12 conversions of a 0.35 V input, whose residue is about -0.09 V, and the last five still spread by 8.1 mV (stage start-up deck, core extracted, netlists of d8d49c7). The current core started through a 0.15/8 um device and took about 13 cycles at ss_cold, so the line pulls had no gate drive. Each line's capacitor went to the rail opposite its level, so vbl rose with VDD and vbh started at 0 V, while at ss_cold both lines clip at the rails they sit near, and the 0.15/1.0 um pull then took vbl down over about 10 more cycles. The core now starts through a 0.45/1.0 um device whose gate a copy of MN1 holds low once the core runs, and each line's capacitor goes to the rail it sits near. In the dzbias block deck (code 3, 2 mV, schematic, netlists of afcbe5d against d8d49c7) the lines start at ss_cold in 5 to 10 cycles against 14 or more, and within 13 cycles at every corner. The stage start-up deck reads 0 cycles at tt, ss_hot and ff_cold and 6 at ff_hot, where vbl rises from ground on its follower's 2 uA (clean-clone run of afcbe5d, core extracted). At ss_cold the residue lies in its final band from the first conversion, but the last five conversions spread by 4.4 mV, because the stage cycles there (settling row), so the row stays unmet at ss_cold.
+- **Assist followers on the dead-zone lines cost large-step margin.** An assist follower at a fifth of each law follower's width, beside it on the same gate and with its drain on the far rail, slewed each line inward from its rail and brought ff_hot's stage start-up to 0 cycles. Its current also held the NMOS law follower in saturation, which lowered Vx of code 2 by 2.6 mV at tt and 12 mV on vbl at ff_hot. The trim's large step on mismatch sample 6 at tt then read 0.420 mV at code 2 against 0.278 mV without the assists and 0.391 mV with the lines of d8d49c7 (the same draw), and the trim rejected that part (clean-clone run of 6bdcd4a). The ringamp loop bench at ff_hot (extracted ringamp, working tree) read 0.315 mV against 0.265 mV without them. The assists were dropped.
+- **Line settling after a code change too slow (unmet).** The lines settle after a code change with time constants of about 30 to 50 ns at tt, ss_hot and ff_hot against 10 ns, and the fit on vbh at ff_cold gave 180 ns (dzbias block deck, schematic, netlists of afcbe5d). The reference-string nodes, which carry the law devices' gates and the code switches behind about 100 kohm, are the likely cause. The stage decks and the trim start from the bias network's operating point, so they do not wait for it.
 - **ff_hot settling limited by the bias lines' recovery (unmet).** At ff_hot the large down step creeps with a tail of some 20 ns (-1.34 mV at p2 + 5 ns, -1.11 mV at 9 ns, -0.27 mV at 30 ns), while the lines droop by 40 mV when the pair gates are switched on at p2 and recover with dzbias's 20 to 60 ns time constants (stage steps deck, run of 6b8c261). Three times the line decoupling in a copy of dzbias cut the droop to 21 mV and the settling error to 0.50 mV at ff_hot, code 5, with tt unchanged at 0.012 mV. It is not adopted in this build, because the start-up row, which already reads 10 cycles at ss_cold, was not run with the larger capacitors. A faster line servo is the fix that the plan asks for.
 - **ff_hot settling is the deck's own start (unmet, three attempts on dzbias).** Only the first judged step of the steps deck misses at ff_hot (1.111 mV, the later steps 0.004 to 0.549 mV). .ic cannot reach the internal nodes of the OSDI devices (ngspice ignores it on the PSP gate nodes and the rppd body nodes), so the preset bias network is knocked at t = 0. Run alone at ff_hot from its own presets, vbh jumped from 0.967 to 1.168 V at once, and vbl was still 36 mV short of its operating point after 200 ns and 5 mV after 300 ns. The dead-zone lines then drift through the first judged steps, which also accounts for most of the 38 mV bias_droop_mv at ff_hot (the droop at p2 itself is 16 to 17 mV on vbh and 8 to 11 mV on vbl). Three changes to dzbias were tried on the steps deck at ff_hot (code 2 from the trim each time): four times the main followers' current, whose wider law devices loaded the string ends and gave 2.26 mV; bleed mirrors on the main lines, 1.16 mV, with vbl still following the slow low string end; the bleeds with the vbl follower halved, 0.85 mV and 1.21 mV of linearity. None was adopted. A 400 ns opening amplify phase before the first conversion gave 0.142 mV at ff_hot with the drawn core (steps deck on the netlists of 562ca1a), but it added about 58 s to each trim probe and 36 s to each deck there, about 60 CPU minutes over CI, which the 200-minute budget does not hold. The row stays pending until the lines start faster or the decks start from a settled network at less cost. The same lead-in left ff_hot's linearity at 1.24 mV (stage record, gain 1.961), so the bow over each segment there is the loop's output-dependent gain rather than the lines' start.
 - **vbl moves with VDD (unmet).** The NMOS mirror copies of the narrow core device give about 4.3 uA against a 4.9 uA source. The difference flows into vt (7.8 mV at ss_cold), and vbl moves 30 mV between 1.08 and 1.32 V at tt, code 0.

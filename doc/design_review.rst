@@ -187,7 +187,7 @@ The first build was read as a designer reads a landing, and three trial runs of 
      - The lines settle too slowly for trim probes and start-up.
      - risks CI time and the startup row
      - trim probes and stage decks preset from the bias network's operating point
-     - stage startup row; dzbias block deck (start within 13 cycles, and time constants of about 30 to 70 ns after a code change, unmet); the preset decks' start at ff_hot, where .ic cannot reach the OSDI devices' internal nodes and the first judged step falls in the lines' recovery (unmet, design notes)
+     - stage startup row; dzbias block deck on the netlists of afcbe5d (start within 13 cycles, and time constants of about 30 to 50 ns after a code change, 180 ns on vbh at ff_cold, unmet); the preset decks' start at ff_hot, where .ic cannot reach the OSDI devices' internal nodes and the first judged step falls in the lines' recovery (unmet, design notes)
    * - DR-25
      - The CPU budget did not close, and a conversion cost 15 s against about 8.5 s.
      - risks every landing
