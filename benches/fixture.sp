@@ -9,19 +9,30 @@ xdut vinp vinn voutp voutn dh dl clk dz0 dz1 dz2 dz3 vrefp vrefn vcm vdd 0 mdac
 Vclk clk_source 0 pulse(0 {vdd} {tlead} 100p 100p {thigh - 100p} {thigh + tlow})
 
 * NEXT STAGE LOAD
-* The next stage's sampling network tracks while clk is low and samples just after clk rises.
-* Its switches run on the bench clock driver, not on a clkgen of their own. Its track switches
-* close one gate after this stage's p1 falls (loadck), which stands for the next stage's own
-* non-overlap, because a load closed on clkb kicked the Cf plate while it was being sampled.
-xloadtrackp voutp loadplatep loadck loadckb vddb 0 bootswitch
-xloadtrackn voutn loadplaten loadck loadckb vddb 0 bootswitch
+* Per half, the next stage's sampling network: a bootswitch into 600 fF cap_cmim plus 10 fF,
+* with its bottom plate reset to vcm. Its switches run on a clkgen of its own whose clk is the
+* inverted clock, as in a pipeline: it tracks from its p1 while clk is low and samples when its
+* p1e falls, one gate after clk rises. The capacitors on its phases stand for the rest of the
+* next stage. They make its p1 rise 1.07 ns after clkb rises, as the stage's own p1 rises 1.04 ns
+* after clk (ss part at 27 C and 1.2 V).
+xloadclock clkb loadp1 loadp1b loadp1e loadp1eb loadp2 loadp2b loadp2d loadst vddb 0 clkgen
+xloadtrackp voutp loadplatep loadp1 loadp1b vddb 0 bootswitch
+xloadtrackn voutn loadplaten loadp1 loadp1b vddb 0 bootswitch
 XLOADCP loadxp loadplatep cap_cmim w=19.95u l=19.95u
 XLOADCN loadxn loadplaten cap_cmim w=19.95u l=19.95u
-xloadresetp loadcm loadxp clkb clk vddb 0 bootswitch
-xloadresetn loadcm loadxn clkb clk vddb 0 bootswitch
+xloadresetp loadcm loadxp loadp1e loadp1eb vddb 0 bootswitch
+xloadresetn loadcm loadxn loadp1e loadp1eb vddb 0 bootswitch
 XLOADQP voutp 0 cap_cmim w=2.53u l=2.53u
 XLOADQN voutn 0 cap_cmim w=2.53u l=2.53u
 Vloadcm loadcm 0 {vcm}
+Cloadp1 loadp1 0 24f
+Cloadp1b loadp1b 0 24f
+Cloadp1e loadp1e 0 16f
+Cloadp1eb loadp1eb 0 4f
+Cloadp2 loadp2 0 40f
+Cloadp2b loadp2b 0 40f
+Cloadp2d loadp2d 0 8f
+Cloadst loadst 0 24f
 
 * SUPPLIES
 .param ripple=0 ripple_start=0 supply_start=1 supply_ramp=1n
@@ -54,12 +65,3 @@ XDRVP2 clk clk_mid vddb vddb sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd
 XDRVN2 clk clk_mid 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
 XDRVP3 clkb clk vddb vddb sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 XDRVN3 clkb clk 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
-
-* NEXT STAGE TRACK CLOCK
-* loadck = NOR(clk, p1), taken from the stage's own p1 for its timing at every corner
-XLCP1 loadmid clk vddb vddb sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XLCP2 loadck xdut.p1 loadmid vddb sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XLCN1 loadck clk 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XLCN2 loadck xdut.p1 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XLCP3 loadckb loadck vddb vddb sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XLCN3 loadckb loadck 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

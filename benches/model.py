@@ -17,7 +17,6 @@ CORE = ROOT / "circuits" / "core.sp"
 CMFB = ROOT / "circuits" / "cmfb.sp"
 LOOP_CAPACITORS = ".param cf_w=19.95u cf_l=19.95u csa_w=14.09u csa_l=14.09u csb_w=14.09u csb_l=14.09u ci_w=9.95u ci_l=9.95u"
 LOOP = ROOT / "benches" / "blocks" / "loop.sp"
-LOOP_P2 = 2e-9 + 50e-12  # p2 of the loop deck crosses mid-rail half way up its 100 ps edge
 PIPELINE_SAMPLES = int(os.environ.get("MODEL_SAMPLES", "1024"))
 PIPELINE_SEED = 1
 
@@ -76,14 +75,16 @@ def block_pair(conditions, code, index):
     """
     residue, decision = PAIRS[index]
     half = (residue + decision * conditions.vref) / 4
-    instant = LOOP_P2 + stage.SETTLE_SHARE / conditions.fclk
+    window = stage.SETTLE_SHARE / conditions.fclk
     lines = [f"xpair {PLATES[decision]} {PLATES[-decision]} dz0 dz1 dz2 dz3 vrefp vrefn vq p1 p1b p1e p1eb "
-             f"p2 p2b vdd outa outb pair vin1={{vcm{half:+.6f}}} vpre1={{vcm}} vin2={{vcm{-half:+.6f}}} vpre2={{vcm}}",
-             f".meas tran residue_a find v(outa) at={instant:.5e}",
-             f".meas tran residue_b find v(outb) at={instant:.5e}",
-             ".save v(outa) v(outb)"]
-    stop = instant - 2e-9 + 0.2e-9
-    text = compose(LOOP, conditions, code, [(".param tlong=40n", f".param tlong={stop:.4e}"),
+             f"p2 p2b nextp1 nextp1b nextp2 nextp2b vdd outa outb pair vin1={{vcm{half:+.6f}}} vpre1={{vcm}} "
+             f"vin2={{vcm{-half:+.6f}}} vpre2={{vcm}}",
+             ".meas tran residue_a find v(outa) when v(settle)={vdd/2} rise=1",
+             ".meas tran residue_b find v(outb) when v(settle)={vdd/2} rise=1",
+             ".save v(outa) v(outb) v(settle)"]
+    # p2 rises within 2.5 ns of clk falling at every corner
+    text = compose(LOOP, conditions, code, [(".param tlong=40n", f".param tlong={window + 2.5e-9:.4e}"),
+                                            (".param tsettle=9n", f".param tsettle={window:.4e}"),
                                             (LOOP_CAPACITORS, stage_capacitors())])
     folder = conditions.folder / f"pair{index}"
     folder.mkdir(parents=True, exist_ok=True)

@@ -20,6 +20,7 @@ SETTLE_TOLERANCE = 0.4e-3
 LONG_PHASE = 40e-9
 INPUT_STEP = 0.4e-9  # inputs move this long after clk rises, once the next stage has sampled
 LEAD = 3e-9  # the opening amplify phase, tlead in the fixture
+TAIL = 1.5e-9  # p2 + 9 ns of the last conversion lies up to 0.8 ns after clk rises (ss_hot)
 INCLUDE = re.compile(r"^\.include\s+((circuits|benches)/\S+)", re.I | re.M)
 NODE = re.compile(r"^([a-z][\w.]*)\s+=\s+([-+0-9.eE]+)\s*$", re.I | re.M)
 STAGE_GAIN = 2.0  # refers the amplify-phase output noise to the input
@@ -103,7 +104,9 @@ OP_FAILED = re.compile(r"operating point could not be simulated|Transient op fai
 CLOCK_AT_START = {"clk": 0, "clkb": 1, "clk_mid": 1, "xdut.p1": 0, "xdut.p1b": 1, "xdut.p1e": 0,
                   "xdut.p1eb": 1, "xdut.st": 1, "xdut.p2": 1, "xdut.p2b": 0, "xdut.p2d": 1,
                   "xdut.xclock.p1late": 1, "xdut.xclock.clkdel": 1, "xdut.xclock.p2pre": 0,
-                  "loadck": 1, "loadckb": 0}
+                  "loadp1": 1, "loadp1b": 0, "loadp1e": 1, "loadp1eb": 0, "loadp2": 0, "loadp2b": 1,
+                  "loadp2d": 0, "loadst": 0, "xloadclock.p1late": 0, "xloadclock.clkdel": 0,
+                  "xloadclock.p2pre": 1}
 
 
 # DECK RUNS
@@ -124,7 +127,7 @@ def stimulus(table, conditions, long_phase=False, presets=None, uic=False):
             end = LEAD + (index + 1) * period + INPUT_STEP
             points += [f"{start:.4e} {value:.5f}", f"{end:.4e} {value:.5f}"]
         lines.append(f"{name} 0 pwl({' '.join(points)})")
-    lines.append(f".csparam stop_time={LEAD + len(table) * period + 0.2e-9:.4e}")
+    lines.append(f".csparam stop_time={LEAD + len(table) * period + TAIL:.4e}")
     if presets and uic:
         for node, value in presets.items():
             lines.append(f".ic v({node})={value:.6f}")

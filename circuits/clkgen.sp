@@ -19,8 +19,15 @@ XPDP1 p1 p1b vdd vdd sg13_lv_pmos w=4.0u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u
 * AMPLIFY PHASE
 * p2 is high while p1late and clkdel both are. clkdel falls slowly through the 2 um device
 * when clk rises, which holds p2 past the next stage's sample, and rises at once when clk falls.
-XNO p1late p1 vss vss sg13_lv_nmos w=0.3u l=0.2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; non-overlap, p2 rises three gates after p1 falls
-XPO p1late p1 vdd vdd sg13_lv_pmos w=0.6u l=0.2u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; non-overlap, p2 rises three gates after p1 falls
+* The next stage runs on the inverted clock, so its p1 rises a hold after clk falls. p1late
+* rises through a copy of that hold after p1 falls, so p2 rises only once the next stage's
+* track switches have closed and its plates do not load the outputs in the middle of a step.
+XNO ovl p1 vss vss sg13_lv_nmos w=0.3u l=0.2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; non-overlap, p2 waits for p1 to fall
+XPO ovl p1 vdd vdd sg13_lv_pmos w=0.6u l=0.2u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; non-overlap, p2 waits for p1 to fall
+XNW trackwait ovl vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; copy of the hold, the next stage's p1 rises a hold after clk falls
+XPW trackwait ovl vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; copy of the hold, fast reset when p1 rises
+XNL p1late trackwait vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; margin, p2 rises after the next stage's track switches close
+XPL p1late trackwait vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; margin, p2 rises after the next stage's track switches close
 XNH clkdel clk vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; hold, slow fall keeps p2 up after clk rises
 XPH clkdel clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; hold, fast rise frees p2 when clk falls
 XNG2a p2pre p1late p2mid vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; amplify phase gate, its fall sets the non-overlap

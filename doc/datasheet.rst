@@ -8,7 +8,7 @@ Operation
 
 While clk is high (p1) each half tracks its input on the feedback capacitor, whose plate is the ringamp output, and on both halves of its sampling capacitor. The ringamps are off with their outputs at high impedance, and the summing nodes are held at vt, the trip point of a replica of the loaded first stage. p1e opens the summing-node switches first, which sets the sampling instant. p1 then opens the input switches, and one gate later the comparators are strobed, so neither their kickback nor the switches' turn-off reaches the sampled charge or the decisions.
 
-While clk is low (p2) the ringamps drive their summing nodes back to their trip points. The DAC takes each comparator's decision when it is valid, or 0.6 ns after p2 at the latest, with an undecided comparator on the D = 0 side. The output is then vout = 2 vin - D vref, with vref = vrefp - vrefn = vfs/2. p2 is held until 0.3 ns after clk rises, so a next stage clocked on the inverted clock samples a driven output.
+While clk is low (p2) the ringamps drive their summing nodes back to their trip points. The DAC takes each comparator's decision when it is valid, or 0.6 ns after p2 at the latest, with an undecided comparator on the D = 0 side. The output is then vout = 2 vin - D vref, with vref = vrefp - vrefn = vfs/2. p2 is held until 0.3 ns after clk rises, so a next stage clocked on the inverted clock samples a driven output. Such a next stage raises its own p1 one hold after clk falls, so p2 rises only after a copy of that hold has run from p1 falling. The next stage's track switches then close 0.12 to 0.21 ns before the ringamps start, and its plates, which still hold the previous residue, do not load the outputs in the middle of a step. p2 rises 0.7 to 1.7 ns after clk falls, so at 50 MS/s the amplify phase, from p2 rising to the next stage's sampling edge, lasts 8.6 ns at ss_hot and 8.9 to 9.4 ns at the other corners (stage steps deck, large step at code 2, schematic clkgen with the core extracted).
 
 The common-mode loop senses the outputs through 50 fF capacitors that sit on vcm during p1, so the outputs return to vcm whatever the input common mode. The CMFB ringamp injects its correction into both summing nodes through 150 fF. In p1 its output is reset to vcm, and its input node y is reset to the CMFB ringamp's own trip point with its first stage joined as a diode.
 
@@ -23,7 +23,7 @@ A part is trimmed once, at 27 C and 1.2 V, and keeps its code over temperature a
 - The code two steps above the edge is taken. A larger code widens the margin against creep at the cold corners but raises the amplify-phase noise at ss_hot (the noise deck's 196 uV at code 2 and 237 uV at code 5 on the netlists of 475d424 are withdrawn: the noise deck's held amplify state is not the settled one, so it understates the amplify-phase noise), and at ff_hot the settling error does not depend on it (1.107 mV at codes 2 and 5, stage steps deck, same netlists). The largest DAC step (from -0.8 to +0.8 V differential) is then converted at that code, and while it misses 0.4 mV the code is stepped back toward the edge.
 - A part with no such code is rejected.
 
-Each probe takes two conversions with 40 ns amplify phases. The stage bench and the ringamp's loop bench run this procedure on their own part and print the code (dead_zone_code).
+Each probe takes two conversions with 40 ns amplify phases. The stage, model and ringamp loop benches run this procedure on their own part and print the code (dead_zone_code) and whether the part is rejected (trim_rejected), which the trim_rejected row holds at 0 at every corner.
 
 Pins
 ----
@@ -80,9 +80,9 @@ Operating conditions
    * - input source
      - 50 ohm per half
    * - load
-     - the next stage at half scale: 600 fF cap_cmim per half behind a bootstrapped switch, plus 10 fF, tracking until clk rises from one gate after p1 falls, earlier than a next stage of the same kind on the inverted clock, under which the slow part's trim finds no code
+     - the next stage at half scale: 600 fF cap_cmim per half behind a bootstrapped switch, plus 10 fF, switched by a clkgen of its own on the inverted clock
    * - clock
-     - 50% duty cycle, 100 ps edges at the bench driver's input
+     - 50% duty cycle, 100 ps edges at the bench driver's input; the next stage's clk is the inverted clock, within 0.1 ns
 
 Performance
 -----------
@@ -298,7 +298,7 @@ The residue transfer and the settling plot are made by ``python3 doc/plots.py`` 
 
 .. image:: spectrum.png
 
-The dead-zone voltage of every code is made by ``python3 doc/plots.py --deadzone`` from the dead-zone deck (``benches/blocks/deadzone.sp``) on the schematic bias blocks, at tt for three temperatures and at ss and ff at 27 C, all at 1.2 V. The trim's probe errors against code are made by ``make plots`` from the stage bench in its sweep mode (``MDAC_TRIM_SWEEP=1``), which runs both probes at every code at 27 C and 1.2 V on the tt, ss and ff parts with the drawn blocks extracted. The sweep shown was run at commit de2d4ef, whose bench still closed the next stage's load on clkb and started each deck from uic.
+The dead-zone voltage of every code is made by ``python3 doc/plots.py --deadzone`` from the dead-zone deck (``benches/blocks/deadzone.sp``) on the schematic bias blocks, at tt for three temperatures and at ss and ff at 27 C, all at 1.2 V. The trim's probe errors against code are made by ``make plots`` from the stage bench in its sweep mode (``MDAC_TRIM_SWEEP=1``), which runs both probes at every code at 27 C and 1.2 V on the tt, ss and ff parts with the drawn blocks extracted. The sweep shown was run on the circuits and benches of the commit that moved p2 behind a copy of the hold (named in the design notes' clkgen entry), with the next stage on its own clkgen.
 
 .. image:: deadzone.png
 

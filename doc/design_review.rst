@@ -218,3 +218,8 @@ The landed core, its benches and its model were read again, with trial runs outs
      - breaks startup
      - 26 conversions against the last five, a core start-up detector, line capacitors on the near rail
      - stage startup row, dzbias block deck
+   * - DR-33
+     - A next stage of the same kind on the inverted clock closed its track switches after p2 rose, and the ss part's trim found no code.
+     - breaks the trim
+     - p2 rises through a copy of the hold
+     - trim_rejected row, loop bench

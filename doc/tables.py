@@ -44,21 +44,16 @@ MODEL_FIGURES = [
     ("stage1_weight_lsb", "first stage's calibrated weight (LSB)", "{:.2f}"),
 ]
 
-# WITHDRAWN AND QUALIFIED FIGURES
-# A withdrawn figure is replaced by its reason in every cell; a qualified one keeps its value
-# with the reason after it, on the corners of the named process.
+# WITHDRAWN FIGURES
+# A withdrawn figure is replaced by its reason in every cell.
 NOISE_WITHDRAWN = ("withdrawn: the noise deck's held amplify state is not the settled one, "
                    "so it understates the amplify-phase noise")
 WITHDRAWN = {"noise": NOISE_WITHDRAWN, "noise_uv": NOISE_WITHDRAWN, "noise_output_uv": NOISE_WITHDRAWN}
-QUALIFIED = {("dead_zone_code", "ss"): "rejected when the next stage runs on its own clock generator"}
 
 
-def cell_text(key, corner, text):
-    """A table cell of figure or row key at a corner, with its withdrawal or qualification."""
-    if key in WITHDRAWN:
-        return WITHDRAWN[key]
-    note = QUALIFIED.get((key, corner.split("_")[0]))
-    return f"{text} ({note})" if note and text else text
+def cell_text(key, text):
+    """A table cell of figure or row key, or its withdrawal."""
+    return WITHDRAWN.get(key, text)
 
 
 # WHAT EACH BENCH SIMULATES
@@ -167,8 +162,8 @@ def row_table(runs=RUNS):
             netlist = SOURCE.get(bench, "extracted" if worst_entry["netlist"] == "layout" else worst_entry["netlist"])
             typical_text = value_text(typical[0]["value"]) if typical else ""
             worst_text = f"{value_text(worst_entry['value'])} ({where_text(worst_entry['where'])}, {netlist})"
-            lines.append((name, config, bound, cell_text(name, "tt", typical_text),
-                          cell_text(name, worst_entry["where"], worst_text), status))
+            lines.append((name, config, bound, cell_text(name, typical_text),
+                          cell_text(name, worst_text), status))
     return lines
 
 
@@ -183,7 +178,7 @@ def corner_table(runs, config, bench, figures, suffix=""):
     columns = [printed(runs, config, bench, corner + suffix) for corner in CORNERS]
     rows = []
     for key, label, form in figures:
-        rows.append([label] + [cell_text(key, corner, value_text(column[key], form) if key in column else "")
+        rows.append([label] + [cell_text(key, value_text(column[key], form) if key in column else "")
                                for corner, column in zip(CORNERS, columns)])
     return rows
 

@@ -114,14 +114,14 @@ def code_for_part(search, bench):
     try:
         result = search()
         code = result.code
-        figures.update({"trim_edge_code": result.edge, "trim_probes": len(result.probes)})
+        figures.update({"trim_rejected": 0, "trim_edge_code": result.edge, "trim_probes": len(result.probes)})
     except TrimError as error:
         # the part would be rejected; its figures are still taken at its least-bad code
         code = error.best()
         if code is None:
             raise
         print(f"{bench}: trim found no code ({error}); running at code {code}", file=sys.stderr)
-        figures["trim_failed"] = 1
+        figures["trim_rejected"] = 1
     figures["dead_zone_code"] = code
     return code, figures
 

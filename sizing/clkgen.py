@@ -8,7 +8,8 @@ UNIT_INPUT_FF = 4  # input of a driver per unit of scale
 # Delay elements, set on the phase bench. The long devices are slowest at ss_hot, not ss_cold.
 HOLD_L_UM = 2.0  # p2 held 0.35 ns after clk rises at ff_cold
 DEADLINE_L_UM = 0.18  # p2d within p2 + 0.6 ns at ss_hot
-OVERLAP_L_UM = 0.2  # p1 to p2 within 0.15 to 0.5 ns
+OVERLAP_L_UM = 0.2
+MARGIN_L_UM = 0.5  # p2 rises 0.12 to 0.21 ns after the next stage's p1, on the stage bench
 
 
 def driver_scale(load_ff, edge=EDGE_S):
@@ -50,7 +51,10 @@ def devices():
             + inverter("DST", strobe_out, f"comparator strobe, one gate after the inputs open, {strobe_out_reason}")
             + inverter("DP1B", p1b, p1b_reason)
             + inverter("DP1", p1, p1_reason)
-            + inverter("O", 0.6, "non-overlap, p2 rises three gates after p1 falls", OVERLAP_L_UM)
+            + inverter("O", 0.6, "non-overlap, p2 waits for p1 to fall", OVERLAP_L_UM)
+            + [Device("XNW", "nmos", 0.3, HOLD_L_UM, "copy of the hold, the next stage's p1 rises a hold after clk falls"),
+               Device("XPW", "pmos", 0.6, 0.13, "copy of the hold, fast reset when p1 rises")]
+            + inverter("L", 0.6, "margin, p2 rises after the next stage's track switches close", MARGIN_L_UM)
             + [Device("XNH", "nmos", 0.3, HOLD_L_UM, "hold, slow fall keeps p2 up after clk rises"),
                Device("XPH", "pmos", 0.6, 0.13, "hold, fast rise frees p2 when clk falls")]
             + nand2("G2", 1.0, "amplify phase gate, its fall sets the non-overlap")

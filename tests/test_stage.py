@@ -243,7 +243,7 @@ def test_stimulus_holds_each_level_for_one_period(tmp_path):
     assert ".nodeset v(xdut.xcore.vt)=0.610000" in text
     assert ".nodeset v(xdut.p2)=1.200000" in text and ".nodeset v(xdut.p1)=0.000000" in text
     assert ".ic" not in text
-    assert ".csparam stop_time=4.3200e-08" in text
+    assert ".csparam stop_time=4.4500e-08" in text
     started = stage.stimulus(rows, Fast(), presets={"xdut.xcore.vt": 0.61}, uic=True)
     assert ".ic v(xdut.xcore.vt)=0.610000" in started and ".nodeset" not in started
 

@@ -43,15 +43,11 @@ def test_printed_figures(tmp_path):
     assert tables.printed(tmp_path, "mdac", "stage", "ss_cold") == {}
 
 
-def test_withdrawn_and_qualified_cells():
-    assert tables.cell_text("noise_uv", "ss_hot", "196") == tables.NOISE_WITHDRAWN
-    assert tables.cell_text("noise", "tt", "99.9") == tables.NOISE_WITHDRAWN
-    assert tables.cell_text("dead_zone_code", "ss_cold", "2").startswith("2 (rejected when")
-    assert tables.cell_text("dead_zone_code", "ss_hot fclk=80000000.0", "2").startswith("2 (rejected when")
-    assert tables.cell_text("dead_zone_code", "tt", "2") == "2"
-    assert tables.cell_text("dead_zone_code", "ff_hot", "2") == "2"
-    assert tables.cell_text("dead_zone_code", "ss_cold", "") == ""
-    assert tables.cell_text("settle_error_mv", "ss_cold", "7.68") == "7.68"
+def test_withdrawn_cells():
+    assert tables.cell_text("noise_uv", "196") == tables.NOISE_WITHDRAWN
+    assert tables.cell_text("noise", "99.9") == tables.NOISE_WITHDRAWN
+    assert tables.cell_text("dead_zone_code", "2") == "2"
+    assert tables.cell_text("settle_error_mv", "7.68") == "7.68"
 
 
 def test_corner_table_withdraws_noise(tmp_path):
@@ -62,7 +58,7 @@ def test_corner_table_withdraws_noise(tmp_path):
     rows = tables.corner_table(tmp_path, "mdac", "stage", [("noise_uv", "noise", "{:.3g}"),
                                                             ("dead_zone_code", "code", "{:.0f}")])
     assert rows[0][1:] == [tables.NOISE_WITHDRAWN] * 5
-    assert rows[1][1] == "2" and rows[1][3].startswith("2 (rejected") and rows[1][2] == ""
+    assert rows[1][1] == "2" and rows[1][3] == "2" and rows[1][2] == ""
 
 
 def test_an_entry_without_a_value_is_the_worst_in_both_orders():

@@ -115,13 +115,13 @@ def test_a_trimmed_part_prints_its_code_and_edge():
     code, figures = trim.code_for_part(lambda: trim.pick(small, large, start=0), "bench")
     assert code == 3 + trim.MARGIN_CODES
     assert figures["dead_zone_code"] == code and figures["trim_edge_code"] == 3
-    assert "trim_failed" not in figures
+    assert figures["trim_rejected"] == 0
 
 
 def test_a_rejected_part_runs_at_its_least_bad_code(capsys):
     small, large, _ = part(16)
     code, figures = trim.code_for_part(lambda: trim.pick(small, large, start=0), "bench")
-    assert (code, figures["trim_failed"], figures["dead_zone_code"]) == (15, 1, 15)
+    assert (code, figures["trim_rejected"], figures["dead_zone_code"]) == (15, 1, 15)
     assert "trim found no code" in capsys.readouterr().err
 
 

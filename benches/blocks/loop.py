@@ -10,10 +10,8 @@ from mdac import trim  # noqa: E402
 from sizing.spice import ngspice  # noqa: E402
 
 DECK = ROOT / "benches" / "blocks" / "loop.sp"
-TP2 = 2e-9
-SETTLE_AT = TP2 + 9e-9
-END_AT = TP2 + 40e-9 - 10e-12
-INCLUDE = re.compile(r"^\.include\s+(circuits/\S+)", re.I | re.M)
+END_AT = 1.5e-9 + 40e-9 - 10e-12  # tclk + tlong in the deck
+INCLUDE = re.compile(r"^\.include\s+((circuits|benches)/\S+)", re.I | re.M)
 FIGURE = re.compile(r"^([a-z]\w*)\s*=\s*([-+0-9.eE]+)", re.I | re.M)
 
 # STEP SET
@@ -30,19 +28,16 @@ STEPS = {
 }
 
 
-def pairs(steps):
-    """Pair instances and their measurements for the chosen steps."""
-    lines = []
-    for name in steps:
-        (gates1, vin1, vpre1), (gates2, vin2, vpre2) = STEPS[name]
-        lines.append(f"x{name} {gates1} {gates2} dz0 dz1 dz2 dz3 vrefp vrefn vq p1 p1b p1e p1eb p2 p2b vdd "
-                     f"{name}1 {name}2 pair vin1={{vcm{vin1:+g}}} vpre1={{vcm{vpre1:+g}}} "
-                     f"vin2={{vcm{vin2:+g}}} vpre2={{vcm{vpre2:+g}}}")
-    for name in steps:
-        for half in (1, 2):
-            lines.append(f".meas tran {name}{half}_settle find v({name}{half}) at={SETTLE_AT:.4e}")
-            lines.append(f".meas tran {name}{half}_end find v({name}{half}) at={END_AT:.4e}")
-    lines.append(".save " + " ".join(f"v({name}{half})" for name in steps for half in (1, 2)))
+def pair(name):
+    """The pair instance of one step and its measurements: each half at p2 + 9 ns and at the end."""
+    (gates1, vin1, vpre1), (gates2, vin2, vpre2) = STEPS[name]
+    lines = [f"x{name} {gates1} {gates2} dz0 dz1 dz2 dz3 vrefp vrefn vq p1 p1b p1e p1eb p2 p2b "
+             f"nextp1 nextp1b nextp2 nextp2b vdd {name}1 {name}2 pair vin1={{vcm{vin1:+g}}} vpre1={{vcm{vpre1:+g}}} "
+             f"vin2={{vcm{vin2:+g}}} vpre2={{vcm{vpre2:+g}}}"]
+    for half in (1, 2):
+        lines.append(f".meas tran {name}{half}_settle find v({name}{half}) when v(settle)={{vdd/2}} rise=1")
+        lines.append(f".meas tran {name}{half}_end find v({name}{half}) at={END_AT:.4e}")
+    lines.append(f".save v({name}1) v({name}2) v(settle)")
     return "\n".join(lines) + "\n"
 
 
@@ -58,6 +53,12 @@ class Bench:
 
     def run(self, label, steps, code, trim_point=False):
         """Errors (V) of each chosen step: the residue at p2 + 9 ns against the end of the phase."""
+        errors = {}
+        for name in steps:
+            errors.update(self.run_step(Path(label) / name if len(steps) > 1 else Path(label), name, code, trim_point))
+        return errors
+
+    def run_step(self, label, name, code, trim_point):
         folder = self.folder / label
         folder.mkdir(parents=True, exist_ok=True)
         title, body = DECK.read_text().split("\n", 1)
@@ -67,20 +68,19 @@ class Bench:
             override = [f".temp {trim.CONDITIONS['temp']:g}",
                         f".param vdd={trim.CONDITIONS['vdd']:g} vcm={trim.CONDITIONS['vcm']:g}"]
         bits = " ".join(f"dzb{bit}={(code >> bit) & 1}" for bit in range(4))
-        (folder / "pairs.sp").write_text(pairs(steps))
+        (folder / "pairs.sp").write_text(pair(name))
         (folder / "run.sp").write_text("\n".join([title, f".include {self.header}", *override,
                                                   f".include {self.netlist}", f".param {bits}", body]))
         log, seconds = ngspice(folder)
         self.cpu += seconds
-        values = {name.lower(): float(value) for name, value in FIGURE.findall(log)}
+        values = {key.lower(): float(value) for key, value in FIGURE.findall(log)}
         errors = {}
-        for name in steps:
-            for half in (1, 2):
-                try:
-                    settle, end = values[f"{name}{half}_settle"], values[f"{name}{half}_end"]
-                except KeyError as missing:
-                    raise RuntimeError(f"loop deck printed no {missing}, see {folder / 'run.log'}") from None
-                errors[f"{name}{half}"] = abs(settle - end)
+        for half in (1, 2):
+            try:
+                settle, end = values[f"{name}{half}_settle"], values[f"{name}{half}_end"]
+            except KeyError as missing:
+                raise RuntimeError(f"loop deck printed no {missing}, see {folder / 'run.log'}") from None
+            errors[f"{name}{half}"] = abs(settle - end)
         return errors
 
     def trim(self):

@@ -3,15 +3,18 @@ common-mode loop: cmfb and ringamp_cm around two main half circuits
 .include circuits/ringamp_cm.sp
 .include circuits/tripref.sp
 .include circuits/cmfb.sp
+.include circuits/clkgen.sp
+.include benches/blocks/phases.sp
 
 .param vx27=0.48
 .param vxcm27=0.40
 .param slope=0.9e-3
 .param slopecm=0.9e-3
-.param tp2=2n
+.param tclk=1.5n
 .param tr=100p
 .param tlong=40n
-.param tstop={tp2+tlong}
+.param tsettle=9n
+.param tstop={tclk+tlong}
 .options method=gear reltol=1e-4
 
 * SUPPLIES AND REFERENCES
@@ -31,21 +34,16 @@ bvbl vblset 0 v = max(v(vt) - {vx27} + {slope}*(temper - 27), 0)
 bvbhcm vbhcmset 0 v = min(v(vtcm) + {vxcm27} - {slopecm}*(temper - 27), {vdd})
 bvblcm vblcmset 0 v = max(v(vtcm) - {vxcm27} + {slopecm}*(temper - 27), 0)
 
-* CLOCKS
+* CLOCK
 * The deck starts from the operating point in p1 and runs one amplify phase held for tlong.
-vp1e p1e 0 pulse({vdd} 0 {tp2-0.5n} {tr} {tr} 1)
-vp1eb p1eb 0 pulse(0 {vdd} {tp2-0.5n} {tr} {tr} 1)
-vp1 p1 0 pulse({vdd} 0 {tp2-0.4n} {tr} {tr} 1)
-vp1b p1b 0 pulse(0 {vdd} {tp2-0.4n} {tr} {tr} 1)
-vp2 p2 0 pulse(0 {vdd} {tp2} {tr} {tr} 1)
-vp2b p2b 0 pulse({vdd} 0 {tp2} {tr} {tr} 1)
-vpd pd 0 pulse(0 {vdd} {tp2+1.4n} {tr} {tr} 1)
-vpdb pdb 0 pulse({vdd} 0 {tp2+1.4n} {tr} {tr} 1)
+* Each stage below takes its phases from a phases block of its own.
+vclk clk 0 pulse({vdd} 0 {tclk} {tr} {tr} 1)
 
 * HALF CIRCUIT
 * Cf 600 fF, Cs as two 300 fF halves with the dac block's switches (PMOS to vrefp, NMOS to
-* vrefn), x reset to vt, and the next stage's 600 fF + 10 fF switched in at p2 from vpre.
-.subckt half gap gan gbp gbn vrefp vrefn vt vbh vbl p1 p1b p1e p1eb p2 p2b vdd x out params: vin=0 vpre=0
+* vrefn), x reset to vt, and the next stage's 600 fF + 10 fF switched in on its own p1 from vpre.
+.subckt half gap gan gbp gbn vrefp vrefn vt vbh vbl p1 p1b p1e p1eb p2 p2b nextp1 nextp1b nextp2 nextp2b vdd x out
++ params: vin=0 vpre=0
 xamp x out vbh vbl p2 p2b vdd 0 ringamp
 
 * sources
@@ -83,10 +81,10 @@ xpdb plateb gbp refp vdd sg13_lv_pmos w=22u l=0.13u ng=4 ad=4.18p as=5.83p pd=23
 xndb plateb gbn refn 0 sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
 
 * next stage load
-xnl load p2 out 0 sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xpl load p2b out vdd sg13_lv_pmos w=16u l=0.13u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xnp load p1 pre 0 sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xpp load p1b pre vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xnl load nextp1 out 0 sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xpl load nextp1b out vdd sg13_lv_pmos w=16u l=0.13u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xnp load nextp2 pre 0 sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xpp load nextp2b pre vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 .ends half
 
 * STAGE
@@ -94,9 +92,12 @@ xpp load p1b pre vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16
 * does: +1 takes both plates of the positive half to vrefp and of the negative half to vrefn,
 * 0 takes plate a to vrefp and plate b to vrefn in both halves.
 .subckt stage pap pan pbp pbn nap nan nbp nbn vrefp vrefn vt vtcm vq vbhset vblset vbhcmset vblcmset
-+ p1 p1b p1e p1eb p2 p2b vdd vddcm outp outn params: vind=0 vicm=0 vprep=0 vpren=0
-xp pap pan pbp pbn vrefp vrefn vt vbh vbl p1 p1b p1e p1eb p2 p2b vdd xp outp half vin={vcm+vicm+vind/2} vpre={vprep}
-xn nap nan nbp nbn vrefp vrefn vt vbh vbl p1 p1b p1e p1eb p2 p2b vdd xn outn half vin={vcm+vicm-vind/2} vpre={vpren}
++ clk pd pdb settle vdd vddcm outp outn params: vind=0 vicm=0 vprep=0 vpren=0
+xphases clk p1 p1b p1e p1eb p2 p2b nextp1 nextp1b nextp2 nextp2b pd pdb settle vdd phases
+xp pap pan pbp pbn vrefp vrefn vt vbh vbl p1 p1b p1e p1eb p2 p2b nextp1 nextp1b nextp2 nextp2b vdd xp outp
++ half vin={vcm+vicm+vind/2} vpre={vprep}
+xn nap nan nbp nbn vrefp vrefn vt vbh vbl p1 p1b p1e p1eb p2 p2b nextp1 nextp1b nextp2 nextp2b vdd xn outn
++ half vin={vcm+vicm-vind/2} vpre={vpren}
 xcm outp outn xp xn cm vtcm vbhcm vblcm p1 p1b p2 p2b vddcm 0 cmfb
 
 rcm vq cm 20
@@ -114,39 +115,39 @@ cblcm vblcm 0 1p
 * Every load starts at the far extreme from its final value. full is the full-scale input, with
 * both outputs at the ends of the swing, high and low are the stage's shifted levels (+-0.35 V
 * at vcm +- 50 mV), mid ends at mid-scale, thp and thn sit on the two thresholds, decided +1 and 0.
-*       positive half     negative half
-*       a         b        a         b
-*       p    n    p    n   p    n    p    n
-xfull   pdb  0    pdb  0   vdd  pd   vdd  pd   vrefp vrefn vt vtcm vq vbhset vblset vbhcmset vblcmset
-+ p1 p1b p1e p1eb p2 p2b vdd vddcm fullp fulln stage vind=0.8 vicm=0 vprep={vcm-0.4} vpren={vcm+0.4}
-xhigh   pdb  0    pdb  0   vdd  pd   vdd  pd   vrefp vrefn vt vtcm vq vbhset vblset vbhcmset vblcmset
-+ p1 p1b p1e p1eb p2 p2b vdd vdd highp highn stage vind=0.35 vicm=0.05 vprep={vcm+0.4} vpren={vcm-0.4}
-xlow    vdd  pd   vdd  pd  pdb  0    pdb  0    vrefp vrefn vt vtcm vq vbhset vblset vbhcmset vblcmset
-+ p1 p1b p1e p1eb p2 p2b vdd vdd lowp lown stage vind=-0.35 vicm=-0.05 vprep={vcm-0.4} vpren={vcm+0.4}
-xmid    pdb  0    pdb  0   vdd  pd   vdd  pd   vrefp vrefn vt vtcm vq vbhset vblset vbhcmset vblcmset
-+ p1 p1b p1e p1eb p2 p2b vdd vdd midp midn stage vind=0.4 vicm=0 vprep={vcm-0.4} vpren={vcm+0.4}
-xthp    pdb  0    pdb  0   vdd  pd   vdd  pd   vrefp vrefn vt vtcm vq vbhset vblset vbhcmset vblcmset
-+ p1 p1b p1e p1eb p2 p2b vdd vdd thpp thpn stage vind=0.2 vicm=0 vprep={vcm+0.4} vpren={vcm-0.4}
-xthn    pdb  0    vdd  pd  pdb  0    vdd  pd   vrefp vrefn vt vtcm vq vbhset vblset vbhcmset vblcmset
-+ p1 p1b p1e p1eb p2 p2b vdd vdd thnp thnn stage vind=-0.2 vicm=0 vprep={vcm+0.4} vpren={vcm-0.4}
+*       positive half                       negative half
+*       a                 b                 a                 b
+*       p        n        p        n        p        n        p        n
+xfull   pdbfull  0        pdbfull  0        vdd      pdfull   vdd      pdfull   vrefp vrefn vt vtcm vq vbhset vblset vbhcmset vblcmset
++ clk pdfull pdbfull settlefull vdd vddcm fullp fulln stage vind=0.8 vicm=0 vprep={vcm-0.4} vpren={vcm+0.4}
+xhigh   pdbhigh  0        pdbhigh  0        vdd      pdhigh   vdd      pdhigh   vrefp vrefn vt vtcm vq vbhset vblset vbhcmset vblcmset
++ clk pdhigh pdbhigh settlehigh vdd vdd highp highn stage vind=0.35 vicm=0.05 vprep={vcm+0.4} vpren={vcm-0.4}
+xlow    vdd      pdlow    vdd      pdlow    pdblow   0        pdblow   0        vrefp vrefn vt vtcm vq vbhset vblset vbhcmset vblcmset
++ clk pdlow pdblow settlelow vdd vdd lowp lown stage vind=-0.35 vicm=-0.05 vprep={vcm-0.4} vpren={vcm+0.4}
+xmid    pdbmid   0        pdbmid   0        vdd      pdmid    vdd      pdmid    vrefp vrefn vt vtcm vq vbhset vblset vbhcmset vblcmset
++ clk pdmid pdbmid settlemid vdd vdd midp midn stage vind=0.4 vicm=0 vprep={vcm-0.4} vpren={vcm+0.4}
+xthp    pdbthp   0        pdbthp   0        vdd      pdthp    vdd      pdthp    vrefp vrefn vt vtcm vq vbhset vblset vbhcmset vblcmset
++ clk pdthp pdbthp settlethp vdd vdd thpp thpn stage vind=0.2 vicm=0 vprep={vcm+0.4} vpren={vcm-0.4}
+xthn    pdbthn   0        vdd      pdthn    pdbthn   0        vdd      pdthn    vrefp vrefn vt vtcm vq vbhset vblset vbhcmset vblcmset
++ clk pdthn pdbthn settlethn vdd vdd thnp thnn stage vind=-0.2 vicm=0 vprep={vcm+0.4} vpren={vcm-0.4}
 
 .save v(fullp) v(fulln) v(highp) v(highn) v(lowp) v(lown) v(midp) v(midn) v(thpp) v(thpn) v(thnp) v(thnn)
+.save v(settlefull) v(settlehigh) v(settlelow) v(settlemid) v(settlethp) v(settlethn)
 .save v(xfull.xcm.cmo) v(xhigh.xcm.cmo) v(xlow.xcm.cmo) v(xmid.xcm.cmo) v(xthp.xcm.cmo) v(xthn.xcm.cmo)
 .save i(vddcm)
 .tran 10p {tstop}
 
 * MEASUREMENTS
-.param t9={tp2+9n}
 .param tend={tstop-10p}
 .param tring={tstop-2.01n}
 * output common mode at p2 + 9 ns, and its span over the last 2 ns
-.meas tran full9 find par('(v(fullp)+v(fulln))/2') at={t9}
+.meas tran full9 find par('(v(fullp)+v(fulln))/2') when v(settlefull)={vdd/2} rise=1
 .meas tran fullmax max par('(v(fullp)+v(fulln))/2') from={tring} to={tend}
 .meas tran fullmin min par('(v(fullp)+v(fulln))/2') from={tring} to={tend}
-.meas tran high9 find par('(v(highp)+v(highn))/2') at={t9}
+.meas tran high9 find par('(v(highp)+v(highn))/2') when v(settlehigh)={vdd/2} rise=1
 .meas tran highmax max par('(v(highp)+v(highn))/2') from={tring} to={tend}
 .meas tran highmin min par('(v(highp)+v(highn))/2') from={tring} to={tend}
-.meas tran low9 find par('(v(lowp)+v(lown))/2') at={t9}
+.meas tran low9 find par('(v(lowp)+v(lown))/2') when v(settlelow)={vdd/2} rise=1
 .meas tran lowmax max par('(v(lowp)+v(lown))/2') from={tring} to={tend}
 .meas tran lowmin min par('(v(lowp)+v(lown))/2') from={tring} to={tend}
 .meas tran midmax max par('(v(midp)+v(midn))/2') from={tring} to={tend}
@@ -157,16 +158,16 @@ xthn    pdb  0    vdd  pd  pdb  0    vdd  pd   vrefp vrefn vt vtcm vq vbhset vbl
 .meas tran thnmin min par('(v(thnp)+v(thnn))/2') from={tring} to={tend}
 
 * correction held on cmo at p2 + 9 ns
-.meas tran cmofull find v(xfull.xcm.cmo) at={t9}
-.meas tran cmohigh find v(xhigh.xcm.cmo) at={t9}
-.meas tran cmolow find v(xlow.xcm.cmo) at={t9}
-.meas tran cmomid find v(xmid.xcm.cmo) at={t9}
-.meas tran cmothp find v(xthp.xcm.cmo) at={t9}
-.meas tran cmothn find v(xthn.xcm.cmo) at={t9}
+.meas tran cmofull find v(xfull.xcm.cmo) when v(settlefull)={vdd/2} rise=1
+.meas tran cmohigh find v(xhigh.xcm.cmo) when v(settlehigh)={vdd/2} rise=1
+.meas tran cmolow find v(xlow.xcm.cmo) when v(settlelow)={vdd/2} rise=1
+.meas tran cmomid find v(xmid.xcm.cmo) when v(settlemid)={vdd/2} rise=1
+.meas tran cmothp find v(xthp.xcm.cmo) when v(settlethp)={vdd/2} rise=1
+.meas tran cmothn find v(xthn.xcm.cmo) when v(settlethn)={vdd/2} rise=1
 
-* cmfb supply in p1 and over the first 10 ns of p2
-.meas tran icm1 find i(vddcm) at={tp2-1n}
-.meas tran icm2 avg i(vddcm) from={tp2} to={tp2+10n}
+* cmfb supply in p1 and over the first 10 ns after clk falls
+.meas tran icm1 find i(vddcm) at={tclk-0.5n}
+.meas tran icm2 avg i(vddcm) from={tclk} to={tclk+10n}
 
 * FIGURES
 .meas tran cm_error_mid_mv param='1e3*(full9-vcm)'

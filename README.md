@@ -49,7 +49,7 @@ The table gives every row of the specification and the project's own rows from o
 | cm_loop_stability (ringamp_cm) | at most 1 mV p-p | 0.0624 | 31.5 (ss_cold, extracted) | not met, pending |
 | ladder_monotonic (dzladder) | at most 0 steps | 0 | 0 (tt, extracted) | met |
 
-output_cm, pipeline_sndr_tt and dac_plates are the project's own rows. The datasheet (doc/datasheet.rst) gives each corner's figures of the same run.
+output_cm, trim_rejected, pipeline_sndr_tt and dac_plates are the project's own rows. trim_rejected counts a part for which the trim procedure finds no code, with the next stage's switches on a clkgen of its own on the inverted clock, as in a pipeline. The datasheet (doc/datasheet.rst) gives each corner's figures of the same run.
 
 Every binding row is met at tt, ss_hot, ff_cold and ff_hot. At ss_cold (1.08 V, -40 C) the main ringamps and the common-mode loop still cycle, so every accuracy row misses there, and so do the model rows, whose block runs cycle too. The start-up record has no steady value there for the same reason, although its residue reaches its final band in the first conversion after the supply ramp. The half-circuit deck of the ringamp found no chain that settles there after seven recorded attempts (design notes, "Ring amplifier"). These rows stay in `signoff/pending` with their figures:
 
@@ -58,7 +58,7 @@ Every binding row is met at tt, ss_hot, ff_cold and ff_hot. At ss_cold (1.08 V, 
 - the block rows loop_settling (12.5 mV) and cm_loop_stability (31.5 mV p-p) at ss_cold
 - the stretch rows settling_80 (17.6 mV at ss_cold, 0.446 mV at ff_hot) and pipeline_sfdr (56.3 dBc at ss_cold)
 - parts not built: faster dead-zone lines after a code change, vbl's supply dependence in dzbias, and a transistor run of the comparators' aperture skew
-- two faults not mended yet: the noise deck does not hold the settled amplify state, so its figures are withdrawn, and the ss part's trim finds no code when the next stage runs on its own clock generator on the inverted clock, which the benches' load does not do yet
+- one fault not mended yet: the noise deck does not hold the settled amplify state, so its figures are withdrawn
 
 Four planted faults come with the parts they test: a DAC half steered by the wrong decision (dac_plates), a Metal1 strap across a ladder segment (LVS), a search step that halves one step late (cal_bench), and both feedback capacitors drawn at a sampling half's size, which collapses the model pipeline's SNDR. Because pipeline_sndr already misses at ss_cold, the last one is aimed at the project's own row pipeline_sndr_tt, the model's typical-corner acceptance, as function_tt is the stage's.
 
