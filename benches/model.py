@@ -46,13 +46,17 @@ def compose(deck, conditions, code, replace=()):
 
 # TRANSISTOR STAGE
 def stage_ramp(conditions, code):
-    """Inputs, decisions and residues of a short stage ramp, read at the settling instant."""
+    """Inputs, decisions and residues of a short stage ramp, and the time from p2 to where they are read.
+
+    The residues are read when clk rises, just before the next stage samples them. p2 + 9 ns lies
+    past that at the slow corners, where the next stage's switches have already kicked the outputs.
+    """
     record = stage.transient("record", conditions, code, conditions.folder / "ramp", RAMP, False,
                              stage.RECORD_WAVES)
     ramp = stage.roles(record, RAMP) == "ramp"
     high, low = record.decisions()
-    instants = record.p2[ramp] + stage.SETTLE_SHARE / conditions.fclk
-    return record.inputs()[ramp], (high + low - 1)[ramp], record.residues(instants)
+    amplify = float(np.mean(record.ends[ramp] - record.p2[ramp]))
+    return record.inputs()[ramp], (high + low - 1)[ramp], record.residues()[ramp], amplify
 
 
 # BLOCK RUNS
@@ -68,14 +72,13 @@ def stage_capacitors():
     return f".param {values}"
 
 
-def block_pair(conditions, code, index):
-    """Differential output of one pair of ringamp half circuits in closed loop, at the settling instant.
+def block_pair(conditions, code, index, window):
+    """Differential output of one pair of ringamp half circuits in closed loop, window after p2.
 
     Pairs run one a deck: five pairs in one deck cost eight times one pair.
     """
     residue, decision = PAIRS[index]
     half = (residue + decision * conditions.vref) / 4
-    window = stage.SETTLE_SHARE / conditions.fclk
     lines = [f"xpair {PLATES[decision]} {PLATES[-decision]} dz0 dz1 dz2 dz3 vrefp vrefn vq p1 p1b p1e p1eb "
              f"p2 p2b nextp1 nextp1b nextp2 nextp2b vdd outa outb pair vin1={{vcm{half:+.6f}}} vpre1={{vcm}} "
              f"vin2={{vcm{-half:+.6f}}} vpre2={{vcm}}",
@@ -134,9 +137,9 @@ def measure_part(conditions):
     ratio = capacitors.ratio(CORE.read_text(), *capacitors.corner_density(conditions.header.read_text()))
     with ThreadPoolExecutor(max_workers=conditions.jobs) as pool:
         ramp_job = pool.submit(stage_ramp, conditions, code)
-        pair_jobs = [pool.submit(block_pair, conditions, code, index) for index in range(len(PAIRS))]
         noise_job = pool.submit(stage.run_deck, "noise", conditions, code)
-        vin_d, decisions, residues = ramp_job.result()
+        vin_d, decisions, residues, amplify = ramp_job.result()
+        pair_jobs = [pool.submit(block_pair, conditions, code, index, amplify) for index in range(len(PAIRS))]
         outputs = [job.result() for job in pair_jobs]
         noise = noise_job.result()
     table, offset = gain_table(conditions, ratio, outputs)
@@ -154,7 +157,7 @@ def measure_part(conditions):
     figures.update({"gain_error_pct": abs(gain_model / gain - 1) * 100, "stage_gain_model": gain_model,
                     "stage_gain_transistors": gain, "capacitor_ratio": ratio,
                     "gain_factor_min": min(factor for _, factor in table),
-                    "gain_factor_max": max(factor for _, factor in table),
+                    "gain_factor_max": max(factor for _, factor in table), "amplify_ns": amplify * 1e9,
                     "noise_output_uv": noise["noise_uv"] * stage.STAGE_GAIN,
                     "decisions_unlike_model": int(np.count_nonzero(model_decisions != decisions))})
 

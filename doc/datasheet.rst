@@ -8,7 +8,7 @@ Operation
 
 While clk is high (p1) each half tracks its input on the feedback capacitor, whose plate is the ringamp output, and on both halves of its sampling capacitor. The ringamps are off with their outputs at high impedance, and the summing nodes are held at vt, the trip point of a replica of the loaded first stage. p1e opens the summing-node switches first, which sets the sampling instant. p1 then opens the input switches, and one gate later the comparators are strobed, so neither their kickback nor the switches' turn-off reaches the sampled charge or the decisions.
 
-While clk is low (p2) the ringamps drive their summing nodes back to their trip points. The DAC takes each comparator's decision when it is valid, or 0.6 ns after p2 at the latest, with an undecided comparator on the D = 0 side. The output is then vout = 2 vin - D vref, with vref = vrefp - vrefn = vfs/2. p2 is held until 0.3 ns after clk rises, so a next stage clocked on the inverted clock samples a driven output. Such a next stage raises its own p1 one hold after clk falls, so p2 rises only after a copy of that hold has run from p1 falling. The next stage's track switches then close 0.12 to 0.21 ns before the ringamps start, and its plates, which still hold the previous residue, do not load the outputs in the middle of a step. p2 rises 0.7 to 1.7 ns after clk falls, so at 50 MS/s the amplify phase, from p2 rising to the next stage's sampling edge, lasts 8.6 ns at ss_hot and 8.9 to 9.4 ns at the other corners (stage steps deck, large step at code 2, schematic clkgen with the core extracted).
+While clk is low (p2) the ringamps drive their summing nodes back to their trip points. The DAC takes each comparator's decision when it is valid, or 0.6 ns after p2 at the latest, with an undecided comparator on the D = 0 side. The output is then vout = 2 vin - D vref, with vref = vrefp - vrefn = vfs/2. p2 is held until 0.3 ns after clk rises, so a next stage clocked on the inverted clock samples a driven output. Such a next stage raises its own p1 one hold after clk falls, so p2 rises only after a copy of that hold has run from p1 falling. The next stage's track switches then close 0.12 to 0.21 ns before the ringamps start, and its plates, which still hold the previous residue, do not load the outputs in the middle of a step. p2 rises 0.7 to 1.7 ns after clk falls, so at 50 MS/s the amplify phase, from p2 rising to the next stage's sampling edge, lasts 8.6 ns at ss_hot and 8.9 to 9.4 ns at the other corners (large-step trim probe at code 2 run at each corner, schematic clkgen with the core extracted, commit 8efcf1b).
 
 The common-mode loop senses the outputs through 50 fF capacitors that sit on vcm during p1, so the outputs return to vcm whatever the input common mode. The CMFB ringamp injects its correction into both summing nodes through 150 fF. In p1 its output is reset to vcm, and its input node y is reset to the CMFB ringamp's own trip point with its first stage joined as a diode.
 
@@ -104,7 +104,7 @@ The real-number model (``model/stage.sv``) follows the stage's equations. Two co
    * - ratio (Cs/Cf)
      - the sizes of Cf, Cs_a and Cs_b in the stage netlist, with the kit's cap_cmim area and sidewall densities at the corner
    * - gain table G(vout)
-     - closed-loop transient runs of ringamp half-circuit pairs (the extracted ringamp, with Cf, Cs and Cinj at the netlist's sizes, the DAC's switch sizes, the next stage's 600 fF load and the dead-zone bias at the trimmed code), read at p2 + 9 ns, at 0.4 and 0.8 V of differential output; the pair at -y mirrors the pair at y
+     - closed-loop transient runs of ringamp half-circuit pairs (the extracted ringamp, with Cf, Cs and Cinj at the netlist's sizes, the DAC's switch sizes, the next stage's 600 fF load on a clkgen of its own and the dead-zone bias at the trimmed code), read as long after p2 as the transistor ramp is read (when clk rises, just before the next stage samples), at 0.4 and 0.8 V of differential output; the pair at -y mirrors the pair at y
    * - offset
      - the pair at zero residue (zero at a corner, since both halves are the same circuit)
    * - noise
@@ -298,7 +298,7 @@ The residue transfer and the settling plot are made by ``python3 doc/plots.py`` 
 
 .. image:: spectrum.png
 
-The dead-zone voltage of every code is made by ``python3 doc/plots.py --deadzone`` from the dead-zone deck (``benches/blocks/deadzone.sp``) on the schematic bias blocks, at tt for three temperatures and at ss and ff at 27 C, all at 1.2 V. The trim's probe errors against code are made by ``make plots`` from the stage bench in its sweep mode (``MDAC_TRIM_SWEEP=1``), which runs both probes at every code at 27 C and 1.2 V on the tt, ss and ff parts with the drawn blocks extracted. The sweep shown was run on the circuits and benches of the commit that moved p2 behind a copy of the hold (named in the design notes' clkgen entry), with the next stage on its own clkgen.
+The dead-zone voltage of every code is made by ``python3 doc/plots.py --deadzone`` from the dead-zone deck (``benches/blocks/deadzone.sp``) on the schematic bias blocks, at tt for three temperatures and at ss and ff at 27 C, all at 1.2 V. The trim's probe errors against code are made by ``make plots`` from the stage bench in its sweep mode (``MDAC_TRIM_SWEEP=1``), which runs both probes at every code at 27 C and 1.2 V on the tt, ss and ff parts with the drawn blocks extracted. The sweep shown was run on the circuits and benches of commit 8efcf1b, with the next stage on its own clkgen.
 
 .. image:: deadzone.png
 

@@ -52,7 +52,7 @@ Switches, sub-ADC, clocks and DAC
 - **Late plate after the deadline (1 % at 1.51 ns, unmet by 10 ps).** In the dac_settle deck a plate latched at the deadline settles to 1 % at p2 + 1.51 ns at ss_cold against 1.5 ns. The first-build DAC gave 1.507 ns on the same deck.
 - **Figures lost to long names.** ngspice prints a name of 20 characters or more without a space before '=', so a pattern that expects the space misses it. Block deck figure names are now 19 characters or fewer.
 - **Block deck operating point failed at ss_cold.** The clkgen and latch feedback loops left the DC solution without convergence. The joint block deck starts with uic and a 21 ns lead-in.
-- **The ss part's trim found no code once the next stage ran on its own clkgen.** The fixture's load closed one gate after the stage's own p1 fell. A next stage of the same kind on the inverted clock closes its track switches only after its own hold and non-overlap, so with its switches on a clkgen of its own on clkb (phase loads sized so that its p1 follows clk as the stage's own does) its p1 rose 1.09 ns after clk fell and 0.49 ns after this stage's p2, at 27 C and 1.2 V on the ss process. Its plates, still at the previous residue, then loaded the outputs in the middle of the slew, and the large trim step read 1.49, 1.15, 0.568 and 0.200 mV at codes 0 to 3, against 0.201 mV at code 2 with the old fixture, so the procedure stepped back to the creep edge and rejected the part (stage trim probes, drawn blocks extracted, netlists of f62f8fb). The next stage's p1 rises one hold after clk falls, so p2 now rises through a copy of the hold (the 0.3/2 um device behind the non-overlap inverter) and one L = 0.5 um inverter after p1 falls. Its p2 then rises 0.12 to 0.21 ns after the next stage's p1 at the five corners and at the trim point, where the large step reads 0.204 mV at code 2. Tried on the same probe first: a long device in the p2 gate (p2 level with the next stage's p1 at the trim point, 0.06 ns ahead at ss_cold), the copy of the hold alone (p2 0.06 to 0.21 ns ahead, 0.632 mV), with two more unit inverters (0.341 mV), and with an L = 0.3 um inverter (0.168 mV, 0.04 ns ahead at ss_hot). The cost is amplify time. p2 rises 0.71 to 1.73 ns after clk falls against 0.35 to 0.80 ns before, so at 50 MS/s the phase from p2 to the next stage's sampling edge is 8.55 ns at ss_hot and 8.89 to 9.41 ns elsewhere.
+- **The ss part's trim found no code once the next stage ran on its own clkgen.** The fixture's load closed one gate after the stage's own p1 fell. A next stage of the same kind on the inverted clock closes its track switches only after its own hold and non-overlap, so with its switches on a clkgen of its own on clkb (phase loads sized so that its p1 follows clk as the stage's own does) its p1 rose 1.09 ns after clk fell and 0.49 ns after this stage's p2, at 27 C and 1.2 V on the ss process. Its plates, still at the previous residue, then loaded the outputs in the middle of the slew, and the large trim step read 1.49, 1.15, 0.568 and 0.200 mV at codes 0 to 3, against 0.201 mV at code 2 with the old fixture, so the procedure stepped back to the creep edge and rejected the part (stage trim probes with that fixture on the circuits of f62f8fb, drawn blocks extracted). The next stage's p1 rises one hold after clk falls, so p2 now rises through a copy of the hold (the 0.3/2 um device behind the non-overlap inverter) and one L = 0.5 um inverter after p1 falls. Its p2 then rises 0.12 to 0.21 ns after the next stage's p1 at the five corners and at the trim point, where the large step reads 0.205 mV at code 2 (large-step probe at each corner and trim sweep, circuits of 8efcf1b). Tried on the same probe first: a long device in the p2 gate (p2 level with the next stage's p1 at the trim point, 0.06 ns ahead at ss_cold), the copy of the hold alone (p2 0.06 to 0.21 ns ahead, 0.632 mV), with two more unit inverters (0.341 mV), and with an L = 0.3 um inverter (0.168 mV, 0.04 ns ahead at ss_hot). The cost is amplify time. p2 rises 0.71 to 1.73 ns after clk falls against 0.35 to 0.80 ns before, so at 50 MS/s the phase from p2 to the next stage's sampling edge is 8.55 ns at ss_hot and 8.89 to 9.41 ns elsewhere.
 
 Dead-zone bias
 --------------
