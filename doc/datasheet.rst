@@ -8,7 +8,7 @@ Operation
 
 While clk is high (p1) each half tracks its input on the feedback capacitor, whose plate is the ringamp output, and on both halves of its sampling capacitor. The ringamps are off with their outputs at high impedance, and the summing nodes are held at vt, the trip point of a replica of the loaded first stage. p1e opens the summing-node switches first, which sets the sampling instant. p1 then opens the input switches, and one gate later the comparators are strobed, so neither their kickback nor the switches' turn-off reaches the sampled charge or the decisions.
 
-While clk is low (p2) the ringamps drive their summing nodes back to their trip points. The DAC takes each comparator's decision when it is valid, or 0.6 ns after p2 at the latest, with an undecided comparator on the D = 0 side. The output is then vout = 2 vin - D vref, with vref = vrefp - vrefn = vfs/2. p2 is held until 0.3 ns after clk rises, so a next stage clocked on the inverted clock samples a driven output. Such a next stage raises its own p1 one hold after clk falls, so p2 rises only after a copy of that hold has run from p1 falling. The next stage's track switches then close 0.12 to 0.21 ns before the ringamps start, and its plates, which still hold the previous residue, do not load the outputs in the middle of a step. p2 rises 0.7 to 1.7 ns after clk falls, so at 50 MS/s the amplify phase, from p2 rising to the next stage's sampling edge, lasts 8.6 ns at ss_hot and 8.9 to 9.4 ns at the other corners (large-step trim probe at code 2 run at each corner, schematic clkgen with the core extracted, commit 8efcf1b).
+While clk is low (p2) the ringamps drive their summing nodes back to their trip points. The DAC takes each comparator's decision when it is valid, or 0.6 ns after p2 at the latest, with an undecided comparator on the D = 0 side. The output is then vout = 2 vin - D vref, with vref = vrefp - vrefn = vfs/2. p2 is held until 0.3 ns after clk rises, so a next stage clocked on the inverted clock samples a driven output. Such a next stage raises its own p1 one hold after clk falls, so p2 rises only after a copy of that hold has run from p1 falling. The next stage's track switches then close 0.11 to 0.19 ns before the ringamps start, and its plates, which still hold the previous residue, do not load the outputs in the middle of a step. p2 rises 0.7 to 1.7 ns after clk falls, so at 50 MS/s the amplify phase, from p2 rising to the next stage's sampling edge, lasts 8.6 ns at ss_hot and 8.9 to 9.4 ns at the other corners (large-step trim probe at code 2 run at each corner, schematic clkgen with the core extracted, commit 8efcf1b).
 
 The common-mode loop senses the outputs through 50 fF capacitors that sit on vcm during p1, so the outputs return to vcm whatever the input common mode. The CMFB ringamp injects its correction into both summing nodes through 150 fF. In p1 its output is reset to vcm, and its input node y is reset to the CMFB ringamp's own trip point with its first stage joined as a diode.
 
@@ -87,7 +87,7 @@ Operating conditions
 Performance
 -----------
 
-The figures come from the signoff run of commit afcbe5d on a clean clone (``.ci/run``). The stage ran with ringamp, ringamp_cm and dzladder extracted from their layout and the other blocks as schematics with estimated wire loads, each corner's part trimmed at 27 C and 1.2 V and run at the corner's own temperature and supply. The block rows ran on their own extracted block. The model rows come from the real-number model with the parameters that the model bench took at each corner from its own runs (described under Stage model), the calibration rows from the engine's RTL and its flow. Worst figures are taken over the five corners, over ten fixed-seed mismatch samples at tt for the mismatch rows, and at 80 MS/s for settling_80. Both parts of the noise figure are estimates from .noise (the amplify phase held in p2, the track phase held in p1 and integrated on the sampling plates), because ngspice has no periodic noise analysis. The noise figures are withdrawn: the noise deck's held amplify state is not the settled one, so it understates the amplify-phase noise. The linearity fit takes the DAC levels from the reference measured at the stage's pins, about 0.8 mV below vfs/2, because the sub-ADC divider's 20 uA drops across the bench's 20 ohm reference sources.
+The figures come from the signoff run of commit f436329 on a clean clone (``.ci/run``), and the block rows of ringamp, ringamp_cm and dzladder from that of commit 8efcf1b, whose benches are the same. The stage ran with ringamp, ringamp_cm and dzladder extracted from their layout and the other blocks as schematics with estimated wire loads, each corner's part trimmed at 27 C and 1.2 V and run at the corner's own temperature and supply. The block rows ran on their own extracted block. The model rows come from the real-number model with the parameters that the model bench took at each corner from its own runs (described under Stage model), the calibration rows from the engine's RTL and its flow. Worst figures are taken over the five corners, over ten fixed-seed mismatch samples at tt for the mismatch rows, and at 80 MS/s for settling_80. Both parts of the noise figure are estimates from .noise (the amplify phase held in p2, the track phase held in p1 and integrated on the sampling plates), because ngspice has no periodic noise analysis. The noise figures are withdrawn: the noise deck's held amplify state is not the settled one, so it understates the amplify-phase noise. The linearity fit takes the DAC levels from the reference measured at the stage's pins, about 0.8 mV below vfs/2, because the sub-ADC divider's 20 uA drops across the bench's 20 ohm reference sources.
 
 .. include:: results.rst
 
@@ -307,8 +307,10 @@ The dead-zone voltage of every code is made by ``python3 doc/plots.py --deadzone
 Limitations
 -----------
 
-- At ss_cold (1.08 V, -40 C) the main ringamps and the common-mode loop cycle with their lines clipped at the rails, so the stage misses its accuracy rows there. The start-up record has no steady value there either, although its residue reaches its final band in the first conversion after the supply ramp. The model's block runs cycle too, so model_gain and pipeline_sndr miss there as well. The design notes record the attempts.
-- settling_80, a stretch row, misses at ss_cold and at ff_hot.
+- At ss_cold (1.08 V, -40 C) the main ringamps and the common-mode loop cycle with their lines clipped at the rails, so the stage misses linearity, settling, stability, stability_cm and output_cm there. Function, supply rejection and start-up are met there on the cycling stage. The model's block runs cycle too, so model_gain misses there (4.24%), although the model pipeline reaches 60.6 dB SNDR there. The design notes record the attempts.
+- At 50 MS/s the amplify phase, from p2 rising to the next stage's sampling edge, is 8.56 ns at ss_hot, shorter than the 9 ns at which the settling row is judged (in a held 40 ns phase). The record's residues are read when clk rises, 8.3 ns after p2 there, and meet linearity and function.
+- settling_80, a stretch row, misses at ss_cold and at ss_hot, where the large steps still move by about 1 mV at p2 + 5.6 ns.
+- Between the corners the ss part's large step at code 2 misses 0.4 mV at 1.2 V from 40 to 80 C (1.00 mV at 60 C, trim large-step deck outside CI, commit f436329).
 - The dead-zone lines settle with time constants of about 30 to 50 ns after a code change at tt, ss_hot and ff_hot, and 180 ns on vbh at ff_cold, against 10 ns (dzbias block deck, schematic, netlists of afcbe5d).
 - The comparators' aperture skew with a full-scale 25 MHz input is not simulated on transistors.
 - Only ringamp, ringamp_cm and dzladder are drawn. The other blocks are simulated as schematics with estimated wire loads, and the engine's layout comes from the stock flow.

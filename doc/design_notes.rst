@@ -52,7 +52,7 @@ Switches, sub-ADC, clocks and DAC
 - **Late plate after the deadline (1 % at 1.51 ns, unmet by 10 ps).** In the dac_settle deck a plate latched at the deadline settles to 1 % at p2 + 1.51 ns at ss_cold against 1.5 ns. The first-build DAC gave 1.507 ns on the same deck.
 - **Figures lost to long names.** ngspice prints a name of 20 characters or more without a space before '=', so a pattern that expects the space misses it. Block deck figure names are now 19 characters or fewer.
 - **Block deck operating point failed at ss_cold.** The clkgen and latch feedback loops left the DC solution without convergence. The joint block deck starts with uic and a 21 ns lead-in.
-- **The ss part's trim found no code once the next stage ran on its own clkgen.** The fixture's load closed one gate after the stage's own p1 fell. A next stage of the same kind on the inverted clock closes its track switches only after its own hold and non-overlap, so with its switches on a clkgen of its own on clkb (phase loads sized so that its p1 follows clk as the stage's own does) its p1 rose 1.09 ns after clk fell and 0.49 ns after this stage's p2, at 27 C and 1.2 V on the ss process. Its plates, still at the previous residue, then loaded the outputs in the middle of the slew, and the large trim step read 1.49, 1.15, 0.568 and 0.200 mV at codes 0 to 3, against 0.201 mV at code 2 with the old fixture, so the procedure stepped back to the creep edge and rejected the part (stage trim probes with that fixture on the circuits of f62f8fb, drawn blocks extracted). The next stage's p1 rises one hold after clk falls, so p2 now rises through a copy of the hold (the 0.3/2 um device behind the non-overlap inverter) and one L = 0.5 um inverter after p1 falls. Its p2 then rises 0.12 to 0.21 ns after the next stage's p1 at the five corners and at the trim point, where the large step reads 0.205 mV at code 2 (large-step probe at each corner and trim sweep, circuits of 8efcf1b). Tried on the same probe first: a long device in the p2 gate (p2 level with the next stage's p1 at the trim point, 0.06 ns ahead at ss_cold), the copy of the hold alone (p2 0.06 to 0.21 ns ahead, 0.632 mV), with two more unit inverters (0.341 mV), and with an L = 0.3 um inverter (0.168 mV, 0.04 ns ahead at ss_hot). The cost is amplify time. p2 rises 0.71 to 1.73 ns after clk falls against 0.35 to 0.80 ns before, so at 50 MS/s the phase from p2 to the next stage's sampling edge is 8.55 ns at ss_hot and 8.89 to 9.41 ns elsewhere.
+- **The ss part's trim found no code once the next stage ran on its own clkgen.** The fixture's load closed one gate after the stage's own p1 fell. A next stage of the same kind on the inverted clock closes its track switches only after its own hold and non-overlap, so with its switches on a clkgen of its own on clkb (phase loads sized so that its p1 follows clk as the stage's own does) its p1 rose 1.09 ns after clk fell and 0.49 ns after this stage's p2, at 27 C and 1.2 V on the ss process. Its plates, still at the previous residue, then loaded the outputs in the middle of the slew, and the large trim step read 1.49, 1.15, 0.568 and 0.200 mV at codes 0 to 3, against 0.201 mV at code 2 with the old fixture, so the procedure stepped back to the creep edge and rejected the part (stage trim probes with that fixture on the circuits of f62f8fb, drawn blocks extracted). The next stage's p1 rises one hold after clk falls, so p2 now rises through a copy of the hold (the 0.3/2 um device behind the non-overlap inverter) and one L = 0.5 um inverter after p1 falls. Its p2 then rises 0.11 to 0.19 ns after the next stage's p1 at the five corners and at the trim point (0.09 to 0.23 ns at twelve crossed points of process, 1.08 to 1.32 V and -40 to 125 C), where the large step reads 0.205 mV at code 2 (large-step probe at each corner and trim sweep, circuits of 8efcf1b). Tried on the same probe first: a long device in the p2 gate (p2 level with the next stage's p1 at the trim point, 0.06 ns ahead at ss_cold), the copy of the hold alone (p2 0.06 to 0.21 ns ahead, 0.632 mV), with two more unit inverters (0.341 mV), and with an L = 0.3 um inverter (0.168 mV, 0.04 ns ahead at ss_hot). The cost is amplify time. p2 rises 0.71 to 1.71 ns after clk falls against 0.35 to 0.80 ns before, so at 50 MS/s the phase from p2 to the next stage's sampling edge is 8.56 ns at ss_hot and 8.90 to 9.41 ns elsewhere.
 
 Dead-zone bias
 --------------
@@ -94,6 +94,7 @@ Stage benches
 - **Main ringamps limit-cycled at mid-scale in the stage (tt).** At codes 4, 6, 7 and 9 the outputs cycled by about 70 mV each around mid-rail after small steps (stage stability deck: 266 to 333 mV p-p differential at codes 4, 6 and 7, 288 mV at code 9), although the half-circuit block bench passed at dV = 0.2 V. The stage's own loads and bias network leave less margin than the block bench. Code 12 stopped the cycling but left a slow weak-zone tail (1.35 mV at p2 + 9 ns), and code 10 (dV = 0.35 V) met both settling and ring-down at tt (stage settle and stability decks), so the stage runs at code 10.
 - **A loose tolerance hid the limit cycle.** The same linearity deck at code 6 gave 1.4 mV with reltol = 1e-3 and 141 mV with reltol = 1e-4, because Gear integration with large steps damped the cycle. Every stage deck now runs at reltol = 1e-4.
 
+- **Large step unsettled between the corners on the ss process (unmet).** Outside CI, the trim's large-step deck at code 2, the ss part's code, read 0.46, 1.00 and 0.37 mV at 1.2 V and 40, 60 and 80 C, and 0.33 mV at 1.08 V and 60 C, against 0.205 mV at 27 C and 0.053 mV at ss_hot (circuits of f436329, drawn blocks extracted). The circuits and fixture of f62f8fb gave 0.98 mV at 1.2 V and 60 C, so the miss is older than the next stage's own clkgen. It is not analysed yet.
 - **Next-stage load closed while the stage was sampling.** The fixture's load track switches ran on clkb, so they closed one gate after clk fell, before p1e and p1, and shared the 600 fF load (still at the previous residue) onto the Cf plate while it was being sampled. The sampled charge then depended on the previous residue, and the stage gain read 0.06% (tt) and 0.16% (ff_hot) below the closed-loop block runs of the model bench, with equal ringamp gain (x against output) in both. The load's track switches were then closed one gate after the stage's own p1 fell (a NOR of clk and p1 in the bench), which stood for the next stage's non-overlap, until the next stage's own clkgen replaced it (the note on the ss part's trim under "Switches, sub-ADC, clocks and DAC"). A first fix closed them 1 ns after clk fell from a PULSE source of their own. The model bench at ff_hot then agreed within 0.025%, but the load arrived in the middle of the slew, and the ss part's large step at 27 C and 1.2 V missed by 1.22 mV at code 0, so its trim found no code. With the NOR the same probe (code 2) left 0.193 mV. A chain of six slow inverters as the delay was tried in between and dropped, because it raised a 7-conversion ramp's CPU from 83 to 107 s at ff_hot.
 - **Dead-zone lines recovering after a uic start (ff_hot).** .ic cannot preset the PSP devices' internal nodes, so a uic start kicked the line decoupling, and vbh - vt and vt - vbl fell from about 450 to 287 and 310 mV over the first 250 ns. The first judged step missed settling by 1.1 mV, and the stage gain of a short ramp drifted from 1.9714 to 1.9639. The decks now take their operating point from a 300 ns pseudo-transient in 2 ns steps (optran), with the bias network's operating point and the clock generator's amplify-phase state as guesses, and the first conversion sees settled lines. ngspice's default search (gmin and source stepping, then a 10 us pseudo-transient) took 60 to 150 s of CPU a deck there. At ss_cold the clock generator still has no operating point, so those decks start from uic as before, after one failed attempt.
 - **The noise deck does not hold the settled amplify state (unmet).** The 1 Tohm resistors from each summing node to its output give x a DC path but do not close the loop at DC, so the operating point that the deck analyses is not the state that the stage settles to. The settled amplify state has both outputs at vcm (the output_cm row) and the ringamps' control nodes at their values at the end of a long amplify phase. The explicit op before each .noise put the outputs at 0.338 V against a vcm of 0.600 V and cmo at 0.825 V (noise deck at tt, code 2, netlists of d8d49c7), and without it the analyses found yet another point at tt and ss_cold (175 and 154 uV in the signoff run of 494b88d, against 100 and 82 uV in the clean-clone run of 65e2336). Neither is the settled state, so the deck understates the amplify-phase noise and its figures are withdrawn. A deck that servoes each output to vcm at DC only would hold the settled state. It is not built yet.
@@ -108,6 +109,7 @@ Stage model
 - **Ramp levels inside the redundancy.** A ramp level at 0.3 V, 100 mV from the upper threshold, was decided D = 0 by the stage at ss_cold in its first conversions. The levels now sit 150 mV or more from each threshold, where the function row requires the ideal decision.
 - **The model fault could not be judged on pipeline_sndr.** The planted fault (both feedback capacitors at a sampling half's size) collapsed the model pipeline's SNDR to 7.4 to 7.7 dB, but signoff refused it, because pipeline_sndr already misses at ss_cold without it (signoff run of 494b88d in the working tree). It is now aimed at the project's own row pipeline_sndr_tt, the model's typical-corner acceptance, which also reruns one model bench instead of five.
 - **model_gain missed at ff_hot (three attempts).** Against the 0.1% limit the bench gave 0.15% at tt with the first-order fit, 0.22% at ff_hot with the segment slope on recovering lines, and 0.16% at ff_hot with settled lines and the load still closing on clkb. With the load closing after p1 it gave 0.007 to 0.018% at tt, ss_hot, ff_cold and ff_hot (signoff run of 494b88d in the working tree). At ss_cold the transistor ramp and the block runs both cycle, and it misses with about 1%.
+- **model_gain missed at ss_hot once p2 waited for the next stage.** With p2 rising 1.73 ns after clk falls at ss_hot, p2 + 9 ns came 0.73 ns after clk rose, when the next stage's track switches had already opened and kicked the outputs, while the block pairs, whose clock never rises, saw no kick. The stage ramp read 1.9746 against 1.9870 from the model, 0.63% (clean-clone run of 8efcf1b). The ramp is now read when clk rises, just before the next stage samples, and the block pairs as long after their own p2 (8.28 ns at ss_hot). That gave 0.023% at ss_hot and 0.0035% at tt (model bench on the working tree of f436329). At ss_cold, where the stage cycles, model_gain went from 1.47 to 4.24% and the pipeline's SNDR from 54.6 to 60.6 dB (clean-clone runs of 8efcf1b and f436329).
 
 Model, engine and flow
 ----------------------

@@ -9,7 +9,7 @@ UNIT_INPUT_FF = 4  # input of a driver per unit of scale
 HOLD_L_UM = 2.0  # p2 held 0.35 ns after clk rises at ff_cold
 DEADLINE_L_UM = 0.18  # p2d within p2 + 0.6 ns at ss_hot
 OVERLAP_L_UM = 0.2
-MARGIN_L_UM = 0.5  # p2 rises 0.12 to 0.21 ns after the next stage's p1, on the stage bench
+MARGIN_L_UM = 0.5  # p2 rises 0.11 to 0.19 ns after the next stage's p1, on the stage bench
 
 
 def driver_scale(load_ff, edge=EDGE_S):

@@ -17,46 +17,48 @@ elbow-ring is a residue stage for 10-bit, 50 MS/s pipelined ADCs on IHP SG13G2. 
 
 ## Results
 
-The table gives every row of the specification and the project's own rows from one `.ci/run` on a clean clone of commit afcbe5d (`signoff run` on each configuration in `signoff/`). ringamp, ringamp_cm and dzladder are drawn, and every stage and model figure comes from the stage with their extracted netlists (Magic, wire capacitance) and the other blocks as schematics with estimated wire loads. The block rows run on their own extracted block. Each corner's part is trimmed first, at 27 C and 1.2 V on the corner's process, and the decks then run at the corner's own temperature and supply with that code. The worst figure of a row is taken over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, over the ten fixed-seed mismatch samples at tt for the mismatch rows, and at 80 MS/s for settling_80. Noise is an estimate from two .noise runs, because ngspice has no periodic noise analysis. Its figures are withdrawn: the noise deck's held amplify state is not the settled one, so it understates the amplify-phase noise. The model rows come from the real-number model, whose parameters the model bench takes at each corner from its own block runs, and from a pipeline of eight model stages. The calibration rows come from the gain-search engine's RTL (Icarus and Verilator) and from its layout by the stock OpenROAD flow. After each worst figure the table names its source: the stage with its core extracted (the three drawn blocks from their extracted netlists, the rest as schematics), the model, the engine's RTL, its flow layout, a schematic deck, or an extracted block alone.
+The table gives every row of the specification and the project's own rows from `.ci/run` on clean clones (`signoff run` on each configuration in `signoff/`): the mdac configuration from the run of commit f436329, and ringamp, ringamp_cm and dzladder from the run of 8efcf1b, whose benches are the same (Running time below). ringamp, ringamp_cm and dzladder are drawn, and every stage and model figure comes from the stage with their extracted netlists (Magic, wire capacitance) and the other blocks as schematics with estimated wire loads. The block rows run on their own extracted block. Each corner's part is trimmed first, at 27 C and 1.2 V on the corner's process, and the decks then run at the corner's own temperature and supply with that code. The worst figure of a row is taken over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, over the ten fixed-seed mismatch samples at tt for the mismatch rows, and at 80 MS/s for settling_80. Noise is an estimate from two .noise runs, because ngspice has no periodic noise analysis. Its figures are withdrawn: the noise deck's held amplify state is not the settled one, so it understates the amplify-phase noise. The model rows come from the real-number model, whose parameters the model bench takes at each corner from its own block runs, and from a pipeline of eight model stages. The calibration rows come from the gain-search engine's RTL (Icarus and Verilator) and from its layout by the stock OpenROAD flow. After each worst figure the table names its source: the stage with its core extracted (the three drawn blocks from their extracted netlists, the rest as schematics), the model, the engine's RTL, its flow layout, a schematic deck, or an extracted block alone.
 
 | Row | Limit | tt | Worst measured (where) | Status |
 |---|---|---|---|---|
-| function_tt | at most 5 % of full scale | 0.216 | 0.216 (tt, core extracted) | met |
-| function | at most 5 % of full scale | 0.216 | 0.883 (ss_cold, core extracted) | met |
-| function_mismatch | at most 5 % of full scale | 1.33 | 2.29 (tt sample 3, core extracted) | met |
-| linearity | at most 0.8 mV peak | 0.0711 | 15.6 (ss_cold, core extracted) | not met, pending |
-| settling | at most 0.4 mV | 0.123 | 7.71 (ss_cold, core extracted) | not met, pending |
-| settling_80 | at most 0.4 mV | 0.0206 | 17.6 (ss_cold at 80 MS/s, core extracted) | not met, stretch, pending |
-| psrr | at most 1.5 mV peak | 3.06e-05 | 13 (ss_cold, core extracted) | not met, pending |
-| psrr_mismatch | at most 1.5 mV peak | 0.29 | 0.386 (tt sample 3, core extracted) | met |
+| function_tt | at most 5 % of full scale | 0.21 | 0.21 (tt, core extracted) | met |
+| function | at most 5 % of full scale | 0.21 | 1.08 (ss_cold, core extracted) | met |
+| function_mismatch | at most 5 % of full scale | 0.279 | 2.41 (tt sample 2, core extracted) | met |
+| linearity | at most 0.8 mV peak | 0.0948 | 17 (ss_cold, core extracted) | not met, pending |
+| settling | at most 0.4 mV | 0.0447 | 7.33 (ss_cold, core extracted) | not met, pending |
+| settling_80 | at most 0.4 mV | 0.038 | 29.7 (ss_cold at 80 MS/s, core extracted) | not met, stretch, pending |
+| psrr | at most 1.5 mV peak | 0.00011 | 0.801 (ss_cold, core extracted) | met |
+| psrr_mismatch | at most 1.5 mV peak | 0.123 | 0.227 (tt sample 7, core extracted) | met |
 | noise | at most 200 uV rms | withdrawn: the noise deck's held amplify state is not the settled one, so it understates the amplify-phase noise | withdrawn: the noise deck's held amplify state is not the settled one, so it understates the amplify-phase noise | met |
-| power | at most 2 mW | 1.11 | 1.11 (tt, core extracted) | met |
-| stability | at most 0.1 mV p-p | 0.000227 | 0.573 (ss_cold, core extracted) | not met, pending |
-| stability_cm | at most 1 mV p-p | 0.047 | 93.7 (ss_cold, core extracted) | not met, pending |
-| startup | at most 10 cycles | 0 | no value (ss_cold, core extracted) | not met, pending |
-| model_gain | at most 0.1 % | 0.00431 | 1.45 (ss_cold, model) | not met, pending |
-| pipeline_sndr | at least 56 dB | 61.3 | 54.2 (ss_cold, model) | not met, pending |
-| pipeline_sfdr | at least 70 dBc | 76.7 | 56.3 (ss_cold, model) | not met, stretch, pending |
+| power | at most 2 mW | 1.12 | 1.12 (tt, core extracted) | met |
+| stability | at most 0.1 mV p-p | 0.000251 | 0.256 (ss_cold, core extracted) | not met, pending |
+| stability_cm | at most 1 mV p-p | 0.0473 | 56 (ss_cold, core extracted) | not met, pending |
+| startup | at most 10 cycles | 0 | 7 (ss_cold, core extracted) | met |
+| model_gain | at most 0.1 % | 0.00352 | 4.24 (ss_cold, model) | not met, pending |
+| pipeline_sndr | at least 56 dB | 61.3 | 60.3 (ss_hot, model) | met |
+| pipeline_sfdr | at least 70 dBc | 76.7 | 72.6 (ss_cold, model) | met, stretch |
 | cal_bench | at most 0 checks | 0 | 0 (tt, RTL) | met |
 | cal_reset | at most 0 outputs | 0 | 0 (tt, RTL) | met |
 | cal_route | at most 0 violations | 0 | 0 (tt, flow layout) | met |
 | cal_slack_slow | at least 0 ns | 0.355 | 0.355 (tt, flow layout) | met |
 | cal_slack_fast | at least 0 ns | 0.118 | 0.118 (tt, flow layout) | met |
-| output_cm | at most 15 mV | 4.33 | 58.9 (ss_cold, core extracted) | not met, pending |
+| output_cm | at most 15 mV | 5.38 | 55.3 (ss_cold, core extracted) | not met, pending |
+| trim_rejected | at most 0 parts | 0 | 0 (tt, core extracted) | met |
 | pipeline_sndr_tt | at least 56 dB | 61.3 | 61.3 (tt, model) | met |
-| dac_plates | at most 2 mV | 0.000174 | 0.000191 (ss_cold, schematic) | met |
-| loop_settling (ringamp) | at most 0.4 mV | 0.006 | 12.5 (ss_cold, extracted) | not met, pending |
-| cm_loop_stability (ringamp_cm) | at most 1 mV p-p | 0.0624 | 31.5 (ss_cold, extracted) | not met, pending |
+| dac_plates | at most 2 mV | 0.000182 | 0.000199 (ss_hot, schematic) | met |
+| loop_settling (ringamp) | at most 0.4 mV | 0.005 | 12.4 (ss_cold, extracted) | not met, pending |
+| cm_loop_stability (ringamp_cm) | at most 1 mV p-p | 0.0857 | 24.7 (ss_cold, extracted) | not met, pending |
 | ladder_monotonic (dzladder) | at most 0 steps | 0 | 0 (tt, extracted) | met |
 
 output_cm, trim_rejected, pipeline_sndr_tt and dac_plates are the project's own rows. trim_rejected counts a part for which the trim procedure finds no code, with the next stage's switches on a clkgen of its own on the inverted clock, as in a pipeline. The datasheet (doc/datasheet.rst) gives each corner's figures of the same run.
 
-Every binding row is met at tt, ss_hot, ff_cold and ff_hot. At ss_cold (1.08 V, -40 C) the main ringamps and the common-mode loop still cycle, so every accuracy row misses there, and so do the model rows, whose block runs cycle too. The start-up record has no steady value there for the same reason, although its residue reaches its final band in the first conversion after the supply ramp. The half-circuit deck of the ringamp found no chain that settles there after seven recorded attempts (design notes, "Ring amplifier"). These rows stay in `signoff/pending` with their figures:
+Every binding row is met at tt, ss_hot, ff_cold and ff_hot. At ss_cold (1.08 V, -40 C) the main ringamps and the common-mode loop still cycle, so linearity, settling, stability, stability_cm and output_cm miss there, and so does model_gain, whose block runs cycle too. Function, psrr (0.80 mV), startup (7 cycles) and the model pipeline's SNDR (60.6 dB) are met there on the cycling stage. The half-circuit deck of the ringamp found no chain that settles there after seven recorded attempts (design notes, "Ring amplifier"). These rows stay in `signoff/pending` with their figures:
 
-- linearity, settling, psrr, stability, stability_cm, output_cm and startup at ss_cold (15.6 mV, 7.7 mV, 13.0 mV, 0.57 mV p-p, 94 mV p-p, 58.9 mV, and 4.4 mV of spread over the start-up record's last five conversions)
-- model_gain (1.45%) and pipeline_sndr (54.2 dB) at ss_cold; elsewhere 0.004 to 0.018% and 60.4 to 61.3 dB
-- the block rows loop_settling (12.5 mV) and cm_loop_stability (31.5 mV p-p) at ss_cold
-- the stretch rows settling_80 (17.6 mV at ss_cold, 0.446 mV at ff_hot) and pipeline_sfdr (56.3 dBc at ss_cold)
+- linearity, settling, stability, stability_cm and output_cm at ss_cold (17.0 mV, 7.3 mV, 0.26 mV p-p, 56 mV p-p and 55.3 mV)
+- model_gain (4.24%) at ss_cold; elsewhere 0.002 to 0.023%
+- the block rows loop_settling (12.4 mV) and cm_loop_stability (24.7 mV p-p) at ss_cold
+- the stretch row settling_80 (29.7 mV at ss_cold, 1.11 mV at ss_hot)
+- settling between the corners on the ss process: the large step at code 2 reads 0.46 to 1.00 mV at 1.2 V between 40 and 80 C (outside CI), a miss that the circuits before this build share
 - parts not built: faster dead-zone lines after a code change, vbl's supply dependence in dzbias, and a transistor run of the comparators' aperture skew
 - one fault not mended yet: the noise deck does not hold the settled amplify state, so its figures are withdrawn
 
@@ -94,39 +96,39 @@ make test
 
 Every stage deck runs with `reltol=1e-4` and Gear integration, the tolerance that the 0.1 mV stability row needs. A deck takes its operating point from a 300 ns pseudo-transient (ngspice's optran) with the bias network's own operating point and the clock generator's state as guesses, and where that fails, as at ss_cold, it starts from uic with the bias network preset. A stage run trims its part in two probes (up to six where code 0 creeps), each two conversions with 40 ns amplify phases, and then runs its decks: the 38-conversion record (function, linearity, power, output common mode), the step set in 40 ns phases (settling, ring-down), the ripple record, the 26-conversion start-up record and the two .noise runs. A mismatch sample runs the trim, a 12-conversion function record and the ripple record, and an 80 MS/s run the trim and the step set. A model bench run trims its part, runs three block pairs, the noise deck and a 5-conversion stage ramp, and then the model pipeline in Icarus.
 
-The last clean-clone run of `.ci/run`, of commit afcbe5d with an empty HOME, ended with status 0 in 51.4 minutes of wall time on 8 cores: dzladder ended SIGNOFF PASS, and mdac, ringamp and ringamp_cm SIGNOFF OPEN. It took 238.5 CPU minutes (14225 s user and 82 s system, from `/usr/bin/time -v`), so the 200-minute budget is not met. The stage bench's ngspice runs took 179 minutes of that (90 at the five corners, 24 at 80 MS/s, 65 for the ten samples), and the model bench 22 minutes. The 26-conversion start-up record costs 264 to 337 s a corner, about 15 CPU minutes more than the 12-conversion record it replaced. signoff runs half as many benches as there are cores, each stage run with two decks, so every core carries one deck. A clean-clone run of 547434f with a quarter of the cores had finished only the five stage corners and eight samples after 52 minutes and was stopped. The budget stands in `signoff/pending` as ci_cpu_budget. On a 2-core machine the same work needs about two hours of wall time, at the 120-minute limit.
+Two clean-clone runs of `.ci/run` with an empty HOME were made on 8 cores for this build. The run of commit 8efcf1b ended with status 0 in 77.3 minutes of wall time and 346.8 CPU minutes (20697 s user and 111 s system, from `/usr/bin/time -v`): dzladder ended SIGNOFF PASS, mdac, ringamp and ringamp_cm SIGNOFF OPEN, and all four planted faults were caught. Its model bench still read the stage ramp at p2 + 9 ns, which gave model_gain 0.63% at ss_hot (design notes, "Stage model"). The run of f436329, which reads the ramp when clk rises, ended with status 2 after 69.1 minutes and 329.9 CPU minutes (19687 s user and 104 s system). Its mdac verdict was SIGNOFF FAIL for one item alone: nothing failed any more under the pending row of pipeline_sndr, which the next commit removes. Every other mdac row was met or failed under its pending row, its three faults were caught, and .ci/run stopped there, so ringamp and ringamp_cm were not run by it. Their benches did not change between the two commits, and the tables above take them from the run of 8efcf1b. No clean-clone run of the commit that removes the row was made. A whole run of it is expected to take about 365 CPU minutes and 77 minutes of wall time, so the 200-minute budget and the 60-minute wall time are not met, and it stands in `signoff/pending` as ci_cpu_budget. The next stage's clkgen in every stage deck and the clkgens in the block decks raised the cost: the stage's record at tt went from 423 to 709 s of CPU, its start-up record from 310 to 486 s, the loop bench from about 110 to 230 s and the ringamp_cm loop deck from about 55 to 160 s a corner. signoff runs half as many benches as there are cores, each stage run with two decks, so every core carries one deck. On a 2-core machine the same work would need about three hours, past the 120-minute limit.
 
-The table gives each stage and model run's ngspice CPU in seconds in the run of afcbe5d, as the benches printed it (cpu_*_s, with the bias operating points).
+The table gives each stage and model run's ngspice CPU in seconds in the run of f436329, as the benches printed it (cpu_*_s, with the bias operating points).
 
 | Run | CPU s by part | total s |
 |---|---|---|
-| stage ff_cold | trim 78, bias 6, steps 123, ripple 107, record 461, noise 18, startup 329 | 1123 |
-| stage ff_cold at 80 MS/s | trim 89, bias 2, steps 132 | 223 |
-| stage ff_hot | trim 78, bias 2, steps 107, ripple 107, record 385, noise 12, startup 264 | 955 |
-| stage ff_hot at 80 MS/s | trim 87, bias 1, steps 116 | 204 |
-| stage ss_cold | trim 82, bias 3, steps 141, ripple 116, record 494, noise 31, startup 337 | 1204 |
-| stage ss_cold at 80 MS/s | trim 263, bias 2, steps 137 | 402 |
-| stage ss_hot | trim 81, bias 2, steps 122, ripple 110, record 426, noise 10, startup 296 | 1047 |
-| stage ss_hot at 80 MS/s | trim 266, bias 1, steps 127 | 394 |
-| stage tt | trim 78, bias 3, steps 123, ripple 111, record 423, noise 37, startup 310 | 1086 |
-| stage tt at 80 MS/s | trim 76, bias 1, steps 111 | 187 |
-| stage tt sample 1 | trim 79, bias 2, ripple 108, record 138 | 326 |
-| stage tt sample 10 | trim 79, bias 4, ripple 127, record 150 | 359 |
-| stage tt sample 2 | trim 222, bias 1, ripple 116, record 143 | 482 |
-| stage tt sample 3 | trim 234, bias 4, ripple 116, record 146 | 500 |
-| stage tt sample 4 | trim 81, bias 2, ripple 110, record 148 | 342 |
-| stage tt sample 5 | trim 80, bias 2, ripple 99, record 124 | 306 |
-| stage tt sample 6 | trim 217, bias 1, ripple 123, record 148 | 490 |
-| stage tt sample 7 | trim 69, bias 3, ripple 100, record 123 | 294 |
-| stage tt sample 8 | trim 239, bias 2, ripple 113, record 151 | 505 |
-| stage tt sample 9 | trim 69, bias 1, ripple 118, record 142 | 331 |
-| model ff_cold | trim 93, bias 2, blocks 64, record 72, noise 17 | 247 |
-| model ff_hot | trim 87, bias 1, blocks 73, record 66, noise 11 | 238 |
-| model ss_cold | trim 103, bias 2, blocks 74, record 86, noise 32 | 297 |
-| model ss_hot | trim 98, bias 1, blocks 72, record 79, noise 8 | 257 |
-| model tt | trim 96, bias 1, blocks 67, record 74, noise 35 | 274 |
+| stage ff_cold | trim 128, bias 7, steps 188, ripple 212, record 724, noise 19, startup 491 | 1769 |
+| stage ff_cold at 80 MS/s | trim 130, bias 3, steps 154 | 286 |
+| stage ff_hot | trim 127, bias 3, steps 191, ripple 190, record 721, noise 12, startup 439 | 1683 |
+| stage ff_hot at 80 MS/s | trim 132, bias 1, steps 184 | 317 |
+| stage ss_cold | trim 116, bias 4, steps 199, ripple 203, record 698, noise 37, startup 481 | 1737 |
+| stage ss_cold at 80 MS/s | trim 113, bias 1, steps 185 | 299 |
+| stage ss_hot | trim 117, bias 2, steps 168, ripple 190, record 687, noise 11, startup 487 | 1662 |
+| stage ss_hot at 80 MS/s | trim 128, bias 1, steps 149 | 277 |
+| stage tt | trim 134, bias 3, steps 179, ripple 197, record 709, noise 42, startup 486 | 1750 |
+| stage tt at 80 MS/s | trim 108, bias 1, steps 144 | 253 |
+| stage tt sample 1 | trim 136, bias 2, ripple 197, record 247 | 583 |
+| stage tt sample 10 | trim 330, bias 3, ripple 174, record 212 | 719 |
+| stage tt sample 2 | trim 406, bias 2, ripple 203, record 254 | 865 |
+| stage tt sample 3 | trim 139, bias 5, ripple 197, record 246 | 586 |
+| stage tt sample 4 | trim 144, bias 2, ripple 201, record 239 | 586 |
+| stage tt sample 5 | trim 143, bias 4, ripple 197, record 239 | 582 |
+| stage tt sample 6 | trim 132, bias 4, ripple 140, record 171 | 447 |
+| stage tt sample 7 | trim 113, bias 4, ripple 150, record 188 | 455 |
+| stage tt sample 8 | trim 320, bias 2, ripple 148, record 214 | 684 |
+| stage tt sample 9 | trim 107, bias 2, ripple 165, record 192 | 467 |
+| model ff_cold | trim 135, bias 2, noise 22, record 105, blocks 114 | 379 |
+| model ff_hot | trim 132, bias 1, noise 13, record 78, blocks 96 | 319 |
+| model ss_cold | trim 134, bias 1, noise 38, record 113, blocks 105 | 391 |
+| model ss_hot | trim 134, bias 1, noise 10, record 99, blocks 101 | 345 |
+| model tt | trim 112, bias 1, noise 43, record 110, blocks 101 | 367 |
 
-The block rows' benches in the same run took, at tt, ss_cold, ss_hot, ff_cold and ff_hot: the ringamp loop bench 110, 122, 113, 115 and 109 s (its cpu_s, with its own trim), and the ringamp_cm loop deck 55, 72, 57, 55 and 54 s (ngspice's analysis time).
+The block rows' benches in the run of 8efcf1b took, at tt, ss_cold, ss_hot, ff_cold and ff_hot: the ringamp loop bench 229, 236, 228, 237 and 185 s (its cpu_s, with its own trim), and the ringamp_cm loop deck 150, 231, 165, 152 and 168 s (ngspice's analysis time).
 
 The trims of samples 2, 3, 6 and 8 and of the ss parts at 80 MS/s cost two to three times the others, because code 0 creeps on those parts and the trim bisects the codes above it.
 
