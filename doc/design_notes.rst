@@ -94,6 +94,8 @@ Stage benches
 - **Main ringamps limit-cycled at mid-scale in the stage (tt).** At codes 4, 6, 7 and 9 the outputs cycled by about 70 mV each around mid-rail after small steps (stage stability deck: 266 to 333 mV p-p differential at codes 4, 6 and 7, 288 mV at code 9), although the half-circuit block bench passed at dV = 0.2 V. The stage's own loads and bias network leave less margin than the block bench. Code 12 stopped the cycling but left a slow weak-zone tail (1.35 mV at p2 + 9 ns), and code 10 (dV = 0.35 V) met both settling and ring-down at tt (stage settle and stability decks), so the stage runs at code 10.
 - **A loose tolerance hid the limit cycle.** The same linearity deck at code 6 gave 1.4 mV with reltol = 1e-3 and 141 mV with reltol = 1e-4, because Gear integration with large steps damped the cycle. Every stage deck now runs at reltol = 1e-4.
 
+- **Block decks without an operating point at ss_cold.** Once the loop deck took its phases from two clkgens, the step at zero residue found no operating point at ss_cold (time step too small at p1eb) while the other steps did. The phases block now gives the clkgens' starting state (clk high) as nodesets, and the deck runs there (loop bench, clean-clone run of 8efcf1b).
+- **settling_80 lost at ss_hot (stretch row, unmet).** With p2 behind the copy of the hold, the two large steps at ss_hot still move by about 1 mV at p2 + 5.6 ns (1.08 and 1.11 mV), where they were within 0.4 mV before (clean-clone runs of 8efcf1b and afcbe5d). At 50 MS/s the same steps read 0.057 and 0.126 mV at p2 + 9 ns. The cause is not analysed yet.
 - **Large step unsettled between the corners on the ss process (unmet).** Outside CI, the trim's large-step deck at code 2, the ss part's code, read 0.46, 1.00 and 0.37 mV at 1.2 V and 40, 60 and 80 C, and 0.33 mV at 1.08 V and 60 C, against 0.205 mV at 27 C and 0.053 mV at ss_hot (circuits of f436329, drawn blocks extracted). The circuits and fixture of f62f8fb gave 0.98 mV at 1.2 V and 60 C, so the miss is older than the next stage's own clkgen. It is not analysed yet.
 - **Next-stage load closed while the stage was sampling.** The fixture's load track switches ran on clkb, so they closed one gate after clk fell, before p1e and p1, and shared the 600 fF load (still at the previous residue) onto the Cf plate while it was being sampled. The sampled charge then depended on the previous residue, and the stage gain read 0.06% (tt) and 0.16% (ff_hot) below the closed-loop block runs of the model bench, with equal ringamp gain (x against output) in both. The load's track switches were then closed one gate after the stage's own p1 fell (a NOR of clk and p1 in the bench), which stood for the next stage's non-overlap, until the next stage's own clkgen replaced it (the note on the ss part's trim under "Switches, sub-ADC, clocks and DAC"). A first fix closed them 1 ns after clk fell from a PULSE source of their own. The model bench at ff_hot then agreed within 0.025%, but the load arrived in the middle of the slew, and the ss part's large step at 27 C and 1.2 V missed by 1.22 mV at code 0, so its trim found no code. With the NOR the same probe (code 2) left 0.193 mV. A chain of six slow inverters as the delay was tried in between and dropped, because it raised a 7-conversion ramp's CPU from 83 to 107 s at ff_hot.
 - **Dead-zone lines recovering after a uic start (ff_hot).** .ic cannot preset the PSP devices' internal nodes, so a uic start kicked the line decoupling, and vbh - vt and vt - vbl fell from about 450 to 287 and 310 mV over the first 250 ns. The first judged step missed settling by 1.1 mV, and the stage gain of a short ramp drifted from 1.9714 to 1.9639. The decks now take their operating point from a 300 ns pseudo-transient in 2 ns steps (optran), with the bias network's operating point and the clock generator's amplify-phase state as guesses, and the first conversion sees settled lines. ngspice's default search (gmin and source stepping, then a 10 us pseudo-transient) took 60 to 150 s of CPU a deck there. At ss_cold the clock generator still has no operating point, so those decks start from uic as before, after one failed attempt.
