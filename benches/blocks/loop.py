@@ -10,7 +10,6 @@ from mdac import trim  # noqa: E402
 from sizing.spice import ngspice  # noqa: E402
 
 DECK = ROOT / "benches" / "blocks" / "loop.sp"
-END_AT = 1.5e-9 + 40e-9 - 10e-12  # tclk + tlong in the deck
 INCLUDE = re.compile(r"^\.include\s+((circuits|benches)/\S+)", re.I | re.M)
 FIGURE = re.compile(r"^([a-z]\w*)\s*=\s*([-+0-9.eE]+)", re.I | re.M)
 
@@ -36,7 +35,7 @@ def pair(name):
              f"vin2={{vcm{vin2:+g}}} vpre2={{vcm{vpre2:+g}}}"]
     for half in (1, 2):
         lines.append(f".meas tran {name}{half}_settle find v({name}{half}) when v(settle)={{vdd/2}} rise=1")
-        lines.append(f".meas tran {name}{half}_end find v({name}{half}) at={END_AT:.4e}")
+        lines.append(f".meas tran {name}{half}_end find v({name}{half}) at={{tclk+tlong-10p}}")
     lines.append(f".save v({name}1) v({name}2) v(settle)")
     return "\n".join(lines) + "\n"
 
