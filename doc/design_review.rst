@@ -223,3 +223,8 @@ The landed core, its benches and its model were read again, with trial runs outs
      - breaks the trim
      - p2 rises through a copy of the hold
      - trim_rejected row, loop bench
+   * - DR-34
+     - The model pipeline's figures at ss_cold were read as the stage's, though the model misses model_gain there.
+     - misstates pipeline_sndr
+     - model rows not met where model_gain misses
+     - results tables, pending row pipeline_sndr_ss_cold

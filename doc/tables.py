@@ -88,6 +88,15 @@ def limits():
     return rows
 
 
+def unit_of(name):
+    """The unit of a row of the mdac limits files."""
+    for path in (ROOT / "signoff" / "mdac.limits.toml", ROOT / "signoff" / "mdac.toml"):
+        for spec in tomllib.loads(path.read_text()).get("spec", []):
+            if spec["name"] == name:
+                return spec.get("unit", "")
+    raise SystemExit(f"tables: no row {name} in the mdac limits")
+
+
 def values(config, runs=RUNS):
     path = runs / config / "spec" / "values.csv"
     if not path.is_file():
@@ -136,9 +145,58 @@ def pending_rows():
     return {key.split(":")[2] if key.count(":") == 2 else key for key in keys}
 
 
+# MODEL ROWS AT A CORNER WHERE THE MODEL MISSES model_gain
+# The model's figures stand for the stage only where its gain agrees with the transistors'. Where
+# model_gain misses, a model row is not met whatever its figure, and the pending list holds it
+# under the project's key <row>_<corner>.
+GAIN_ROW = "model_gain"
+
+
+def corner_of(entry):
+    return entry["where"].split()[0]
+
+
+def gain_misses(entries, bounds):
+    """{corner: model_gain entry} of the corners where model_gain is not met."""
+    _, _, low, high, _, _, _ = bounds[GAIN_ROW]
+    return {corner_of(entry): entry for entry in entries
+            if entry["row"] == GAIN_ROW and not passes(float(entry["value"]), low, high)}
+
+
+def unstood(name, found, bench, misses):
+    """A model row's entries at the corners where model_gain misses."""
+    if bench != "model" or name == GAIN_ROW:
+        return []
+    return [entry for entry in found if corner_of(entry) in misses]
+
+
+def unstood_note(runs=RUNS):
+    """A sentence for each corner where model_gain misses, naming the model rows that do not stand there."""
+    bounds = limits()
+    entries = values("mdac", runs)
+    misses = gain_misses(entries, bounds)
+    notes = []
+    for corner, gain in misses.items():
+        held = [(entry["row"], float(entry["value"])) for entry in entries
+                if entry["row"] in bounds and bounds[entry["row"]][5] == "model" and entry["row"] != GAIN_ROW
+                and corner_of(entry) == corner]
+        if not held:
+            continue
+        names = " and ".join(name for name, _ in held)
+        figures = ", ".join(f"{value:.1f} {unit_of(name)}" for name, value in held)
+        linearity = [float(entry["value"]) for entry in entries
+                     if entry["row"] == "linearity" and corner_of(entry) == corner]
+        stage = (f", and the stage misses linearity there ({linearity[0]:.1f} mV)"
+                 if linearity and not passes(linearity[0], *bounds["linearity"][2:4]) else "")
+        notes.append(f"{names} are not met at {corner}: the model's figures there ({figures}) do not stand "
+                     f"for the stage, since the model misses model_gain there ({float(gain['value']):.2f}%){stage}.")
+    return notes
+
+
 def row_table(runs=RUNS):
     bounds = limits()
     pending = pending_rows()
+    misses = gain_misses(values("mdac", runs), bounds)
     lines = []
     for config in CONFIGS:
         entries = values(config, runs)
@@ -156,10 +214,16 @@ def row_table(runs=RUNS):
             typical = [entry for entry in found if entry["where"].split()[0] == "tt"]
             worst_entry = worst(found, low, high)
             met = all(passes(float(entry["value"]), low, high) for entry in found)
-            status = ("met" if met else "not met") + (", stretch" if stretch else "")
-            if not met and name in pending:
+            held = unstood(name, found, bench, misses)
+            if met and held:
+                worst_entry = worst(held, low, high)
+            status = ("met" if met and not held else "not met") + (", stretch" if stretch else "")
+            if ((not met or held) and (met or name in pending)
+                    and all(f"{name}_{corner_of(entry)}" in pending for entry in held)):
                 status += ", pending"
             netlist = SOURCE.get(bench, "extracted" if worst_entry["netlist"] == "layout" else worst_entry["netlist"])
+            if met and held:
+                netlist += f", which misses {GAIN_ROW} there"
             typical_text = value_text(typical[0]["value"]) if typical else ""
             worst_text = f"{value_text(worst_entry['value'])} ({where_text(worst_entry['where'])}, {netlist})"
             lines.append((name, config, bound, cell_text(name, typical_text),
@@ -218,6 +282,8 @@ def main(argv=None):
     text.append(list_table(["Row", "Limit", "tt", "Worst measured (where, source)", "Status"],
                            [[name, bound, typical, worst_text, status]
                             for name, _, bound, typical, worst_text, status in rows]))
+    notes = unstood_note(args.runs)
+    text += [note + "\n" for note in notes]
     text.append(f"Stage bench figures of each corner's part, the same run:\n")
     stage_rows = corner_table(args.runs, "mdac", "stage", STAGE_FIGURES)
     stage_rows += corner_table(args.runs, "mdac", "stage", FAST_FIGURES, "_fclk_80000000.0")
@@ -240,6 +306,8 @@ def main(argv=None):
     for name, config, bound, typical, worst_text, status in rows:
         label = name if config == "mdac" else f"{name} ({config})"
         print(f"| {label} | {bound} | {typical} | {worst_text} | {status} |")
+    for note in notes:
+        print(f"\n{note}")
     return 0
 
 

@@ -85,3 +85,48 @@ def test_rows_of_samples_or_other_conditions_take_no_corner_figure():
     assert bounds["startup"][6] == "startup_cycles"
     assert bounds["psrr_mismatch"][6] is None
     assert bounds["settling_80"][6] is None
+
+
+def write_values(folder, rows):
+    path = folder / "mdac" / "spec" / "values.csv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = ["row,value,where,netlist"] + [f"{row},{value},{where},layout" for row, value, where in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+MODEL_RUN = [("model_gain", 0.004, "tt"), ("model_gain", 4.24, "ss_cold"), ("model_gain", 0.023, "ss_hot"),
+             ("pipeline_sndr", 61.3, "tt"), ("pipeline_sndr", 60.65, "ss_cold"), ("pipeline_sndr", 60.35, "ss_hot"),
+             ("pipeline_sfdr", 76.7, "tt"), ("pipeline_sfdr", 72.6, "ss_cold"),
+             ("linearity", 0.095, "tt"), ("linearity", 17.0, "ss_cold")]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_model_rows_do_not_stand_where_model_gain_misses(tmp_path, order):
+    write_values(tmp_path, MODEL_RUN[::order])
+    bounds = tables.limits()
+    misses = tables.gain_misses(tables.values("mdac", tmp_path), bounds)
+    assert list(misses) == ["ss_cold"]
+    found = [{"value": str(value), "where": where} for row, value, where in MODEL_RUN[::order] if row == "pipeline_sndr"]
+    assert [entry["where"] for entry in tables.unstood("pipeline_sndr", found, "model", misses)] == ["ss_cold"]
+    assert tables.unstood("model_gain", found, "model", misses) == []
+    assert tables.unstood("linearity", found, "stage", misses) == []
+    note, = tables.unstood_note(tmp_path)
+    assert note.startswith("pipeline_sndr and pipeline_sfdr are not met at ss_cold" if order == 1 else
+                           "pipeline_sfdr and pipeline_sndr are not met at ss_cold")
+    assert "60.6 dB" in note and "72.6 dBc" in note and "(4.24%)" in note and "(17.0 mV)" in note
+
+
+def test_model_rows_stand_where_model_gain_is_met(tmp_path):
+    write_values(tmp_path, [("model_gain", 0.09, "ss_cold"), ("pipeline_sndr", 60.65, "ss_cold")])
+    assert tables.gain_misses(tables.values("mdac", tmp_path), tables.limits()) == {}
+    assert tables.unstood_note(tmp_path) == []
+    write_values(tmp_path, [("model_gain", 0.2, "ss_cold"), ("pipeline_sndr", 60.65, "ss_cold")])
+    assert list(tables.gain_misses(tables.values("mdac", tmp_path), tables.limits())) == ["ss_cold"]
+
+
+def test_a_missing_or_garbled_model_gain_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        tables.unstood_note(tmp_path)
+    write_values(tmp_path, [("model_gain", "x", "ss_cold")])
+    with pytest.raises(ValueError):
+        tables.unstood_note(tmp_path)

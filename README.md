@@ -35,8 +35,8 @@ The table gives every row of the specification and the project's own rows from `
 | stability_cm | at most 1 mV p-p | 0.0473 | 56 (ss_cold, core extracted) | not met, pending |
 | startup | at most 10 cycles | 0 | 7 (ss_cold, core extracted) | met |
 | model_gain | at most 0.1 % | 0.00352 | 4.24 (ss_cold, model) | not met, pending |
-| pipeline_sndr | at least 56 dB | 61.3 | 60.3 (ss_hot, model) | met |
-| pipeline_sfdr | at least 70 dBc | 76.7 | 72.6 (ss_cold, model) | met, stretch |
+| pipeline_sndr | at least 56 dB | 61.3 | 60.6 (ss_cold, model, which misses model_gain there) | not met, pending |
+| pipeline_sfdr | at least 70 dBc | 76.7 | 72.6 (ss_cold, model, which misses model_gain there) | not met, stretch, pending |
 | cal_bench | at most 0 checks | 0 | 0 (tt, RTL) | met |
 | cal_reset | at most 0 outputs | 0 | 0 (tt, RTL) | met |
 | cal_route | at most 0 violations | 0 | 0 (tt, flow layout) | met |
@@ -52,17 +52,18 @@ The table gives every row of the specification and the project's own rows from `
 
 output_cm, trim_rejected, pipeline_sndr_tt and dac_plates are the project's own rows. trim_rejected counts a part for which the trim procedure finds no code, with the next stage's switches on a clkgen of its own on the inverted clock, as in a pipeline. The datasheet (doc/datasheet.rst) gives each corner's figures of the same run.
 
-Every binding row is met at tt, ss_hot, ff_cold and ff_hot. At ss_cold (1.08 V, -40 C) the main ringamps and the common-mode loop still cycle, so linearity, settling, stability, stability_cm and output_cm miss there, and so does model_gain, whose block runs cycle too. Function, psrr (0.80 mV), startup (7 cycles) and the model pipeline's SNDR (60.6 dB) are met there on the cycling stage. The half-circuit deck of the ringamp found no chain that settles there after seven recorded attempts (design notes, "Ring amplifier"). These rows stay in `signoff/pending` with their figures:
+Every binding row is met at tt, ss_hot, ff_cold and ff_hot. At ss_cold (1.08 V, -40 C) the main ringamps and the common-mode loop still cycle, so linearity, settling, stability, stability_cm and output_cm miss there, and so does model_gain, whose block runs cycle too. Function, psrr (0.80 mV) and startup (7 cycles) are met there on the cycling stage. The half-circuit deck of the ringamp found no chain that settles there after seven recorded attempts (design notes, "Ring amplifier"). These rows stay in `signoff/pending` with their figures:
 
 - linearity, settling, stability, stability_cm and output_cm at ss_cold (17.0 mV, 7.3 mV, 0.26 mV p-p, 56 mV p-p and 55.3 mV)
 - model_gain (4.24%) at ss_cold; elsewhere 0.002 to 0.023%
+- pipeline_sndr and pipeline_sfdr at ss_cold: not met, since the model that gives 60.6 dB and 72.6 dBc there misses model_gain by 4.24% and the stage misses linearity by 17.0 mV
 - the block rows loop_settling (12.4 mV) and cm_loop_stability (24.7 mV p-p) at ss_cold
 - the stretch row settling_80 (29.7 mV at ss_cold, 1.11 mV at ss_hot)
 - settling between the corners on the ss process: the large step at code 2 reads 0.46 to 1.00 mV at 1.2 V between 40 and 80 C (outside CI), a miss that the circuits before this build share
 - parts not built: faster dead-zone lines after a code change, vbl's supply dependence in dzbias, and a transistor run of the comparators' aperture skew
 - one fault not mended yet: the noise deck does not hold the settled amplify state, so its figures are withdrawn
 
-Four planted faults come with the parts they test: a DAC half steered by the wrong decision (dac_plates), a Metal1 strap across a ladder segment (LVS), a search step that halves one step late (cal_bench), and both feedback capacitors drawn at a sampling half's size, which collapses the model pipeline's SNDR. Because pipeline_sndr already misses at ss_cold, the last one is aimed at the project's own row pipeline_sndr_tt, the model's typical-corner acceptance, as function_tt is the stage's.
+Four planted faults come with the parts they test: a DAC half steered by the wrong decision (dac_plates), a Metal1 strap across a ladder segment (LVS), a search step that halves one step late (cal_bench), and both feedback capacitors drawn at a sampling half's size, which collapses the model pipeline's SNDR. Because the model's figures stand for the stage only where model_gain is met, which it is not at ss_cold, the last one is aimed at the project's own row pipeline_sndr_tt, the model's typical-corner acceptance, as function_tt is the stage's.
 
 ## Set-up
 
