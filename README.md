@@ -17,7 +17,7 @@ elbow-ring is a residue stage for 10-bit, 50 MS/s pipelined ADCs on IHP SG13G2. 
 
 ## Results
 
-The table gives every row of the specification and the project's own rows from `.ci/run` on clean clones (`signoff run` on each configuration in `signoff/`): the mdac configuration from the run of commit f436329, and ringamp, ringamp_cm and dzladder from the run of 8efcf1b, whose benches are the same (Running time below). ringamp, ringamp_cm and dzladder are drawn, and every stage and model figure comes from the stage with their extracted netlists (Magic, wire capacitance) and the other blocks as schematics with estimated wire loads. The block rows run on their own extracted block. Each corner's part is trimmed first, at 27 C and 1.2 V on the corner's process, and the decks then run at the corner's own temperature and supply with that code. The worst figure of a row is taken over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, over the ten fixed-seed mismatch samples at tt for the mismatch rows, and at 80 MS/s for settling_80. Noise is an estimate from two .noise runs, because ngspice has no periodic noise analysis. Its figures are withdrawn: the noise deck's held amplify state is not the settled one, so it understates the amplify-phase noise. The model rows come from the real-number model, whose parameters the model bench takes at each corner from its own block runs, and from a pipeline of eight model stages. The calibration rows come from the gain-search engine's RTL (Icarus and Verilator) and from its layout by the stock OpenROAD flow. After each worst figure the table names its source: the stage with its core extracted (the three drawn blocks from their extracted netlists, the rest as schematics), the model, the engine's RTL, its flow layout, a schematic deck, or an extracted block alone.
+The table gives every row of the specification and the project's own rows from `.ci/run` on clean clones (`signoff run` on each configuration in `signoff/`): the run of commit 6d92902 (Running time below). ringamp, ringamp_cm and dzladder are drawn, and every stage and model figure comes from the stage with their extracted netlists (Magic, wire capacitance) and the other blocks as schematics with estimated wire loads. The block rows run on their own extracted block. Each corner's part is trimmed first, at 27 C and 1.2 V on the corner's process, and the decks then run at the corner's own temperature and supply with that code. The worst figure of a row is taken over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, over the ten fixed-seed mismatch samples at tt for the mismatch rows, and at 80 MS/s for settling_80. Noise is an estimate from two .noise runs, because ngspice has no periodic noise analysis. Its figures are withdrawn: the noise deck's held amplify state is not the settled one, so it understates the amplify-phase noise. The model rows come from the real-number model, whose parameters the model bench takes at each corner from its own block runs, and from a pipeline of eight model stages. The calibration rows come from the gain-search engine's RTL (Icarus and Verilator) and from its layout by the stock OpenROAD flow. After each worst figure the table names its source: the stage with its core extracted (the three drawn blocks from their extracted netlists, the rest as schematics), the model, the engine's RTL, its flow layout, a schematic deck, or an extracted block alone.
 
 | Row | Limit | tt | Worst measured (where) | Status |
 |---|---|---|---|---|
@@ -97,41 +97,41 @@ make test
 
 Every stage deck runs with `reltol=1e-4` and Gear integration, the tolerance that the 0.1 mV stability row needs. A deck takes its operating point from a 300 ns pseudo-transient (ngspice's optran) with the bias network's own operating point and the clock generator's state as guesses, and where that fails, as at ss_cold, it starts from uic with the bias network preset. A stage run trims its part in two probes (up to six where code 0 creeps), each two conversions with 40 ns amplify phases, and then runs its decks: the 38-conversion record (function, linearity, power, output common mode), the step set in 40 ns phases (settling, ring-down), the ripple record, the 26-conversion start-up record and the two .noise runs. A mismatch sample runs the trim, a 12-conversion function record and the ripple record, and an 80 MS/s run the trim and the step set. A model bench run trims its part, runs three block pairs, the noise deck and a 5-conversion stage ramp, and then the model pipeline in Icarus.
 
-Two clean-clone runs of `.ci/run` with an empty HOME were made on 8 cores for this build. The run of commit 8efcf1b ended with status 0 in 77.3 minutes of wall time and 346.8 CPU minutes (20697 s user and 111 s system, from `/usr/bin/time -v`): dzladder ended SIGNOFF PASS, mdac, ringamp and ringamp_cm SIGNOFF OPEN, and all four planted faults were caught. Its model bench still read the stage ramp at p2 + 9 ns, which gave model_gain 0.63% at ss_hot (design notes, "Stage model"). The run of f436329, which reads the ramp when clk rises, ended with status 2 after 69.1 minutes and 329.9 CPU minutes (19687 s user and 104 s system). Its mdac verdict was SIGNOFF FAIL for one item alone: nothing failed any more under the pending row of pipeline_sndr, which the next commit removes. Every other mdac row was met or failed under its pending row, its three faults were caught, and .ci/run stopped there, so ringamp and ringamp_cm were not run by it. Their benches did not change between the two commits, and the tables above take them from the run of 8efcf1b. No clean-clone run of the commit that removes the row was made. A whole run of it is expected to take about 365 CPU minutes and 77 minutes of wall time, so the 200-minute budget and the 60-minute wall time are not met, and it stands in `signoff/pending` as ci_cpu_budget. The next stage's clkgen in every stage deck and the clkgens in the block decks raised the cost: the stage's record at tt went from 423 to 709 s of CPU, its start-up record from 310 to 486 s, the loop bench from about 110 to 230 s and the ringamp_cm loop deck from about 55 to 160 s a corner. signoff runs half as many benches as there are cores, each stage run with two decks, so every core carries one deck. On a 2-core machine the same work would need about three hours, past the 120-minute limit.
+A clean-clone run of `.ci/run` of commit 6d92902 with an empty HOME on 8 cores ended with status 0 in 59.0 minutes of wall time and 271.8 CPU minutes (16225 s user and 81 s system, from `/usr/bin/time -v`). dzladder ended SIGNOFF PASS, mdac, ringamp and ringamp_cm SIGNOFF OPEN, and all four planted faults were caught. The 200-minute CPU budget is not met, and it stands in `signoff/pending` as ci_cpu_budget. The wall time was one minute under 60 in this run, and over it in the earlier ones: the clean-clone run of 8efcf1b, on nearly the same decks (only the model bench's read instant differs), took 77.3 minutes and 346.8 CPU minutes. The same decks took more CPU in the runs of 8efcf1b and f436329 than in this one (the stage's record at tt 709 s against 470 s here, the ringamp loop bench about 230 s a corner against 140 s here), so CPU per deck varies by up to half between runs on this machine. signoff runs half as many benches as there are cores, each stage run with two decks, so every core carries one deck. On a 2-core machine the work of this run would need about two and a quarter hours, past the 120-minute limit.
 
-The table gives each stage and model run's ngspice CPU in seconds in the run of f436329, as the benches printed it (cpu_*_s, with the bias operating points).
+The table gives each stage and model run's ngspice CPU in seconds in the run of 6d92902, as the benches printed it (cpu_*_s, with the bias operating points).
 
 | Run | CPU s by part | total s |
 |---|---|---|
-| stage ff_cold | trim 128, bias 7, steps 188, ripple 212, record 724, noise 19, startup 491 | 1769 |
-| stage ff_cold at 80 MS/s | trim 130, bias 3, steps 154 | 286 |
-| stage ff_hot | trim 127, bias 3, steps 191, ripple 190, record 721, noise 12, startup 439 | 1683 |
-| stage ff_hot at 80 MS/s | trim 132, bias 1, steps 184 | 317 |
-| stage ss_cold | trim 116, bias 4, steps 199, ripple 203, record 698, noise 37, startup 481 | 1737 |
-| stage ss_cold at 80 MS/s | trim 113, bias 1, steps 185 | 299 |
-| stage ss_hot | trim 117, bias 2, steps 168, ripple 190, record 687, noise 11, startup 487 | 1662 |
-| stage ss_hot at 80 MS/s | trim 128, bias 1, steps 149 | 277 |
-| stage tt | trim 134, bias 3, steps 179, ripple 197, record 709, noise 42, startup 486 | 1750 |
-| stage tt at 80 MS/s | trim 108, bias 1, steps 144 | 253 |
-| stage tt sample 1 | trim 136, bias 2, ripple 197, record 247 | 583 |
-| stage tt sample 10 | trim 330, bias 3, ripple 174, record 212 | 719 |
-| stage tt sample 2 | trim 406, bias 2, ripple 203, record 254 | 865 |
-| stage tt sample 3 | trim 139, bias 5, ripple 197, record 246 | 586 |
-| stage tt sample 4 | trim 144, bias 2, ripple 201, record 239 | 586 |
-| stage tt sample 5 | trim 143, bias 4, ripple 197, record 239 | 582 |
-| stage tt sample 6 | trim 132, bias 4, ripple 140, record 171 | 447 |
-| stage tt sample 7 | trim 113, bias 4, ripple 150, record 188 | 455 |
-| stage tt sample 8 | trim 320, bias 2, ripple 148, record 214 | 684 |
-| stage tt sample 9 | trim 107, bias 2, ripple 165, record 192 | 467 |
-| model ff_cold | trim 135, bias 2, noise 22, record 105, blocks 114 | 379 |
-| model ff_hot | trim 132, bias 1, noise 13, record 78, blocks 96 | 319 |
-| model ss_cold | trim 134, bias 1, noise 38, record 113, blocks 105 | 391 |
-| model ss_hot | trim 134, bias 1, noise 10, record 99, blocks 101 | 345 |
-| model tt | trim 112, bias 1, noise 43, record 110, blocks 101 | 367 |
+| stage ff_cold | trim 77, bias 5, steps 120, ripple 128, record 502, noise 16, startup 354 | 1202 |
+| stage ff_cold at 80 MS/s | trim 89, bias 2, steps 139 | 230 |
+| stage ff_hot | trim 80, bias 2, steps 128, ripple 116, record 471, noise 13, startup 377 | 1186 |
+| stage ff_hot at 80 MS/s | trim 105, bias 1, steps 135 | 241 |
+| stage ss_cold | trim 74, bias 2, steps 127, ripple 125, record 490, noise 31, startup 340 | 1190 |
+| stage ss_cold at 80 MS/s | trim 103, bias 1, steps 134 | 239 |
+| stage ss_hot | trim 77, bias 1, steps 110, ripple 115, record 455, noise 9, startup 323 | 1090 |
+| stage ss_hot at 80 MS/s | trim 94, bias 0, steps 122 | 216 |
+| stage tt | trim 76, bias 2, steps 114, ripple 121, record 470, noise 31, startup 334 | 1147 |
+| stage tt at 80 MS/s | trim 89, bias 1, steps 134 | 223 |
+| stage tt sample 1 | trim 80, bias 2, ripple 128, record 161 | 370 |
+| stage tt sample 10 | trim 318, bias 2, ripple 128, record 162 | 610 |
+| stage tt sample 2 | trim 261, bias 1, ripple 137, record 186 | 585 |
+| stage tt sample 3 | trim 92, bias 4, ripple 125, record 160 | 381 |
+| stage tt sample 4 | trim 84, bias 2, ripple 173, record 194 | 452 |
+| stage tt sample 5 | trim 95, bias 3, ripple 160, record 182 | 441 |
+| stage tt sample 6 | trim 99, bias 5, ripple 159, record 210 | 473 |
+| stage tt sample 7 | trim 106, bias 4, ripple 162, record 211 | 483 |
+| stage tt sample 8 | trim 333, bias 2, ripple 159, record 185 | 678 |
+| stage tt sample 9 | trim 124, bias 2, ripple 144, record 188 | 458 |
+| model ff_cold | trim 84, bias 2, noise 16, record 104, blocks 108 | 314 |
+| model ff_hot | trim 99, bias 1, noise 15, record 102, blocks 95 | 313 |
+| model ss_cold | trim 104, bias 1, noise 29, record 88, blocks 78 | 300 |
+| model ss_hot | trim 109, bias 1, noise 12, record 71, blocks 66 | 259 |
+| model tt | trim 102, bias 1, noise 32, record 84, blocks 73 | 292 |
 
-The block rows' benches in the run of 8efcf1b took, at tt, ss_cold, ss_hot, ff_cold and ff_hot: the ringamp loop bench 229, 236, 228, 237 and 185 s (its cpu_s, with its own trim), and the ringamp_cm loop deck 150, 231, 165, 152 and 168 s (ngspice's analysis time).
+The block rows' benches in the same run took, at tt, ss_cold, ss_hot, ff_cold and ff_hot: the ringamp loop bench 142, 152, 142, 150 and 136 s (its cpu_s, with its own trim), and the ringamp_cm loop deck 136, 197, 133, 134 and 124 s (ngspice's analysis time).
 
-The trims of samples 2, 3, 6 and 8 and of the ss parts at 80 MS/s cost two to three times the others, because code 0 creeps on those parts and the trim bisects the codes above it.
+The trims of samples 2, 8 and 10 cost about three times the others, because code 0 creeps on those parts (their trim edge codes are 1, 2 and 4) and the trim runs six probes instead of two.
 
 `make` on a clean clone of 42ae193 with an empty HOME ended with status 0 in 15.6 minutes of wall time and 26.3 CPU minutes (the stage bench at tt and at 80 MS/s there, the model bench at tt, calbench and calflow).
 
