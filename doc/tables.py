@@ -64,7 +64,7 @@ SOURCE = {"stage": "core extracted", "model": "model", "calbench": "RTL", "calfl
 
 
 def limits():
-    """{row: (config, bound text, min, max, stretch, bench, figure)} from the limits files and the project's own rows.
+    """{row: (config, bound text, min, max, stretch, bench, figure, unit)} from the limits files and the project's own rows.
 
     figure is None for a row that is not judged on the corners' own runs.
     """
@@ -84,17 +84,8 @@ def limits():
                 # a row of mismatch samples or of other conditions has no figure printed at a corner
                 if spec.get("samples") or spec.get("at"):
                     figure = None
-                rows[spec["name"]] = (config, bound, low, high, bool(spec.get("stretch")), bench, figure)
+                rows[spec["name"]] = (config, bound, low, high, bool(spec.get("stretch")), bench, figure, unit)
     return rows
-
-
-def unit_of(name):
-    """The unit of a row of the mdac limits files."""
-    for path in (ROOT / "signoff" / "mdac.limits.toml", ROOT / "signoff" / "mdac.toml"):
-        for spec in tomllib.loads(path.read_text()).get("spec", []):
-            if spec["name"] == name:
-                return spec.get("unit", "")
-    raise SystemExit(f"tables: no row {name} in the mdac limits")
 
 
 def values(config, runs=RUNS):
@@ -158,14 +149,19 @@ def corner_of(entry):
 
 def gain_misses(entries, bounds):
     """{corner: model_gain entry} of the corners where model_gain is not met."""
-    _, _, low, high, _, _, _ = bounds[GAIN_ROW]
+    _, _, low, high, *_ = bounds[GAIN_ROW]
     return {corner_of(entry): entry for entry in entries
             if entry["row"] == GAIN_ROW and not passes(float(entry["value"]), low, high)}
 
 
+def judged_by_gain(name, bench):
+    """Whether a row is a model row that model_gain decides."""
+    return bench == "model" and name != GAIN_ROW
+
+
 def unstood(name, found, bench, misses):
     """A model row's entries at the corners where model_gain misses."""
-    if bench != "model" or name == GAIN_ROW:
+    if not judged_by_gain(name, bench):
         return []
     return [entry for entry in found if corner_of(entry) in misses]
 
@@ -178,12 +174,12 @@ def unstood_note(runs=RUNS):
     notes = []
     for corner, gain in misses.items():
         held = [(entry["row"], float(entry["value"])) for entry in entries
-                if entry["row"] in bounds and bounds[entry["row"]][5] == "model" and entry["row"] != GAIN_ROW
+                if entry["row"] in bounds and judged_by_gain(entry["row"], bounds[entry["row"]][5])
                 and corner_of(entry) == corner]
         if not held:
             continue
         names = " and ".join(name for name, _ in held)
-        figures = ", ".join(f"{value:.1f} {unit_of(name)}" for name, value in held)
+        figures = ", ".join(f"{value:.1f} {bounds[name][7]}" for name, value in held)
         linearity = [float(entry["value"]) for entry in entries
                      if entry["row"] == "linearity" and corner_of(entry) == corner]
         stage = (f", and the stage misses linearity there ({linearity[0]:.1f} mV)"
@@ -203,7 +199,7 @@ def row_table(runs=RUNS):
         by_row = {}
         for entry in entries:
             by_row.setdefault(entry["row"], []).append(entry)
-        for name, (owner, bound, low, high, stretch, bench, figure) in bounds.items():
+        for name, (owner, bound, low, high, stretch, bench, figure, _) in bounds.items():
             if owner != config:
                 continue
             # signoff leaves a row out of values.csv when one of its runs printed no number
@@ -211,7 +207,7 @@ def row_table(runs=RUNS):
             if not found:
                 lines.append((name, config, bound, "", "", "not measured"))
                 continue
-            typical = [entry for entry in found if entry["where"].split()[0] == "tt"]
+            typical = [entry for entry in found if corner_of(entry) == "tt"]
             worst_entry = worst(found, low, high)
             met = all(passes(float(entry["value"]), low, high) for entry in found)
             held = unstood(name, found, bench, misses)
