@@ -307,7 +307,7 @@ The dead-zone voltage of every code is made by ``python3 doc/plots.py --deadzone
 Limitations
 -----------
 
-- At ss_cold (1.08 V, -40 C) the main ringamps and the common-mode loop cycle with their lines clipped at the rails, so the stage misses linearity, settling, stability, stability_cm and output_cm there. Function, supply rejection and start-up are met there on the cycling stage. The model's block runs cycle too, so model_gain misses there (4.24%), so its pipeline figures there (60.6 dB, 72.6 dBc) do not stand for the stage, and pipeline_sndr is not met at ss_cold. The design notes record the attempts.
+- At ss_cold (1.08 V, -40 C) the main ringamps and the common-mode loop cycle with their lines clipped at the rails, so the stage misses linearity, settling, stability, stability_cm and output_cm there. Function, supply rejection and start-up are met there on the cycling stage. The model's block runs cycle too, and model_gain misses there (4.24%), so its pipeline figures there (60.6 dB, 72.6 dBc) do not stand for the stage, and pipeline_sndr is not met at ss_cold. The design notes record the attempts.
 - At 50 MS/s the amplify phase, from p2 rising to the next stage's sampling edge, is 8.56 ns at ss_hot, shorter than the 9 ns at which the settling row is judged (in a held 40 ns phase). The record's residues are read when clk rises, 8.3 ns after p2 there, and meet linearity and function.
 - settling_80, a stretch row, misses at ss_cold and at ss_hot, where the large steps still move by about 1 mV at p2 + 5.6 ns.
 - Between the corners the ss part's large step at code 2 misses 0.4 mV at 1.2 V from 40 to 80 C (1.00 mV at 60 C, trim large-step deck outside CI, commit f436329).
